@@ -1,0 +1,64 @@
+# Zarcol build
+PYTHON312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12.*/bin/python3.12) $(shell command -v python3.12))
+VENV := .venv
+PY := $(VENV)/bin/python
+export PYTHONPATH := $(CURDIR)
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+CELLS := zarcol_pfbias zarcol_pfbuf_t3_1
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+.PHONY: all cells lef views test pytest signoff pending template clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: views
+
+# Python environment
+$(VENV)/stamp: requirements.txt
+	@test -n "$(PYTHON312)" || { echo "python3.12 not found"; exit 1; }
+	$(PYTHON312) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Row template, committed with its generator
+template: $(VENV)/stamp
+	$(PY) tools/measure_template.py --gds $(KIT_STDCELL)/gds/sg13g2_stdcell.gds \
+	  --lef $(KIT_STDCELL)/lef/sg13g2_stdcell.lef --tech-lef $(KIT_STDCELL)/lef/sg13g2_tech.lef \
+	  --out spec/template.toml
+
+# Layouts
+cells: $(GDS)
+
+build/gds/%.gds: cells/%/%.py cells/%/%.cdl spec/template.toml $(wildcard zarcol/*.py) $(VENV)/stamp
+	@mkdir -p $(@D)
+	$(PY) cells/$*/$*.py $@
+
+# LEF from Magic
+lef: $(LEF)
+
+build/lef/%.lef: build/gds/%.gds tools/lef_write.tcl
+	@mkdir -p $(@D) build/magic/$*
+	CELL=$* GDS=$(abspath $<) OUT=$(abspath $@) tools/lef_write.sh build/magic/$*
+
+views: $(LEF)
+	cp $(LEF) views/lef/
+
+# Tests and sign-off
+test: pytest signoff pending
+
+pytest: $(VENV)/stamp
+	$(PY) -m pytest -q tests
+
+signoff: $(GDS) $(LEF)
+	signoff run signoff/zarcol.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
