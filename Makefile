@@ -51,10 +51,10 @@ views: $(LEF)
 test: pytest signoff pending
 
 pytest: $(VENV)/stamp
-	$(PY) -m pytest -q tests
+	tools/stage.sh pytest -- $(PY) -m pytest -q tests
 
 signoff: $(GDS) $(LEF)
-	signoff run signoff/zarcol.toml
+	tools/stage.sh signoff -- signoff run signoff/zarcol.toml
 
 pending:
 	@echo "signoff/pending:"

@@ -1,0 +1,64 @@
+# Zarcol
+
+Zarcol is a set of custom cells for the read-out column of a pixel detector chip on IHP SG13G2 at
+1.2 V. The column bus runs beside charge amplifiers, so it is driven by PFSCL tristate buffers that
+steer a constant tail current instead of charging the bus from the rails. The buffers follow
+topology 3 of "Bus Implementation Using New Low Power PFSCL Tristate Buffers" (Pandey et al.,
+2016), re-sized for SG13G2.
+
+## Cells
+
+| cell | function | pins |
+|---|---|---|
+| zarcol_pfbias | tail bias from an rppd resistor and an NMOS current mirror | VBIAS, VDD, VSS |
+| zarcol_pfbuf_t3_1 | PFSCL tristate buffer, switch in the current-source leg | A, ENB, Z, VBIAS, VDD, VSS |
+
+A and ENB are CMOS inputs and ENB is active low. Z swings between VDD and a low level 300 to 500 mV
+below it. Both cells are drawn in the kit's 3.78 um row on the 0.48 um CoreSite and abut the kit's
+sg13g2_stdcell cells in either flip. VBIAS has its own Metal2 pin at mid-height (1.89 um).
+
+## Building and testing
+
+You need a Debian machine with the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3.12, ngspice,
+Magic, KLayout and the sign-off command `signoff` on the PATH. Then two commands do everything:
+
+    make          # builds every cell, its LEF and the committed views
+    make test     # runs pytest and every signoff configuration, then prints signoff/pending
+
+Both create the Python virtual environment `.venv` from requirements.txt when it is missing.
+Python 3.12 is taken from `python3.12` on the PATH or from a pyenv installation; set `PYTHON312`
+to point elsewhere. The pinned packages are PDKMaster, c4m-flexcell, c4m-pdk-ihpsg13g2, klayout
+and pytest with their dependencies.
+
+`.ci/run` is the CI job. It installs the Debian packages it needs, builds the environment, the
+layouts and the LEF views, and calls `make test` under a 60-minute limit that fails the run. Each
+stage's wall time and CPU time are written to build/stages.txt and printed at the end.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool and must be installed on the machine. It judges what the
+project builds: DRC and LVS in the kit's decks, abutment, extraction, LEF, originality, the
+specification's rows on extracted netlists, and the planted faults. The specification's limits are
+locked in signoff/*.limits.toml, and signoff/zarcol.toml adds the cells, benches and faults.
+Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every
+failure is listed in signoff/pending, which `make test` prints. Each row there gives the reason, and
+rows under keys that begin with `brief:` name the cells, benches, studies and blocks that are not
+built yet. No release is cut while signoff/pending holds a row.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| cells/CELL | schematic (CDL) and layout source of one cell |
+| zarcol | Python package with the row canvas, the CDL reader and the rppd placement |
+| spec | template.toml, the row template measured from the kit by tools/measure_template.py |
+| views/lef | LEF written by Magic from the built GDS |
+| benches | ngspice decks behind the specification's rows |
+| signoff | sign-off configurations, locked limits and the pending list |
+| tests | pytest, with inputs in tests/cases and planted faults in tests/faults |
+| reports | short reports, each naming the run that made its figures |
+| doc | the design review table |
+| build | everything built; never committed |
+
+The GDS files are built into build/gds and are never committed. Run `make template` to measure the
+row template again after a kit update, and commit spec/template.toml with it.
