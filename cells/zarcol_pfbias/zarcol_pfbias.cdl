@@ -6,5 +6,5 @@
 XR1 VDD join1 VSS rppd w=500n l=8.46u b=0 ps=180n
 XR2 join1 join2 VSS rppd w=500n l=8.46u b=0 ps=180n
 XR3 join2 VBIAS VSS rppd w=500n l=8.46u b=0 ps=180n
-MN1 VBIAS VBIAS VSS VSS sg13_lv_nmos m=1 w=3.6u l=1u ng=3
+MN1 VBIAS VBIAS VSS VSS sg13_lv_nmos m=1 w=3.6u l=1u ng=4
 .ENDS

@@ -8,14 +8,14 @@ none comes from an extracted layout.
 
 | cell | device | function | W (total) / L | fingers |
 |---|---|---|---|---|
-| zarcol_pfbuf_t3_1 | MN1, MN2 | input and feedback NMOS | 2.4 um / 130 nm | 2 |
+| zarcol_pfbuf_t3_1 | MN1, MN2 | input and feedback NMOS | 2.4 um / 130 nm | 3 |
 | zarcol_pfbuf_t3_1 | MP3, MP4 | PMOS loads, gates on VSS | 2.26 um / 1 um | 2 |
-| zarcol_pfbuf_t3_1 | MN7 | tail switch, gate en | 3.6 um / 130 nm | 3 |
-| zarcol_pfbuf_t3_1 | MN5 | current source, gate VBIAS | 3.6 um / 1 um | 3 |
+| zarcol_pfbuf_t3_1 | MN7 | tail switch, gate en | 3.6 um / 130 nm | 4 |
+| zarcol_pfbuf_t3_1 | MN5 | current source, gate VBIAS | 3.6 um / 1 um | 4 |
 | zarcol_pfbuf_t3_1 | MP6 | output switch, gate ENB | 2 um / 130 nm | 2 |
 | zarcol_pfbuf_t3_1 | MP8, MN8 | inverter from ENB to en | 750 nm, 500 nm / 130 nm | 1 |
 | zarcol_pfbias | XR1, XR2, XR3 | rppd in series from VDD to VBIAS | 0.5 um / 8.46 um each | |
-| zarcol_pfbias | MN1 | diode, mirrored 1:1 into MN5 | 3.6 um / 1 um | 3 |
+| zarcol_pfbias | MN1 | diode, mirrored 1:1 into MN5 | 3.6 um / 1 um | 4 |
 
 ## Switch and bias scheme
 
@@ -56,24 +56,29 @@ nA.
 
 | figure | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
-| ibias (uA) | 48.51 | 34.09 | 67.21 |
-| reference current in XR1 to XR3 (uA) | 49.42 | 35.72 | 66.53 |
-| swing (mV) | 358.5 | 446.0 | 345.6 |
-| high level (mV below VDD) | 0.37 | 0.12 | 0.41 |
-| low level (mV below VDD) | 358.8 | 446.1 | 346.0 |
-| idd_on (uA) | 48.51 | 34.09 | 67.21 |
-| idd_off (nA) | 0.47 | 1.01 | 1.00 |
+| ibias (uA) | 48.32 | 33.88 | 67.06 |
+| reference current in XR1 to XR3 (uA) | 49.32 | 35.59 | 66.50 |
+| swing (mV) | 356.3 | 439.2 | 344.6 |
+| high level (mV below VDD) | 0.41 | 0.14 | 0.46 |
+| low level (mV below VDD) | 356.7 | 439.3 | 345.0 |
+| idd_on (uA) | 48.32 | 33.88 | 67.06 |
+| idd_off (nA) | 0.46 | 0.96 | 1.00 |
 
 Each margin below is the distance to the lower limit (+) and to the upper limit (-).
 
 | limit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
-| ibias_typ, 45 to 55 uA | +3.51 / -6.49 uA | | |
-| ibias, 30 to 75 uA | +18.51 / -26.49 uA | +4.09 / -40.91 uA | +37.21 / -7.79 uA |
-| fast-corner target, at most 70 uA | | | -2.79 uA |
-| swing, 300 to 500 mV | +58.5 / -141.6 mV | +146.0 / -54.0 mV | +45.6 / -154.4 mV |
-| idd_on, at most 75 uA | -26.49 uA | -40.91 uA | -7.79 uA |
+| ibias_typ, 45 to 55 uA | +3.32 / -6.68 uA | | |
+| ibias, 30 to 75 uA | +18.32 / -26.68 uA | +3.88 / -41.12 uA | +37.06 / -7.94 uA |
+| fast-corner target, at most 70 uA | | | -2.94 uA |
+| swing, 300 to 500 mV | +56.3 / -143.7 mV | +139.2 / -60.8 mV | +44.6 / -155.4 mV |
+| idd_on, at most 75 uA | -26.68 uA | -41.12 uA | -7.94 uA |
 | idd_off, at most 1.0 uA | -0.9995 uA | -0.9990 uA | -0.9990 uA |
+
+The table above was made after the NMOS devices were split into fingers of at most 0.9 um (MN1 and
+MN2 into 3, MN7, MN5 and the bias diode into 4), which the 3.78 um row needs. The headroom and
+mismatch sections below were made with the earlier finger counts (2, 3 and 3) and the same widths,
+and they were not run again.
 
 Every limit is met at schematic level. Note that signoff sim did not judge idd_off at the typical
 corner. It printed "row idd_off, not measured: off_ua is 0.00047097 against at most 1 uA, so it
