@@ -14,6 +14,7 @@ KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 .PHONY: all cells lef views test pytest signoff pending template clean
 .DELETE_ON_ERROR:
 .SECONDARY:
+.SECONDEXPANSION:
 
 all: views
 
@@ -33,14 +34,14 @@ template: $(VENV)/stamp
 # Layouts
 cells: $(GDS)
 
-build/gds/%.gds: cells/%/%.py cells/%/%.cdl spec/template.toml $(wildcard zarcol/*.py) $(VENV)/stamp
+build/gds/%.gds: cells/$$*/$$*.py cells/$$*/$$*.cdl spec/template.toml $(wildcard zarcol/*.py) $(VENV)/stamp
 	@mkdir -p $(@D)
 	$(PY) cells/$*/$*.py $@
 
 # LEF from Magic
 lef: $(LEF)
 
-build/lef/%.lef: build/gds/%.gds tools/lef_write.tcl
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl tools/lef_write.sh tools/lef_write.tcl
 	@mkdir -p $(@D) build/magic/$*
 	CELL=$* GDS=$(abspath $<) OUT=$(abspath $@) tools/lef_write.sh build/magic/$*
 

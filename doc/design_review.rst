@@ -1,0 +1,131 @@
+Design review
+=============
+
+This table follows every finding of the design review of the architecture (R1 to R15) and every
+case of the second review of the plan (S1 to S3). For each it gives the severity, what the project
+did about it, and the test, sign-off item or run that covers it. Where the part concerned is not
+built yet, the finding waits under the ``brief:`` row of signoff/pending that is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Finding
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - high
+     - A plain rppd mirror with a fixed PMOS load sized to about 400 mV at typical was expected to
+       leave the 300 to 500 mV swing window at the fast and slow corners.
+     - FIRST_DC_R1
+     - Spec row swing at the three corners on the extracted netlist (signoff/zarcol.toml). The
+       full sweep of loads and bias schemes and the 30-sample margins wait under
+       ``brief:study:vddmin`` and ``brief:bench:bus2``.
+   * - R2
+     - high
+     - ORFS synthesis ends with ``check -assert``, which refuses eight buffer outputs on one bus bit.
+     - The slice's glue will be synthesised by the project's own Yosys script that keeps the
+       three-state nets. Not built yet.
+     - ``brief:block:column8``
+   * - R3
+     - high
+     - Rows alternate R0 and MX, so a VBIAS pin off mid-height would not line up between rows.
+     - VBIAS_R3
+     - tests/test_canvas.py checks the pin against spec/template.toml. The straps and
+       ``check_power_grid -net VBIAS`` wait under ``brief:block:column8``.
+   * - R4
+     - high
+     - OpenROAD removes zarcol_pfrx_1 as a buffer, so the flip-flops would read bus levels.
+     - Every zarcol instance will be set dont_touch before floorplan. Not built yet.
+     - ``brief:block:column8``
+   * - R5
+     - high
+     - Ripple counter bits need generated clocks, which crash the clock tree builder when placed on
+       a register output.
+     - A kit buffer after each stage carries the generated clock. Not built yet.
+     - ``brief:block:column8``
+   * - R6
+     - high
+     - Fine delay grids and long bisections would need about 9,200 ngspice runs.
+     - 5 by 5 delay grids, 3 by 3 constraint tables and 6-step searches. Not built yet.
+     - ``brief:views:liberty``
+   * - R7
+     - high
+     - The two-core CI time was over the limit and nothing would report a breach.
+     - .ci/run runs under a 60-minute ``timeout`` that fails the job and writes every stage's wall
+       and CPU time to build/stages.txt with tools/stage.sh.
+     - Every CI run prints the stage table. The run pinned to two cores waits under
+       ``brief:ci:two-cores``.
+   * - R8
+     - high
+     - The switch-based and double-current buffers would fail the idd_off and idd_on rows of
+       zarcol_pfbuf_t3_1 for ever.
+     - Each later buffer has its own locked rows (pfbuf2, pfsw, keep_dc).
+     - signoff validate and the lock check in every ``make test``; the rows stand in
+       signoff/pending until their cells exist.
+   * - R9
+     - medium
+     - The block limits named by the plan did not exist.
+     - signoff/column8.limits.toml and signoff/bus8.limits.toml are kept as equal copies of the
+       locked files.
+     - The lock check of ``signoff run signoff/zarcol.toml``. The block configurations wait under
+       ``brief:config:column8`` and ``brief:config:bus8``.
+   * - R10
+     - medium
+     - A sleep-variant fault named two rows while a fault entry names one.
+     - One entry for each bus2 row that the schematic trial breaks. Not built yet.
+     - ``brief:fault:pfbuf_sleep``
+   * - R11
+     - medium
+     - A fault built with plain ``make`` would redo the characterisation.
+     - The rppd contact fault builds only build/gds/zarcol_pfbias.gds. The three-state fault will
+       patch the committed Liberty and need no build.
+     - The faults check of ``signoff run signoff/zarcol.toml``; ``brief:fault:liberty_three_state``.
+   * - R12
+     - medium
+     - A whole-slice transient for bus8 would take 81 core-minutes with samples.
+     - bus8 will run DC levels at three corners without samples. Not built yet.
+     - ``brief:config:bus8``
+   * - R13
+     - medium
+     - An unfilled routed block fails the kit's density rules.
+     - make shuttle will fill a copy before the full DRC. Not built yet.
+     - ``brief:shuttle``
+   * - R14
+     - medium
+     - A supply-referred rppd current could reach 67 uA at the fast corner, close to the 75 uA
+       idd_on limit.
+     - FIRST_DC_R14
+     - Spec rows ibias and idd_on at fast_1p32V_m40C on the extracted netlist.
+   * - R15
+     - medium
+     - A PMOS tail switch with its body at VDD carries under 20 uA at typical.
+     - FIRST_DC_R15
+     - Spec rows idd_on and swing at slow_1p08V_125C. The supply sweep waits under
+       ``brief:study:vddmin``.
+   * - S1
+     - high
+     - With OE_B high every buffer is disabled and nothing holds the bus. Only leakage pulls it
+       up, so it can sit in the receiver's trip region while DOUT samples it.
+     - The case holds. studies/review/idle_bus.sh puts eight disabled zarcol_pfbuf_t3_1 on a
+       100 fF node started 400 mV below VDD. IDLE_S1
+       Each bus bit of the slice must carry one zarcol_pfkeep_1, built before the first routed
+       slice, and bus8 must add a level with OE_B high. Not built yet.
+     - ``brief:column8:keeper``
+   * - S2
+     - high
+     - HIT clocks the counters at any time, so a hit during read-out can change a counter while
+       DOUT samples it and a rippling value such as 6, 4 or 0 is read instead of 7 or 8.
+     - Not simulated, because no slice RTL exists yet. The slice must gain a count-enable input
+       that gates HIT to the counters through a glitch-free latch gate, and its guide must state
+       the ripple settling time to wait before read-out.
+     - ``brief:column8:count-enable``
+   * - S3
+     - medium
+     - The CI budget used the fastest transient time and only release 1's cells.
+     - The case holds. TRAN_S3 The characterisation budget must cover all ten cells at the
+       measured time before the characteriser is written, and a re-simulation of fixed points in
+       CI against the committed Liberty is one way to keep CI inside 60 minutes.
+     - ``brief:budget:characterisation``

@@ -1,0 +1,3 @@
+.SUBCKT bad A VSS
+*.PININFO A:I VSS:B
+.ENDS

@@ -1,0 +1,4 @@
+.SUBCKT bad A VSS
+*.PININFO A:I VSS:B
+MN1 A A VSS VSS sg13_lv_nmos w=0 l=130n
+.ENDS

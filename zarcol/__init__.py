@@ -1,0 +1,1 @@
+# Zarcol cell library tools
