@@ -19,7 +19,11 @@ built yet, the finding waits under the ``brief:`` row of signoff/pending that is
      - high
      - A plain rppd mirror with a fixed PMOS load sized to about 400 mV at typical was expected to
        leave the 300 to 500 mV swing window at the fast and slow corners.
-     - FIRST_DC_R1
+     - The case did not hold for the sizes chosen. The bias stays a plain rppd mirror, and the
+       PMOS loads (2.26 um / 1 um) are sized for about 356 mV at typical. The tail current falls by
+       30% at the slow corner while the loads' resistance rises, so the two partly cancel. The
+       extracted netlists gave 356, 439 and 345 mV at typical, slow and fast. The slow corner sits
+       24% above typical because the loads come close to saturation there.
      - Spec row swing at the three corners on the extracted netlist (signoff/zarcol.toml). The
        full sweep of loads and bias schemes and the 30-sample margins wait under
        ``brief:study:vddmin`` and ``brief:bench:bus2``.
@@ -32,7 +36,10 @@ built yet, the finding waits under the ``brief:`` row of signoff/pending that is
    * - R3
      - high
      - Rows alternate R0 and MX, so a VBIAS pin off mid-height would not line up between rows.
-     - VBIAS_R3
+     - The canvas draws VBIAS as a horizontal Metal2 pin centred at 1.89 um, read from
+       spec/template.toml, so it lines up in R0 and MX rows. Note that 1.89 um lies halfway between
+       the Metal3 tracks at 1.68 and 2.10 um, so the row strap over the pins must be centred at
+       1.89 um off the track grid.
      - tests/test_canvas.py checks the pin against spec/template.toml. The straps and
        ``check_power_grid -net VBIAS`` wait under ``brief:block:column8``.
    * - R4
@@ -97,12 +104,16 @@ built yet, the finding waits under the ``brief:`` row of signoff/pending that is
      - medium
      - A supply-referred rppd current could reach 67 uA at the fast corner, close to the 75 uA
        idd_on limit.
-     - FIRST_DC_R14
+     - zarcol_pfbias is sized for 48.3 uA at typical. The extracted netlists gave 67.1 uA at
+       fast_1p32V_m40C, 2.9 uA under the 70 uA target and 7.9 uA under the idd_on limit.
      - Spec rows ibias and idd_on at fast_1p32V_m40C on the extracted netlist.
    * - R15
      - medium
      - A PMOS tail switch with its body at VDD carries under 20 uA at typical.
-     - FIRST_DC_R15
+     - The tail switch is an NMOS driven by the inverted ENB and placed above the current source.
+       A schematic probe at typical with a PMOS switch of the same size in its place gave 0.60 V
+       source-gate, 19.1 uA and a low level only 117 mV below VDD, against 48.5 uA and 359 mV with
+       the NMOS switch. The reason is written in the header of zarcol_pfbuf_t3_1.cdl.
      - Spec rows idd_on and swing at slow_1p08V_125C. The supply sweep waits under
        ``brief:study:vddmin``.
    * - S1
@@ -110,7 +121,9 @@ built yet, the finding waits under the ``brief:`` row of signoff/pending that is
      - With OE_B high every buffer is disabled and nothing holds the bus. Only leakage pulls it
        up, so it can sit in the receiver's trip region while DOUT samples it.
      - The case holds. studies/review/idle_bus.sh puts eight disabled zarcol_pfbuf_t3_1 on a
-       100 fF node started 400 mV below VDD. IDLE_S1
+       100 fF node started 400 mV below VDD. After 10 us the node was still 234, 53 and 231 mV
+       below VDD at typical, slow and fast, and after 100 us 45, 0 and 149 mV. At typical it
+       rose 189 mV from 10 to 100 us, which is about 26 pA of leakage into the node per buffer.
        Each bus bit of the slice must carry one zarcol_pfkeep_1, built before the first routed
        slice, and bus8 must add a level with OE_B high. Not built yet.
      - ``brief:column8:keeper``
@@ -125,7 +138,9 @@ built yet, the finding waits under the ``brief:`` row of signoff/pending that is
    * - S3
      - medium
      - The CI budget used the fastest transient time and only release 1's cells.
-     - The case holds. TRAN_S3 The characterisation budget must cover all ten cells at the
+     - The case holds. studies/review/tran_time.sh timed one buffer with its bias cell and one
+       sg13g2_ebufn_2 through a 6 ns transient at a 2 ps step. Eight runs took 1.2 to 2.0 s each,
+       the slower ones while other simulations shared the machine. The characterisation budget must cover all ten cells at the
        measured time before the characteriser is written, and a re-simulation of fixed points in
        CI against the committed Liberty is one way to keep CI inside 60 minutes.
      - ``brief:budget:characterisation``

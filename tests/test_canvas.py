@@ -312,7 +312,7 @@ def test_cell_vbias_pin_and_width(tmp_path, name):
     module = load_cell_script(name)
     print(f"building {name}")
     path = tmp_path / f"{name}.gds"
-    assert module.main([str(path)]) == 0
+    assert canvas.main(name, module.SCHEMATIC, module.draw, [str(path)]) == 0
     template = canvas.load_template()
     exported = db.Layout()
     exported.read(str(path))

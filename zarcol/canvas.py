@@ -608,3 +608,17 @@ class Canvas:
         layout = self.export()
         layout.write(str(path))
         return layout
+
+
+def main(name, schematic, draw, argv=None):
+    """Command line of a cell's layout source: read the CDL, draw, write the GDS."""
+    import argparse
+    parser = argparse.ArgumentParser(description=f"Write the {name} layout as GDS")
+    parser.add_argument("output", help="GDS file to write")
+    parser.add_argument("--cdl", default=str(schematic), help="schematic to read sizes from")
+    args = parser.parse_args(argv)
+    print(f"{name}: reading {args.cdl}")
+    cell = cdl.read_cell(args.cdl, name)
+    layout = draw(cell, args.output)
+    print(f"{name}: wrote {args.output}, {layout.sites} sites, {layout.width:.2f} x {layout.height:.2f} um")
+    return 0

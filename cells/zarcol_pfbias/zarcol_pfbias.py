@@ -5,7 +5,6 @@
 # HeatRes layers nor the contact bars by which the kit's extraction knows an rppd. The transistor,
 # the wires and the pins are placed with PDKMaster.
 
-import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -162,18 +161,11 @@ def write(layout, stack, path):
     return exported
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=f"Write the {CELL} layout as GDS")
-    parser.add_argument("output", help="GDS file to write")
-    parser.add_argument("--cdl", default=str(SCHEMATIC), help="schematic to read sizes from")
-    args = parser.parse_args(argv)
-    print(f"{CELL}: reading {args.cdl}")
-    cell = cdl.read_cell(args.cdl, CELL)
+def draw(cell, output):
     layout, stack = build(cell)
-    write(layout, stack, args.output)
-    print(f"{CELL}: wrote {args.output}, {layout.sites} sites, {layout.width:.2f} x {layout.height:.2f} um")
-    return 0
+    write(layout, stack, output)
+    return layout
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(canvas.main(CELL, SCHEMATIC, draw))

@@ -1,6 +1,5 @@
 # zarcol_pfbuf_t3_1 layout
 
-import argparse
 import math
 import sys
 from pathlib import Path
@@ -203,18 +202,11 @@ def build(cell, template=None):
     return layout
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=f"Write the {CELL} layout as GDS")
-    parser.add_argument("output", help="GDS file to write")
-    parser.add_argument("--cdl", default=str(SCHEMATIC), help="schematic to read sizes from")
-    args = parser.parse_args(argv)
-    print(f"{CELL}: reading {args.cdl}")
-    cell = cdl.read_cell(args.cdl, CELL)
+def draw(cell, output):
     layout = build(cell)
-    layout.write(args.output)
-    print(f"{CELL}: wrote {args.output}, {layout.sites} sites, {layout.width:.2f} x {layout.height:.2f} um")
-    return 0
+    layout.write(output)
+    return layout
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(canvas.main(CELL, SCHEMATIC, draw))
