@@ -120,7 +120,7 @@ built yet, the finding waits under the ``brief:`` row of signoff/pending that is
      - high
      - With OE_B high every buffer is disabled and nothing holds the bus. Only leakage pulls it
        up, so it can sit in the receiver's trip region while DOUT samples it.
-     - The case holds. studies/review/idle_bus.sh puts eight disabled zarcol_pfbuf_t3_1 on a
+     - The case holds. ``studies/review/probes.py idle_bus`` puts eight disabled zarcol_pfbuf_t3_1 on a
        100 fF node started 400 mV below VDD. After 10 us the node was still 234, 53 and 231 mV
        below VDD at typical, slow and fast, and after 100 us 45, 0 and 149 mV. At typical it
        rose 189 mV from 10 to 100 us, which is about 26 pA of leakage into the node per buffer.
@@ -138,8 +138,8 @@ built yet, the finding waits under the ``brief:`` row of signoff/pending that is
    * - S3
      - medium
      - The CI budget used the fastest transient time and only release 1's cells.
-     - The case holds. studies/review/tran_time.sh timed one buffer with its bias cell and one
-       sg13g2_ebufn_2 through a 6 ns transient at a 2 ps step. Eight runs took 1.2 to 2.0 s each,
+     - The case holds. ``studies/review/probes.py tran_time`` timed one buffer with its bias cell and one
+       sg13g2_ebufn_2 through a 6 ns transient at a 2 ps step. Eleven runs took 1.2 to 2.0 s each,
        the slower ones while other simulations shared the machine. The characterisation budget must cover all ten cells at the
        measured time before the characteriser is written, and a re-simulation of fixed points in
        CI against the committed Liberty is one way to keep CI inside 60 minutes.

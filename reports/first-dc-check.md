@@ -97,6 +97,12 @@ model) with A low. It comes from a sweep of the committed CDLs in ngspice
 | slow_1p08V_125C | 371 | 299 | 72 |
 | fast_1p32V_m40C | 569 | 237 | 332 |
 
+`studies/review/probes.py tail_knee` repeats the slow corner with the current finger counts and compares
+the headroom with a second method. It gave Vds 364 mV and vdss 300 mV, so 65 mV of headroom by the
+model. It then sweeps the buffer's supply with the bias cell held at 1.08 V and finds the lowest
+supply from which the tail current stays within 1 uA of its straight line above 1.10 V. That knee
+lies at 1.03 V, 50 mV below the corner's supply, so the two methods agree to within 15 mV.
+
 The same sweep lowered VDD at the slow process and temperature (ss, 125 C, res wcs). The headroom
 falls to 46 mV at 1.04 V and 18 mV at 1.00 V, and the swing passes 500 mV between 1.02 V (486 mV)
 and 1.00 V (512 mV), so the swing edge, not the headroom, limits the supply first.
