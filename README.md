@@ -54,6 +54,7 @@ built yet. No release is cut while signoff/pending holds a row.
 | spec | template.toml, the row template measured from the kit by tools/measure_template.py |
 | views/lef | LEF written by Magic from the built GDS |
 | benches | ngspice decks behind the specification's rows |
+| studies/review | schematic probes behind the design review table (`.venv/bin/python studies/review/probes.py --help`) |
 | signoff | sign-off configurations, locked limits and the pending list |
 | tests | pytest, with inputs in tests/cases and planted faults in tests/faults |
 | reports | short reports, each naming the run that made its figures |
