@@ -150,9 +150,9 @@ def test_no_boundary_fails(tmp_path):
     ("missing.cdl", "no netlist"),
     ("buffer_extra_port.cdl", "port EXTRA has no pin label"),
     ("buffer_missing_port.cdl", "pin VBIAS of the layout is not a port"),
-    ("buffer_bad_pininfo.cdl", "bad PININFO entry 'Z:X'"),
-    ("buffer_no_pininfo.cdl", "port A of zarcol_case_buf has no PININFO"),
-    ("hier.cdl", "no subcircuit zarcol_case_buf"),
+    ("buffer_bad_pininfo.cdl", "bad *.PININFO entry Z:X"),
+    ("buffer_no_pininfo.cdl", "*.PININFO of zarcol_case_buf lacks A Z VBIAS VDD VSS"),
+    ("hier.cdl", "no .SUBCKT zarcol_case_buf"),
 ])
 def test_netlist_mismatch_fails(tmp_path, cdl, message):
     gds = build_gds("buffer.txt", str(tmp_path / "buffer.gds"))

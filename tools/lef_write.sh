@@ -25,6 +25,20 @@ absolute() {
 }
 gds=$(absolute "$GDS")
 cdl=$(absolute "$CDL")
+python=${PYTHON:-$root/.venv/bin/python}
+
+# read the ports and their directions with the project's CDL reader
+ports=$(PYTHONPATH="$root" "$python" - "$cdl" "$CELL" <<'READ'
+import sys
+from zarcol import cdl
+try:
+    cell = cdl.read_cell(sys.argv[1], sys.argv[2])
+except cdl.CdlError as error:
+    sys.exit(f"lef_write: {error}")
+print(" ".join(f"{port}:{cell.directions[port]}" for port in cell.ports))
+READ
+) || exit 1
+
 mkdir -p "$(dirname "$OUT")" "$1"
 out=$(absolute "$OUT")
 rundir=$(cd "$1" && pwd)
@@ -35,7 +49,7 @@ rm -f "$lef"
 # Magic crashes when HOME is unset, and the user's own .magicrc must not be read.
 echo "lef_write: $CELL from $gds"
 cd "$rundir"
-if ! env HOME="$rundir" LEF_WRITE_CELL="$CELL" LEF_WRITE_GDS="$gds" LEF_WRITE_CDL="$cdl" \
+if ! env HOME="$rundir" LEF_WRITE_CELL="$CELL" LEF_WRITE_GDS="$gds" LEF_WRITE_PORTS="$ports" \
         LEF_WRITE_LEF="$lef" magic -dnull -noconsole -rcfile "$rc" "$root/tools/lef_write.tcl" \
         </dev/null >"$log" 2>&1; then
     grep "lef_write:" "$log" >&2 || tail -n 20 "$log" >&2

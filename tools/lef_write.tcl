@@ -5,41 +5,18 @@ proc fail {message} {
     exit 1
 }
 
-# read the ports and directions of the cell's subcircuit
-proc read_pininfo {path cell} {
-    set handle [open $path r]
-    set text [string map {"\n+" " "} [read $handle]]
-    close $handle
-
+# ports in order, each NAME:DIRECTION as the CDL reader gives them
+proc read_ports {text} {
     set order {}
     set direction [dict create]
-    set inside 0
-    foreach line [split $text "\n"] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} continue
-        set first [string toupper [lindex $words 0]]
-        if {$first eq ".SUBCKT"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-            if {$inside} {
-                foreach word [lrange $words 2 end] {
-                    if {[string first "=" $word] < 0} { lappend order $word }
-                }
-            }
-        } elseif {$first eq ".ENDS"} {
-            set inside 0
-        } elseif {$inside && $first eq "*.PININFO"} {
-            foreach item [lrange $words 1 end] {
-                if {![regexp {^([^:]+):([IOB])$} $item -> name kind]} {
-                    fail "bad PININFO entry '$item' in $path"
-                }
-                dict set direction $name [dict get {I input O output B bidirectional} $kind]
-            }
+    foreach item $text {
+        if {![regexp {^([^:]+):(input|output|inout)$} $item -> name kind]} {
+            fail "bad port entry '$item'"
         }
+        lappend order $name
+        dict set direction $name [dict get {input input output output inout bidirectional} $kind]
     }
-    if {[llength $order] == 0} { fail "no subcircuit $cell in $path" }
-    foreach name $order {
-        if {![dict exists $direction $name]} { fail "port $name of $cell has no PININFO direction in $path" }
-    }
+    if {[llength $order] == 0} { fail "no ports" }
     return [list $order $direction]
 }
 
@@ -71,12 +48,12 @@ proc check_lef {path cell ports} {
 }
 
 if {[catch {
-    foreach name {CELL GDS CDL LEF} {
+    foreach name {CELL GDS PORTS LEF} {
         if {![info exists env(LEF_WRITE_$name)]} { fail "LEF_WRITE_$name is not set" }
     }
     set cell $env(LEF_WRITE_CELL)
     set lef $env(LEF_WRITE_LEF)
-    lassign [read_pininfo $env(LEF_WRITE_CDL) $cell] order direction
+    lassign [read_ports $env(LEF_WRITE_PORTS)] order direction
 
     # read the GDS
     drc off
