@@ -10,8 +10,9 @@ CELLS := zarcol_pfbias zarcol_pfbuf_t3_1
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
-.PHONY: all cells lef views test pytest signoff pending template clean
+.PHONY: all cells lef views vddmin test pytest signoff pending template clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -47,6 +48,10 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl tools/lef_write.sh tools/lef_
 
 views: $(LEF)
 	cp $(LEF) views/lef/
+
+# Minimum-supply study, schematic level
+vddmin: $(VENV)/stamp
+	$(PY) studies/vddmin/vddmin.py --jobs $(JOBS)
 
 # Tests and sign-off
 test: pytest signoff pending

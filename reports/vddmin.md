@@ -1,0 +1,221 @@
+# Minimum-supply study
+
+The tables support keeping zarcol_pfbuf_t3_1 as it is drawn. Its tail switch is an NMOS (MN7, w=3.6u l=130n
+ng=4) above MN5, driven by the inverted ENB, and it is biased by the plain rppd mirror in zarcol_pfbias with
+loads of 2.26 um. It is the only topology-3 variant whose levels meet the swing and bus limits at all three
+corners, and its sweep passes down to 0.89 V at typical, 1.00 V at slow and 0.77 V at fast, at least 80 mV
+below each corner's own supply. Its switch drops 46 to 54 mV at 0.81 to 1.36 kohm.
+
+The paper's switch, an sg13_lv_pmos with its body at VDD, does not fit 1.2 V. At 3.6 um it carries 18.2 uA at
+typical and 7.9 uA at slow, so the swing is 91.5 mV and 48.7 mV. Four times wider (14.4 um) it still gives only
+196.0 mV at typical. Tying the body to the switch's own source helps, but the 14.4 um switch still falls to a
+243.1 mV swing at slow_1p08V_125C, and it would need a separate n-well on the tail node. Topology 2 does not
+work at any corner, because its PMOS below MN5 needs its source near |V_TP| (0.53 V) above VSS while MN5's
+gate sits at V_BIAS (0.54 V). Topologies 1 and 4 and the switch-based buffer have the same DC levels as each
+other and fit at every corner.
+
+Of the load and bias candidates for R1, only the rppd mirror with the cell's 2.26 um loads and with 2.32 um
+loads keep at least 20 mV to both window edges over 30 mismatch samples at every corner. The 2.26 um load
+balances the two edges (21.7 mV to 300 mV at fast and 23.2 mV to 500 mV at slow), while the 2.32 um load has
+20.0 mV at fast and 51.0 mV at slow, so the cell's load stays. The replica-load bias holds the swing near its
+reference, but the reference is a fixed fraction of VDD, so the swing still moves from 304.8 mV at slow to
+377.3 mV at fast, and the tail current runs from 27.81 uA at slow to 71.77 uA at fast. That misses the ibias
+row (at least 30 uA) at slow and the fast-corner target of R14 (at most 70 uA). Note that any scheme that
+holds the swing constant moves the tail current by the spread of the load resistance, which is 344.6 mV /
+67.06 uA = 5.1 kohm at fast against 439.2 mV / 33.88 uA = 13.0 kohm at slow with the mirror, a ratio of 2.5,
+as wide as the whole ibias window of 30 to 75 uA.
+
+The margins of the chosen design are thin. Its least window margin here is 21.7 mV against the 20 mV that R1
+asks for, and its largest tail sample at fast is 70.09 uA against R14's 70 uA, while the nominal tail there is
+67.06 uA. The samples of this study are drawn with four candidates in one deck, so they differ from those of
+signoff's own pfbuf_dc samples. The report on the first DC check gives 26.0 mV for the same sizes with the
+earlier finger counts. Of the three load sizes, a narrower load loses margin at the slow corner's upper edge
+and a wider one at the fast corner's lower edge, so no re-size is proposed.
+
+## Running the study
+
+You run the study with `make vddmin` or with
+
+    .venv/bin/python studies/vddmin/vddmin.py --jobs 3
+
+It prints the tables below as Markdown, its count of ngspice runs, and last the topologies that do not fit
+1.2 V at each corner. It exits non-zero when a simulation, a measure or a table cannot be read, when a
+topology's core devices differ from zarcol_pfbuf_t3_1, or when the second threshold method disagrees. Each
+worker runs one ngspice at a time in its own folder build/vddmin/workerN.
+
+Every table below comes from one run of that command at commit bbf292b, with the study's files in the working
+tree before they were committed. It made 131 ngspice runs in 18.8 s of wall time and 53.3 s of CPU time on
+three workers (0.9 core-minutes).
+
+| run | count | content |
+|---|---|---|
+| operating point and supply sweep | 27 | each topology with its own zarcol_pfbias at each corner, A high and A low, ENB low, 50 fF on Z, 1.50 V down to 0.70 V in 81 steps of 10 mV |
+| constant-current threshold | 2 | Id-Vgs sweep of MN5 and of topology 2's MP7 alone at the typical corner |
+| load and bias candidates | 93 | every candidate at each corner, nominal and with seeds 1 to 30 of the kit's mismatch libraries |
+| paper claims | 9 | supply currents and one transient of each topology at typ_1p20V_25C with a fixed 20 ps maximum step |
+
+The topologies are schematic-level buffers in studies/vddmin, with MN1, MN2, MP3, MP4, MN5 and MP6 at the
+sizes of zarcol_pfbuf_t3_1, which the study reads back from each CDL before it runs. The NMOS-switch
+topology 3 is the cell's own CDL. The 2.08 um and 2.32 um load candidates are made at run time from the
+cell's CDL with only MP3 and MP4 changed.
+
+| topology | CDL | switch |
+|---|---|---|
+| 1 | vddmin_t1.cdl | load gates on ENB, no tail switch |
+| 2 | vddmin_t2.cdl | sg13_lv_pmos MP7 below MN5, w=3.6u l=130n ng=3, body VDD |
+| 3 as in the paper | vddmin_t3_pvdd.cdl | sg13_lv_pmos MP7 above MN5, w=3.6u l=130n ng=3, body VDD |
+| 3 as in the paper, wide | vddmin_t3_pvdd_x4.cdl | as above, w=14.4u ng=12 |
+| 3, body at source | vddmin_t3_psrc.cdl | sg13_lv_pmos MP7 above MN5, w=3.6u l=130n ng=3, body on the tail node |
+| 3, body at source, wide | vddmin_t3_psrc_x4.cdl | as above, w=14.4u ng=12 |
+| 3, NMOS switch | cells/zarcol_pfbuf_t3_1/zarcol_pfbuf_t3_1.cdl | sg13_lv_nmos MN7 above MN5, w=3.6u l=130n ng=4, gate on the inverted ENB |
+| 4 | vddmin_t4.cdl | sg13_lv_pmos MP7 (w=1u) passes VBIAS to MN5's gate, sg13_lv_nmos MN8 (w=500n) pulls it low |
+| switch-based | vddmin_sw.cdl | output switch MP6 only |
+
+## Bias point and thresholds
+
+Every threshold is PSP's own vth at the device's operating point, read with ngspice. The expressions take
+V_T from MN5 of zarcol_pfbuf_t3_1, because V_BIAS - V_T is MN5's overdrive, the drain-source voltage that
+MN5 needs to stay a current source. |V_TP| is that of topology 2's own switch at its own bias, because it is
+the source-gate voltage that this switch needs. I_BIAS R_P is each topology-3 switch's own drain-source drop.
+Note that the model gives the 1 um MN5 a threshold of 0.256 V at typical, well under the 0.46 V that the
+architecture's first probe gave for a 1/0.13 um device (Minimum-supply study section), and that V_BIAS is
+0.53 to 0.55 V against the paper's assumed 0.8 V. The paper's expressions also take the
+input device's Vgs as V_BIAS, while MN2 needs 0.67 to 0.70 V.
+
+| zarcol_pfbuf_t3_1, A low, enabled | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
+|---|---|---|---|
+| V_BIAS (V) | 0.544 | 0.551 | 0.526 |
+| I_BIAS, tail current (uA) | 48.32 | 33.88 | 67.06 |
+| V_T of MN5, PSP vth (V) | 0.256 | 0.231 | 0.247 |
+| MN5 Vgs - V_T (V) | 0.288 | 0.320 | 0.279 |
+| MN5 Vds (V) | 0.459 | 0.364 | 0.563 |
+| MN5 vdss (V) | 0.257 | 0.300 | 0.238 |
+| MN2 Vgs (V) | 0.691 | 0.670 | 0.703 |
+| \|V_TP\| of MP6, PSP vth (V) | 0.492 | 0.502 | 0.469 |
+| R_N of MN7, Vds / Id (kohm) | 1.04 | 1.36 | 0.81 |
+| \|V_TP\| of topology 2's MP7, PSP vth (V) | 0.534 | 0.520 | 0.529 |
+| topology 2's MP7 Vsd (V) | 0.365 | 0.371 | 0.355 |
+| topology 4's MP7 Vsg (V) | 0.544 | 0.551 | 0.526 |
+| \|V_TP\| of topology 4's MP7, PSP vth (V) | 0.529 | 0.514 | 0.525 |
+
+The second method takes the gate voltage at which the drain current of the same device, alone, reaches
+100 nA W/L at the same Vds and Vsb. The study fails unless the ratio of PSP's value to it lies within
+1/sqrt(2) to sqrt(2). With the ratios found (1.244 and 1.008), a factor of 2 in either value would give 0.50
+to 0.62 or 2.02 to 2.49, and a sign error a negative ratio, all outside that band. Before the sweep is used,
+the lone device must reproduce the buffer's vth within 1 mV. For the 1 um MN5, PSP's vth is 50 mV above the
+constant-current value.
+
+| device at typ_1p20V_25C | \|Vds\| (V) | Vsb, reverse (V) | PSP vth (V) | criterion current | constant-current V_T (V) | ratio |
+|---|---|---|---|---|---|---|
+| t3_nmos MN5 | 0.459 | 0.000 | 0.2560 | 360 nA | 0.2058 | 1.244 |
+| t2 MP7 | 0.365 | 0.835 | 0.5343 | 2769 nA | 0.5300 | 1.008 |
+
+Each ratio lies inside 0.707 to 1.414.
+
+The tail switches of topologies 2 and 3 at their own bias points give these figures.
+
+| topology | corner | I_BIAS (uA) | switch \|Vgs\| (V) | switch \|V_T\| (V) | I_BIAS R, switch \|Vds\| (mV) | R (kohm) |
+|---|---|---|---|---|---|---|
+| topology 2, PMOS below MN5 | typ_1p20V_25C | 0.04 | 0.365 | 0.534 | 365.4 | 9659.58 |
+| topology 2, PMOS below MN5 | slow_1p08V_125C | 0.16 | 0.371 | 0.520 | 370.7 | 2365.89 |
+| topology 2, PMOS below MN5 | fast_1p32V_m40C | 0.02 | 0.355 | 0.529 | 355.2 | 22867.50 |
+| topology 3, PMOS 3.6 um, body VDD (paper) | typ_1p20V_25C | 18.15 | 0.599 | 0.500 | 543.6 | 29.95 |
+| topology 3, PMOS 3.6 um, body VDD (paper) | slow_1p08V_125C | 7.91 | 0.541 | 0.494 | 504.7 | 63.77 |
+| topology 3, PMOS 3.6 um, body VDD (paper) | fast_1p32V_m40C | 46.82 | 0.656 | 0.487 | 534.2 | 11.41 |
+| topology 3, PMOS 14.4 um, body VDD | typ_1p20V_25C | 31.19 | 0.555 | 0.509 | 444.1 | 14.24 |
+| topology 3, PMOS 14.4 um, body VDD | slow_1p08V_125C | 14.19 | 0.501 | 0.502 | 430.9 | 30.38 |
+| topology 3, PMOS 14.4 um, body VDD | fast_1p32V_m40C | 66.19 | 0.618 | 0.511 | 111.5 | 1.68 |
+| topology 3, PMOS 3.6 um, body at source | typ_1p20V_25C | 28.88 | 0.562 | 0.423 | 462.6 | 16.02 |
+| topology 3, PMOS 3.6 um, body at source | slow_1p08V_125C | 13.27 | 0.506 | 0.423 | 441.2 | 33.24 |
+| topology 3, PMOS 3.6 um, body at source | fast_1p32V_m40C | 63.78 | 0.623 | 0.408 | 252.0 | 3.95 |
+| topology 3, PMOS 14.4 um, body at source | typ_1p20V_25C | 46.83 | 0.513 | 0.433 | 162.4 | 3.47 |
+| topology 3, PMOS 14.4 um, body at source | slow_1p08V_125C | 23.89 | 0.455 | 0.427 | 316.2 | 13.24 |
+| topology 3, PMOS 14.4 um, body at source | fast_1p32V_m40C | 67.40 | 0.616 | 0.414 | 30.9 | 0.46 |
+| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1) | typ_1p20V_25C | 48.32 | 0.741 | 0.506 | 50.1 | 1.04 |
+| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1) | slow_1p08V_125C | 33.88 | 0.716 | 0.507 | 46.2 | 1.36 |
+| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1) | fast_1p32V_m40C | 67.06 | 0.757 | 0.481 | 54.2 | 0.81 |
+
+## Minimum supply
+
+The expression's value fits when it is at most the corner's own supply. The sweep gives the lowest supply from
+which every point up to the corner's own supply meets the swing row (300 to 500 mV), bus2_high (at most 50 mV
+below VDD) and bus2_low (300 to 500 mV below VDD), with the bias cell on the swept supply. A topology that
+misses at the corner's own supply does not fit there. The limits named after each sweep value are those that
+the next point down misses.
+
+| topology | typ_1p20V_25C expression (V) | typ_1p20V_25C sweep (V) | slow_1p08V_125C expression (V) | slow_1p08V_125C sweep (V) | fast_1p32V_m40C expression (V) | fast_1p32V_m40C sweep (V) |
+|---|---|---|---|---|---|---|
+| topology 1, loads on ENB | 0.832 fits | 0.91 fits, below it swing > 500, low_drop > 500 | 0.872 fits | 1.03 fits, below it swing > 500, low_drop > 500 | 0.805 fits | 0.80 fits, below it swing > 500, low_drop > 500 |
+| topology 2, PMOS below MN5 | 1.366 does not fit | does not fit, swing < 300, low_drop < 300 at 1.20 | 1.392 does not fit | does not fit, swing < 300, low_drop < 300 at 1.08 | 1.334 does not fit | does not fit, swing < 300, low_drop < 300 at 1.32 |
+| topology 3, PMOS 3.6 um, body VDD (paper) | 1.375 does not fit | does not fit, swing < 300, low_drop < 300 at 1.20 | 1.376 does not fit | does not fit, swing < 300, low_drop < 300 at 1.08 | 1.339 does not fit | does not fit, swing < 300, low_drop < 300 at 1.32 |
+| topology 3, PMOS 14.4 um, body VDD | 1.276 does not fit | does not fit, swing < 300, low_drop < 300 at 1.20 | 1.302 does not fit | does not fit, swing < 300, low_drop < 300 at 1.08 | 0.917 fits | 1.26 fits, below it swing < 300, low_drop < 300 |
+| topology 3, PMOS 3.6 um, body at source | 1.294 does not fit | does not fit, swing < 300, low_drop < 300 at 1.20 | 1.313 does not fit | does not fit, swing < 300, low_drop < 300 at 1.08 | 1.057 fits | 1.29 fits, below it swing < 300, low_drop < 300 |
+| topology 3, PMOS 14.4 um, body at source | 0.994 fits | 1.17 fits, below it swing < 300, low_drop < 300 | 1.188 does not fit | does not fit, swing < 300, low_drop < 300 at 1.08 | 0.836 fits | 1.15 fits, below it swing < 300, low_drop < 300 |
+| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1) | 0.882 fits | 0.89 fits, below it swing > 500, low_drop > 500 | 0.918 fits | 1.00 fits, below it swing > 500, low_drop > 500 | 0.859 fits | 0.77 fits, below it swing > 500, low_drop > 500 |
+| topology 4, VBIAS pass and pull-down | 0.832 fits | 0.91 fits, below it swing > 500, low_drop > 500 | 0.872 fits | 1.03 fits, below it swing > 500, low_drop > 500 | 0.805 fits | 0.80 fits, below it swing > 500, low_drop > 500 |
+| switch-based buffer | 0.832 fits | 0.91 fits, below it swing > 500, low_drop > 500 | 0.872 fits | 1.03 fits, below it swing > 500, low_drop > 500 | 0.805 fits | 0.80 fits, below it swing > 500, low_drop > 500 |
+
+For topologies 1 and 4, the switch-based buffer and the NMOS-switch topology 3, the swing rises as the supply
+drops, and the sweep ends where it passes 500 mV, not where MN5 runs out of headroom. At slow the sweep
+minimum (1.00 V for the cell) lies 80 to 160 mV above the expression, and at fast it lies below it. The
+levels at each corner's own supply are these, with the tail current of the buffer with A low.
+
+| topology: swing / high drop / low drop (mV) / tail (uA) | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
+|---|---|---|---|
+| topology 1, loads on ENB | 362.9 / 0.4 / 363.3 / 48.9 | 454.4 / 0.1 / 454.5 / 34.3 | 349.8 / 0.4 / 350.2 / 67.8 |
+| topology 2, PMOS below MN5 | 0.1 / 0.1 / 0.2 / 0.0 | 0.6 / 0.7 / 1.3 / 0.2 | 0.0 / 0.0 / 0.1 / 0.0 |
+| topology 3, PMOS 3.6 um, body VDD (paper) | 91.5 / 19.2 / 110.7 / 18.2 | 48.7 / 20.9 / 69.6 / 7.9 | 217.8 / 5.7 / 223.6 / 46.8 |
+| topology 3, PMOS 14.4 um, body VDD | 196.0 / 7.0 / 203.0 / 31.2 | 115.0 / 16.5 / 131.5 / 14.2 | 338.7 / 0.5 / 339.2 / 66.2 |
+| topology 3, PMOS 3.6 um, body at source | 176.4 / 9.2 / 185.6 / 28.9 | 104.1 / 18.0 / 122.0 / 13.3 | 322.8 / 0.8 / 323.6 / 63.8 |
+| topology 3, PMOS 14.4 um, body at source | 340.2 / 0.6 / 340.8 / 46.8 | 243.1 / 4.0 / 247.1 / 23.9 | 346.9 / 0.4 / 347.3 / 67.4 |
+| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1) | 356.3 / 0.4 / 356.7 / 48.3 | 439.2 / 0.1 / 439.3 / 33.9 | 344.6 / 0.5 / 345.0 / 67.1 |
+| topology 4, VBIAS pass and pull-down | 362.9 / 0.4 / 363.3 / 48.9 | 454.4 / 0.1 / 454.5 / 34.3 | 349.8 / 0.4 / 350.2 / 67.8 |
+| switch-based buffer | 362.9 / 0.4 / 363.3 / 48.9 | 454.4 / 0.1 / 454.5 / 34.3 | 349.8 / 0.4 / 350.2 / 67.8 |
+
+## Topologies that do not fit 1.2 V
+
+The study ends with this list. The expression and the sweep agree on every verdict.
+
+- typ_1p20V_25C (1.20 V): sweep t2, t3_pvdd, t3_pvdd_x4, t3_psrc; expression t2, t3_pvdd, t3_pvdd_x4, t3_psrc
+- slow_1p08V_125C (1.08 V): sweep t2, t3_pvdd, t3_pvdd_x4, t3_psrc, t3_psrc_x4; expression t2, t3_pvdd, t3_pvdd_x4, t3_psrc, t3_psrc_x4
+- fast_1p32V_m40C (1.32 V): sweep t2, t3_pvdd; expression t2, t3_pvdd
+
+## Load and bias candidates
+
+Each candidate is one bias cell driving a buffer with A high and one with A low. The tail is the supply current
+of the buffer with A low. The mismatch samples use the kit's mos_*_mismatch and res_*_mismatch libraries with
+`.option seed=N` for N from 1 to 30. The replica-load bias (vddmin_replica_bias.cdl) sets VBIAS on a diode that
+a PMOS feeds, and a five-transistor OTA moves that current until the drain of a half-size replica of the
+buffer's low side sits on a reference 4/14 of VDD below VDD, taken from 14 equal rppd segments.
+
+| candidate | corner | swing (mV) | swing over 30 samples (mV) | sigma (mV) | margin to 300 mV | margin to 500 mV | tail (uA) | tail over 30 samples (uA) | bias cell supply (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| rppd mirror, loads 2.08 um | typ_1p20V_25C | 400.5 | 378.1 to 423.2 | 11.9 | +78.1 | +76.8 | 48.29 | 46.56 to 49.70 | 49.32 |
+| rppd mirror, loads 2.08 um | slow_1p08V_125C | 550.1 | 496.2 to 620.7 | 32.8 | +196.2 | -120.7 | 33.73 | 32.77 to 34.37 | 35.59 |
+| rppd mirror, loads 2.08 um | fast_1p32V_m40C | 380.5 | 361.0 to 398.9 | 10.0 | +61.0 | +101.1 | 67.03 | 64.46 to 69.17 | 66.50 |
+| rppd mirror, loads 2.26 um (cell) | typ_1p20V_25C | 356.3 | 331.5 to 378.4 | 11.3 | +31.5 | +121.6 | 48.32 | 45.99 to 50.32 | 49.32 |
+| rppd mirror, loads 2.26 um (cell) | slow_1p08V_125C | 439.2 | 400.7 to 476.8 | 19.3 | +100.7 | +23.2 | 33.88 | 32.53 to 35.01 | 35.59 |
+| rppd mirror, loads 2.26 um (cell) | fast_1p32V_m40C | 344.6 | 321.7 to 364.7 | 10.2 | +21.7 | +135.3 | 67.06 | 63.58 to 70.09 | 66.50 |
+| rppd mirror, loads 2.32 um | typ_1p20V_25C | 344.0 | 329.2 to 363.9 | 8.1 | +29.2 | +136.1 | 48.32 | 46.80 to 50.42 | 49.32 |
+| rppd mirror, loads 2.32 um | slow_1p08V_125C | 416.0 | 395.7 to 449.0 | 12.5 | +95.7 | +51.0 | 33.90 | 33.05 to 35.15 | 35.59 |
+| rppd mirror, loads 2.32 um | fast_1p32V_m40C | 334.1 | 320.0 to 351.9 | 7.4 | +20.0 | +148.1 | 67.07 | 64.74 to 70.18 | 66.50 |
+| replica-load bias, loads 2.26 um (cell) | typ_1p20V_25C | 341.4 | 314.7 to 377.3 | 13.8 | +14.7 | +122.7 | 46.94 | 44.30 to 50.15 | 53.09 |
+| replica-load bias, loads 2.26 um (cell) | slow_1p08V_125C | 304.8 | 280.8 to 336.9 | 12.6 | -19.2 | +163.1 | 27.81 | 26.33 to 29.56 | 35.03 |
+| replica-load bias, loads 2.26 um (cell) | fast_1p32V_m40C | 377.3 | 349.3 to 414.2 | 14.3 | +49.3 | +85.8 | 71.77 | 67.73 to 76.79 | 77.11 |
+
+| candidate | worst corner | least window margin (mV) | at least 20 mV | tail at fast, nominal / largest sample (uA) | nominal at most 70 uA |
+|---|---|---|---|---|---|
+| rppd mirror, loads 2.08 um | slow_1p08V_125C | -120.7 | no | 67.03 / 69.17 | yes |
+| rppd mirror, loads 2.26 um (cell) | fast_1p32V_m40C | +21.7 | yes | 67.06 / 70.09 | yes |
+| rppd mirror, loads 2.32 um | fast_1p32V_m40C | +20.0 | yes | 67.07 / 70.18 | yes |
+| replica-load bias, loads 2.26 um (cell) | slow_1p08V_125C | -19.2 | no | 71.77 / 76.79 | no |
+
+The supply currents, delays and enable times that the study prints for each topology at typ_1p20V_25C are
+set beside the paper's Table 1 in the report on the paper's claims.
+
+## Not covered
+
+- Extracted netlists. Every figure comes from the schematic CDLs.
+- The stability and start-up of the replica-load bias loop, which the study runs in DC only.
+- Two buffers on one bus node, and the sf and fs process corners.
+- Mismatch in the supply sweep, which runs at the nominal models only.
