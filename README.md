@@ -31,8 +31,9 @@ to point elsewhere. The pinned packages are PDKMaster, c4m-flexcell, c4m-pdk-ihp
 and pytest with their dependencies.
 
 `.ci/run` is the CI job. It installs the Debian packages it needs, builds the environment, the
-layouts and the LEF views, and calls `make test` under a 60-minute limit that fails the run. Each
-stage's wall time and CPU time are written to build/stages.txt and printed at the end.
+layouts and the LEF views, runs the minimum-supply study (`make vddmin`), and calls `make test` under
+a 60-minute limit that fails the run. Each stage's wall time and CPU time are written to
+build/stages.txt and printed at the end.
 
 ## Sign-off
 
@@ -54,6 +55,7 @@ built yet. No release is cut while signoff/pending holds a row.
 | spec | template.toml, the row template measured from the kit by tools/measure_template.py |
 | views/lef | LEF written by Magic from the built GDS |
 | benches | ngspice decks behind the specification's rows |
+| studies/vddmin | the minimum-supply study of the buffer topologies, bias schemes and loads (`make vddmin`) |
 | studies/review | schematic probes behind the design review table (`.venv/bin/python studies/review/probes.py --help`) |
 | signoff | sign-off configurations, locked limits and the pending list |
 | tests | pytest, with inputs in tests/cases and planted faults in tests/faults |
