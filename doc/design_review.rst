@@ -1,10 +1,11 @@
 Design review
 =============
 
-This table follows every finding of the design review of the architecture (R1 to R15) and every
-case of the second review of the plan (S1 to S3). For each it gives the severity, what the project
-did about it, and the test, sign-off item or run that covers it. Where the part concerned is not
-built yet, the finding waits under the ``brief:`` row of signoff/pending that is named.
+This table follows every finding of the design review of the architecture (R1 to R15), every
+case of the second review of the plan (S1 to S3) and the findings of that review (R16 to R19). For
+each it gives the severity, what the project did about it, and the test, sign-off item or run that
+covers it. Where the part concerned is not built yet, the finding waits under the ``brief:`` row of
+signoff/pending that is named.
 
 .. list-table::
    :header-rows: 1
@@ -144,3 +145,23 @@ built yet, the finding waits under the ``brief:`` row of signoff/pending that is
        measured time before the characteriser is written, and a re-simulation of fixed points in
        CI against the committed Liberty is one way to keep CI inside 60 minutes.
      - ``brief:budget:characterisation``
+   * - R16
+     - high
+     - A transient step that grows with the input slew moves the delays of a kit inverter by a
+       factor of two to six at the largest slew.
+     - Every transient bench runs with a fixed 20 ps maximum step. benches/pfbuf_tran.sp sets it
+       at every point. The characteriser and its step tests against a 2 ps run are not built yet.
+     - benches/pfbuf_tran.sp; ``brief:views:liberty``.
+   * - R17
+     - medium
+     - The characterisation budget undercounted the points of the ten cells.
+     - Points are to be counted per cell from its arc list, with both edges and outputs from one
+       transient. The characteriser is not built yet.
+     - ``brief:views:liberty``; ``brief:budget:characterisation``.
+   * - R18
+     - high
+     - The routed check needs every row cell in the block, so the cells drawn after the slice would
+       stop every release.
+     - The slice will hold one dont_touch spare of each later cell, listed under ``[[allow]]``.
+       Not built yet.
+     - ``brief:block:column8``
