@@ -20,14 +20,21 @@ signoff/pending that is named.
      - high
      - A plain rppd mirror with a fixed PMOS load sized to about 400 mV at typical was expected to
        leave the 300 to 500 mV swing window at the fast and slow corners.
-     - The case did not hold for the sizes chosen. The bias stays a plain rppd mirror, and the
-       PMOS loads (2.26 um / 1 um) are sized for about 356 mV at typical. The tail current falls by
-       30% at the slow corner while the loads' resistance rises, so the two partly cancel. The
-       extracted netlists gave 356, 439 and 345 mV at typical, slow and fast. The slow corner sits
-       24% above typical because the loads come close to saturation there.
-     - Spec row swing at the three corners on the extracted netlist (signoff/zarcol.toml). The
-       full sweep of loads and bias schemes and the 30-sample margins wait under
-       ``brief:study:vddmin`` and ``brief:bench:bus2``.
+     - The case holds for a 400 mV load and not for the chosen one. In the minimum-supply study a
+       2.08 um load (400 mV at typical) reached 620.7 mV at the slow corner over 30 samples. The
+       tail current falls by 30% at the slow corner while the loads' resistance rises, and the
+       loads run close to saturation there, so the tail's mismatch spreads the swing most at that
+       corner. A replica-load bias held the swing only by moving the tail from 27.8 uA at slow to
+       71.8 uA at fast, outside the ibias row and R14's target, so the bias stays a plain mirror.
+       The loads were widened from 2.26 um to 2.30 um, because on the extracted two-buffer bus the
+       2.26 um load left only 12.5 mV to the 500 mV edge at slow over 30 samples. With 2.30 um the
+       least margin over 30 samples is 22.6 mV (fast, 300 mV edge) and 28.4 mV at slow, as the
+       report on the buffer benches gives with its runs. The
+       locked bus2 rows sample the typical corner only, so signoff/zarcol.toml adds the rows
+       bus2_high_slow_fast and bus2_low_slow_fast with 30 samples at the other two corners.
+     - studies/vddmin (``make vddmin``, in CI) prints the swing of each candidate at each corner
+       with its 30-sample margins. Spec rows swing, bus2_high, bus2_low, bus2_high_slow_fast and
+       bus2_low_slow_fast on the extracted netlists.
    * - R2
      - high
      - ORFS synthesis ends with ``check -assert``, which refuses eight buffer outputs on one bus bit.
@@ -83,8 +90,13 @@ signoff/pending that is named.
    * - R10
      - medium
      - A sleep-variant fault named two rows while a fault entry names one.
-     - One entry for each bus2 row that the schematic trial breaks. Not built yet.
-     - ``brief:fault:pfbuf_sleep``
+     - tests/faults/pfbuf_sleep.patch turns the buffer into the sleep-transistor variant in its CDL
+       and layout source. At schematic level and on the extracted netlist it broke bus2_high at
+       every corner and bus2_low at the slow corner only, so it has one entry for each of
+       bus2_high, bus2_low, bus2_high_slow_fast and bus2_low_slow_fast. The entry on bus2_low is
+       not caught, because that locked row samples the typical corner only, and it stands in
+       signoff/pending as a miss.
+     - The faults check of ``signoff run signoff/zarcol.toml``.
    * - R11
      - medium
      - A fault built with plain ``make`` would redo the characterisation.
@@ -106,17 +118,22 @@ signoff/pending that is named.
      - A supply-referred rppd current could reach 67 uA at the fast corner, close to the 75 uA
        idd_on limit.
      - zarcol_pfbias is sized for 48.3 uA at typical. The extracted netlists gave 67.1 uA at
-       fast_1p32V_m40C, 2.9 uA under the 70 uA target and 7.9 uA under the idd_on limit.
-     - Spec rows ibias and idd_on at fast_1p32V_m40C on the extracted netlist.
+       fast_1p32V_m40C, 2.9 uA under the 70 uA target and 7.9 uA under the idd_on limit. Over 30
+       schematic samples in the minimum-supply study the largest tail at fast was 70.1 uA.
+     - Spec rows ibias and idd_on at fast_1p32V_m40C on the extracted netlist; the candidates table
+       of studies/vddmin.
    * - R15
      - medium
      - A PMOS tail switch with its body at VDD carries under 20 uA at typical.
-     - The tail switch is an NMOS driven by the inverted ENB and placed above the current source.
-       A schematic probe at typical with a PMOS switch of the same size in its place gave 0.60 V
-       source-gate, 19.1 uA and a low level only 117 mV below VDD, against 48.5 uA and 359 mV with
-       the NMOS switch. The reason is written in the header of zarcol_pfbuf_t3_1.cdl.
-     - Spec rows idd_on and swing at slow_1p08V_125C. The supply sweep waits under
-       ``brief:study:vddmin``.
+     - The case holds. In the minimum-supply study the paper's 3.6 um PMOS switch with its body at
+       VDD carried 18.2 uA at typical and gave a 91.5 mV swing. Four times wider it gave 196 mV,
+       and with its body on its own source (a separate NWell) the 14.4 um switch still fell to
+       243 mV at slow. Topology 2 does not work at any corner. The tail switch stays an NMOS driven
+       by the inverted ENB above the current source, which drops 46 to 54 mV, and its sweep meets
+       every level down to 0.89, 1.00 and 0.77 V at typical, slow and fast. The reason is written
+       in the header of zarcol_pfbuf_t3_1.cdl.
+     - studies/vddmin supply sweep and not-fit list; spec rows idd_on and swing at
+       slow_1p08V_125C.
    * - S1
      - high
      - With OE_B high every buffer is disabled and nothing holds the bus. Only leakage pulls it
@@ -165,3 +182,13 @@ signoff/pending that is named.
      - The slice will hold one dont_touch spare of each later cell, listed under ``[[allow]]``.
        Not built yet.
      - ``brief:block:column8``
+   * - R19
+     - medium
+     - A ripple row below C (swing/2) (1/t_rise + 1/t_fall) could not be met together with tpd.
+     - Row idd_ripple is at most 40 uA. benches/pfbuf_tran.sp measured 54.8, 39.9 and 69.3 uA at
+       typical, slow and fast on the extracted cell, against a bound of about 15 uA at typical. Both
+       current extremes fall on the edges of A, which couple into the supply through the input
+       pair's gates, so the ripple is not C dVz/dt alone. The row stands in signoff/pending as an
+       unmet stretch figure.
+     - tests/test_pfbuf_tran.py checks the measured ripple against the bound and against
+       C (max dVz/dt + max -dVz/dt) from the same run.

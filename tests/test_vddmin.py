@@ -263,6 +263,17 @@ def test_topology_with_a_changed_core_device_fails():
         decks.check_core_sizes([wrong])
 
 
+def test_cell_candidates_name_the_cell_loads():
+    decks.check_cell_loads()
+
+
+def test_cell_candidate_with_another_load_width_fails():
+    print("a candidate that says 2.26 um on the cell's own netlist must fail")
+    wrong = decks.Candidate("wrong", "zarcol_pfbuf_t3_1", "2.26u", "zarcol_pfbias", "wrong width")
+    with pytest.raises(analysis.StudyError, match="MP3"):
+        decks.check_cell_loads([wrong])
+
+
 def test_load_variant_changes_only_the_loads():
     text = decks.load_variant(decks.CELL.read_text(), "load_test", "2.08u")
     loads = [line for line in text.splitlines() if "w=2.08u" in line and not line.startswith("*")]

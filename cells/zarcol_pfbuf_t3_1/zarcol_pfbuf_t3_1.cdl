@@ -1,19 +1,22 @@
 * zarcol_pfbuf_t3_1 PFSCL tristate buffer, topology 3
 *
 * The tail switch MN7 is an NMOS driven by en, the inverted ENB, and sits above MN5, because the
-* paper's PMOS switch with its body at VDD does not fit 1.2 V. A schematic probe in ngspice 45 at
-* typ_1p20V_25C (tt, res typ), biased by zarcol_pfbias with A low and 50 fF on Z, replaced MN7 by an
-* sg13_lv_pmos of the same size (w=3.6u l=130n ng=3, gate ENB at 0 V, body VDD). That switch saw
-* 0.60 V source-gate with its source 0.60 V below its body, carried 19.1 uA and put the low level
-* of Z only 117 mV below VDD. The NMOS switch in the same run carried 48.5 uA, with the low level
-* 359 mV below VDD.
+* paper's PMOS switch does not fit 1.2 V. In the minimum-supply study a 3.6 um sg13_lv_pmos switch
+* with its body at VDD gave a swing of 91.5 mV at typ_1p20V_25C, and even a 14.4 um one with its
+* body on its own source fell to 243 mV at slow_1p08V_125C, while this switch drops 46 to 54 mV.
+*
+* The bias stays the plain rppd mirror of zarcol_pfbias. A replica-load bias holds the swing only by
+* moving the tail current as far as the load resistance spreads (5.1 to 13.0 kohm over the corners),
+* which took it below the 30 uA ibias limit at the slow corner. The loads are 2.30 um wide, because
+* that width gave the largest least margin to the 300 and 500 mV edges of bus2 over 30 samples of
+* the extracted cell at the three corners.
 
 .SUBCKT zarcol_pfbuf_t3_1 A ENB Z VBIAS VDD VSS
 *.PININFO A:I ENB:I Z:O VBIAS:I VDD:B VSS:B
 MN1 nx A tail VSS sg13_lv_nmos m=1 w=2.4u l=130n ng=3
 MN2 q nx tail VSS sg13_lv_nmos m=1 w=2.4u l=130n ng=3
-MP3 nx VSS VDD VDD sg13_lv_pmos m=1 w=2.26u l=1u ng=2
-MP4 q VSS VDD VDD sg13_lv_pmos m=1 w=2.26u l=1u ng=2
+MP3 nx VSS VDD VDD sg13_lv_pmos m=1 w=2.30u l=1u ng=2
+MP4 q VSS VDD VDD sg13_lv_pmos m=1 w=2.30u l=1u ng=2
 MN7 tail en src VSS sg13_lv_nmos m=1 w=3.6u l=130n ng=4
 MN5 src VBIAS VSS VSS sg13_lv_nmos m=1 w=3.6u l=1u ng=4
 MP6 Z ENB q VDD sg13_lv_pmos m=1 w=2u l=130n ng=2

@@ -54,10 +54,11 @@ class Candidate:
 
 CANDIDATES = [
     Candidate("mirror_2p08", "vddmin_load_2p08", "2.08u", "zarcol_pfbias", "rppd mirror, loads 2.08 um"),
-    Candidate("mirror_2p26", "zarcol_pfbuf_t3_1", "2.26u", "zarcol_pfbias", "rppd mirror, loads 2.26 um (cell)"),
+    Candidate("mirror_2p26", "vddmin_load_2p26", "2.26u", "zarcol_pfbias", "rppd mirror, loads 2.26 um"),
+    Candidate("mirror_2p30", "zarcol_pfbuf_t3_1", "2.30u", "zarcol_pfbias", "rppd mirror, loads 2.30 um (cell)"),
     Candidate("mirror_2p32", "vddmin_load_2p32", "2.32u", "zarcol_pfbias", "rppd mirror, loads 2.32 um"),
-    Candidate("replica_2p26", "zarcol_pfbuf_t3_1", "2.26u", "vddmin_replica_bias",
-              "replica-load bias, loads 2.26 um (cell)"),
+    Candidate("replica_2p30", "zarcol_pfbuf_t3_1", "2.30u", "vddmin_replica_bias",
+              "replica-load bias, loads 2.30 um (cell)"),
 ]
 
 
@@ -98,6 +99,19 @@ def check_core_sizes(topologies=TOPOLOGIES, reference_path=CELL):
             mine, theirs = cell.device(name), reference.device(name)
             if (mine.model, mine.w, mine.l, mine.ng, mine.m) != (theirs.model, theirs.w, theirs.l, theirs.ng, theirs.m):
                 raise StudyError(f"{topology.cell} {name} differs from zarcol_pfbuf_t3_1")
+
+
+def check_cell_loads(candidates=CANDIDATES, reference_path=CELL):
+    """Candidates that use the cell itself name its own load width."""
+    reference = cdl.read_cell(reference_path)
+    for candidate in candidates:
+        if candidate.cell != "zarcol_pfbuf_t3_1":
+            continue
+        stated = float(candidate.load_width.rstrip("u"))
+        for name in ("MP3", "MP4"):
+            if abs(reference.device(name).w - stated) > 1e-9:
+                raise StudyError(f"{candidate.key} names loads of {candidate.load_width}, but {name} of "
+                                 f"zarcol_pfbuf_t3_1 is {reference.device(name).w:g} um wide")
 
 
 def subcircuit_files():

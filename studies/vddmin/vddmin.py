@@ -374,6 +374,7 @@ def main(argv=None):
     try:
         # check the netlists and read the limits
         decks.check_core_sizes()
+        decks.check_cell_loads()
         limits = analysis.read_limits()
 
         # run every deck, then the threshold cross-check

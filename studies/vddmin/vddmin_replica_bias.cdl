@@ -3,7 +3,7 @@
 * VBIAS is the gate of the diode MND, which carries an eighth of a buffer tail and whose current MPO
 * sets. The OTA (MNA, MNB, MPA, MPB, MNT) moves that current until the drain of a half-size replica of
 * one buffer's low side (MPR, MNR2, MNR7, MNR5) sits on vref, so the drop across the replica load, and
-* with it the swing, is held instead of the tail current. MPR keeps the 1.13 um finger width of MP4.
+* with it the swing, is held instead of the tail current. MPR keeps the 1.15 um finger width of MP4.
 * An earlier version with a quarter-size replica (MPR one 565 nm finger), run in ngspice 45 at
 * typ_1p20V_25C, held its replica drop at 349 mV while the buffer's own load dropped 390 mV. MNR2
 * keeps MN2's 0.8 um fingers. vref comes from 14 equal rppd segments, 4 above it and 10 below, so it lies 4/14 of
@@ -26,7 +26,7 @@ XR11 bot6 bot7 VSS rppd w=500n l=8.46u b=0 ps=180n
 XR12 bot7 bot8 VSS rppd w=500n l=8.46u b=0 ps=180n
 XR13 bot8 bot9 VSS rppd w=500n l=8.46u b=0 ps=180n
 XR14 bot9 VSS VSS rppd w=500n l=8.46u b=0 ps=180n
-MPR rep VSS VDD VDD sg13_lv_pmos m=1 w=1.13u l=1u ng=1
+MPR rep VSS VDD VDD sg13_lv_pmos m=1 w=1.15u l=1u ng=1
 MNR2 rep VDD rt VSS sg13_lv_nmos m=1 w=1.6u l=130n ng=2
 MNR7 rt VDD rs VSS sg13_lv_nmos m=1 w=1.8u l=130n ng=2
 MNR5 rs VBIAS VSS VSS sg13_lv_nmos m=1 w=1.8u l=1u ng=2

@@ -7,8 +7,8 @@
 *.PININFO A:I ENB:I Z:O VBIAS:I VDD:B VSS:B
 MN1 nx A tail VSS sg13_lv_nmos m=1 w=2.4u l=130n ng=3
 MN2 q nx tail VSS sg13_lv_nmos m=1 w=2.4u l=130n ng=3
-MP3 nx VSS VDD VDD sg13_lv_pmos m=1 w=2.26u l=1u ng=2
-MP4 q VSS VDD VDD sg13_lv_pmos m=1 w=2.26u l=1u ng=2
+MP3 nx VSS VDD VDD sg13_lv_pmos m=1 w=2.30u l=1u ng=2
+MP4 q VSS VDD VDD sg13_lv_pmos m=1 w=2.30u l=1u ng=2
 MN5 tail VBIAS VSS VSS sg13_lv_nmos m=1 w=3.6u l=1u ng=4
 MP6 Z ENB q VDD sg13_lv_pmos m=1 w=2u l=130n ng=2
 .ENDS
