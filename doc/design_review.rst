@@ -24,8 +24,8 @@ signoff/pending that is named.
        2.08 um load (400 mV at typical) reached 620.7 mV at the slow corner over 30 samples. The
        tail current falls by 30% at the slow corner while the loads' resistance rises, and the
        loads run close to saturation there, so the tail's mismatch spreads the swing most at that
-       corner. A replica-load bias held the swing only by moving the tail from 27.8 uA at slow to
-       71.8 uA at fast, outside the ibias row and R14's target, so the bias stays a plain mirror.
+       corner. A replica-load bias held the swing only by moving the tail from 28.3 uA at slow to
+       72.9 uA at fast, outside the ibias row and R14's target, so the bias stays a plain mirror.
        The loads were widened from 2.26 um to 2.30 um, because on the extracted two-buffer bus the
        2.26 um load left only 12.5 mV to the 500 mV edge at slow over 30 samples. With 2.30 um the
        least margin over 30 samples is 22.6 mV (fast, 300 mV edge) and 28.4 mV at slow, as the
@@ -119,18 +119,18 @@ signoff/pending that is named.
        idd_on limit.
      - zarcol_pfbias is sized for 48.3 uA at typical. The extracted netlists gave 67.1 uA at
        fast_1p32V_m40C, 2.9 uA under the 70 uA target and 7.9 uA under the idd_on limit. Over 30
-       schematic samples in the minimum-supply study the largest tail at fast was 70.1 uA.
+       schematic samples in the minimum-supply study the largest tail at fast was 70.2 uA.
      - Spec rows ibias and idd_on at fast_1p32V_m40C on the extracted netlist; the candidates table
        of studies/vddmin.
    * - R15
      - medium
      - A PMOS tail switch with its body at VDD carries under 20 uA at typical.
      - The case holds. In the minimum-supply study the paper's 3.6 um PMOS switch with its body at
-       VDD carried 18.2 uA at typical and gave a 91.5 mV swing. Four times wider it gave 196 mV,
+       VDD carried 18.2 uA at typical and gave an 89.4 mV swing. Four times wider it gave 192 mV,
        and with its body on its own source (a separate NWell) the 14.4 um switch still fell to
-       243 mV at slow. Topology 2 does not work at any corner. The tail switch stays an NMOS driven
-       by the inverted ENB above the current source, which drops 46 to 54 mV, and its sweep meets
-       every level down to 0.89, 1.00 and 0.77 V at typical, slow and fast. The reason is written
+       238 mV at slow. Topology 2 does not work at any corner. The tail switch stays an NMOS driven
+       by the inverted ENB above the current source, which drops 47 to 54 mV, and its sweep meets
+       every level down to 0.87, 0.98 and 0.75 V at typical, slow and fast. The reason is written
        in the header of zarcol_pfbuf_t3_1.cdl.
      - studies/vddmin supply sweep and not-fit list; spec rows idd_on and swing at
        slow_1p08V_125C.
@@ -166,8 +166,12 @@ signoff/pending that is named.
      - high
      - A transient step that grows with the input slew moves the delays of a kit inverter by a
        factor of two to six at the largest slew.
-     - Every transient bench runs with a fixed 20 ps maximum step. benches/pfbuf_tran.sp sets it
-       at every point. The characteriser and its step tests against a 2 ps run are not built yet.
+     - benches/pfbuf_tran.sp runs every transient with a fixed 20 ps maximum step. With 50 ps
+       input edges, ngspice 45 stopped with "timestep too small" at some source corners and stop
+       times, so the benches use 40 ps edges, and the characteriser will meet the same trap.
+       benches/bus2.sp reads only settled levels and uses a 100 ps step, which gave the same levels
+       as 20 ps over 30 samples at the slow and fast corners. The characteriser and its step tests
+       against a 2 ps run are not built yet.
      - benches/pfbuf_tran.sp; ``brief:views:liberty``.
    * - R17
      - medium

@@ -2,14 +2,14 @@
 *
 * The tail switch MN7 is an NMOS driven by en, the inverted ENB, and sits above MN5, because the
 * paper's PMOS switch does not fit 1.2 V. In the minimum-supply study a 3.6 um sg13_lv_pmos switch
-* with its body at VDD gave a swing of 91.5 mV at typ_1p20V_25C, and even a 14.4 um one with its
-* body on its own source fell to 243 mV at slow_1p08V_125C, while this switch drops 46 to 54 mV.
+* with its body at VDD gave a swing of 89.4 mV at typ_1p20V_25C, and even a 14.4 um one with its
+* body on its own source fell to 238 mV at slow_1p08V_125C, while this switch drops 47 to 54 mV.
 *
 * The bias stays the plain rppd mirror of zarcol_pfbias. A replica-load bias holds the swing only by
-* moving the tail current as far as the load resistance spreads (5.1 to 13.0 kohm over the corners),
+* moving the tail current as far as the load resistance spreads (5.0 to 12.5 kohm over the corners),
 * which took it below the 30 uA ibias limit at the slow corner. The loads are 2.30 um wide, because
-* that width gave the largest least margin to the 300 and 500 mV edges of bus2 over 30 samples of
-* the extracted cell at the three corners.
+* of the widths tried (2.26, 2.30 and 2.32 um) it left the largest least margin to the 300 and 500 mV
+* edges of bus2 over 30 samples of the extracted cell at the three corners.
 
 .SUBCKT zarcol_pfbuf_t3_1 A ENB Z VBIAS VDD VSS
 *.PININFO A:I ENB:I Z:O VBIAS:I VDD:B VSS:B

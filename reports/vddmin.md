@@ -1,51 +1,52 @@
 # Minimum-supply study
 
-The tables support keeping zarcol_pfbuf_t3_1 as it is drawn. Its tail switch is an NMOS (MN7, w=3.6u l=130n
-ng=4) above MN5, driven by the inverted ENB, and it is biased by the plain rppd mirror in zarcol_pfbias with
-loads of 2.26 um. It is the only topology-3 variant whose levels meet the swing and bus limits at all three
-corners, and its sweep passes down to 0.89 V at typical, 1.00 V at slow and 0.77 V at fast, at least 80 mV
-below each corner's own supply. Its switch drops 46 to 54 mV at 0.81 to 1.36 kohm.
+The tables support keeping zarcol_pfbuf_t3_1 at topology 3 with its NMOS tail switch (MN7, w=3.6u l=130n
+ng=4) above MN5, driven by the inverted ENB, biased by the plain rppd mirror in zarcol_pfbias, and with loads
+of 2.30 um. It is the only topology-3 variant whose levels meet the swing and bus limits at all three corners,
+and its sweep passes down to 0.87 V at typical, 0.98 V at slow and 0.75 V at fast, at least 100 mV below each
+corner's own supply. Its switch drops 47 to 54 mV at 0.81 to 1.38 kohm.
 
 The paper's switch, an sg13_lv_pmos with its body at VDD, does not fit 1.2 V. At 3.6 um it carries 18.2 uA at
-typical and 7.9 uA at slow, so the swing is 91.5 mV and 48.7 mV. Four times wider (14.4 um) it still gives only
-196.0 mV at typical. Tying the body to the switch's own source helps, but the 14.4 um switch still falls to a
-243.1 mV swing at slow_1p08V_125C, and it would need a separate n-well on the tail node. Topology 2 does not
+typical and 7.9 uA at slow, so the swing is 89.4 mV and 47.5 mV. Four times wider (14.4 um) it still gives only
+192.1 mV at typical. Tying the body to the switch's own source helps, but the 14.4 um switch still falls to a
+238.2 mV swing at slow_1p08V_125C, and it would need a separate n-well on the tail node. Topology 2 does not
 work at any corner, because its PMOS below MN5 needs its source near |V_TP| (0.53 V) above VSS while MN5's
 gate sits at V_BIAS (0.54 V). Topologies 1 and 4 and the switch-based buffer have the same DC levels as each
 other and fit at every corner.
 
-Of the load and bias candidates for R1, only the rppd mirror with the cell's 2.26 um loads and with 2.32 um
-loads keep at least 20 mV to both window edges over 30 mismatch samples at every corner. The 2.26 um load
-balances the two edges (21.7 mV to 300 mV at fast and 23.2 mV to 500 mV at slow), while the 2.32 um load has
-20.0 mV at fast and 51.0 mV at slow, so the cell's load stays. The replica-load bias holds the swing near its
-reference, but the reference is a fixed fraction of VDD, so the swing still moves from 304.8 mV at slow to
-377.3 mV at fast, and the tail current runs from 27.81 uA at slow to 71.77 uA at fast. That misses the ibias
-row (at least 30 uA) at slow and the fast-corner target of R14 (at most 70 uA). Note that any scheme that
-holds the swing constant moves the tail current by the spread of the load resistance, which is 344.6 mV /
-67.06 uA = 5.1 kohm at fast against 439.2 mV / 33.88 uA = 13.0 kohm at slow with the mirror, a ratio of 2.5,
-as wide as the whole ibias window of 30 to 75 uA.
+Of the load and bias candidates for R1, only the rppd mirror with 2.26 um loads and with the cell's 2.30 um
+loads keep at least 20 mV to both window edges over 30 mismatch samples at every corner. At schematic level
+the 2.30 um load gives the largest least window margin of the load candidates, +23.2 mV to 300 mV at fast
+against +21.7 mV for 2.26 um and +17.3 mV for 2.32 um, and it keeps 41.9 mV to 500 mV at slow, where the
+2.26 um load keeps 23.2 mV. The load was widened from 2.26 um because of the margins of the extracted
+two-buffer bus (bus2), which the report on the buffer benches gives. The replica-load bias holds the swing
+near its reference, but the reference is a fixed fraction of VDD, so the swing still moves from 304.6 mV at
+slow to 377.2 mV at fast, and the tail current runs from 28.25 uA at slow to 72.90 uA at fast. That misses the
+ibias row (at least 30 uA) at slow and the fast-corner target of R14 (at most 70 uA). Note that any scheme
+that holds the swing constant moves the tail current by the spread of the load resistance, which is
+337.5 mV / 67.06 uA = 5.0 kohm at fast against 423.3 mV / 33.89 uA = 12.5 kohm at slow with the mirror, a
+ratio of 2.5, as wide as the whole ibias window of 30 to 75 uA.
 
-The margins of the chosen design are thin. Its least window margin here is 21.7 mV against the 20 mV that R1
-asks for, and its largest tail sample at fast is 70.09 uA against R14's 70 uA, while the nominal tail there is
-67.06 uA. The samples of this study are drawn with four candidates in one deck, so they differ from those of
-signoff's own pfbuf_dc samples. The report on the first DC check gives 26.0 mV for the same sizes with the
-earlier finger counts. Of the three load sizes, a narrower load loses margin at the slow corner's upper edge
-and a wider one at the fast corner's lower edge, so no re-size is proposed.
+The margins of the chosen design are thin. Its least window margin here is 23.2 mV against the 20 mV that R1
+asks for, and its largest tail sample at fast is 70.17 uA against R14's 70 uA, while the nominal tail there is
+67.06 uA. The samples of this study are drawn with five candidates in one deck, and the draws of a candidate
+depend on the other candidates in the same deck, so they differ from those of signoff's own pfbuf_dc samples. Of the four load sizes, the
+2.08 um load misses the 500 mV edge at slow, and the 2.32 um load falls short of R1's 20 mV at fast.
 
 ## Running the study
 
 You run the study with `make vddmin` or with
 
-    .venv/bin/python studies/vddmin/vddmin.py --jobs 3
+    .venv/bin/python studies/vddmin/vddmin.py --jobs 4
 
 It prints the tables below as Markdown, its count of ngspice runs, and last the topologies that do not fit
 1.2 V at each corner. It exits non-zero when a simulation, a measure or a table cannot be read, when a
-topology's core devices differ from zarcol_pfbuf_t3_1, or when the second threshold method disagrees. Each
-worker runs one ngspice at a time in its own folder build/vddmin/workerN.
+topology's core devices differ from zarcol_pfbuf_t3_1, when a candidate built on the cell names a load width
+other than the cell's own, or when the second threshold method disagrees. Each worker runs one ngspice at a
+time in its own folder build/vddmin/workerN.
 
-Every table below comes from one run of that command at commit bbf292b, with the study's files in the working
-tree before they were committed. It made 131 ngspice runs in 18.8 s of wall time and 53.3 s of CPU time on
-three workers (0.9 core-minutes).
+Every table below comes from one run of that command at commit 7567baf with a clean tree. It
+made 131 ngspice runs in 19.5 s of wall time on four workers.
 
 | run | count | content |
 |---|---|---|
@@ -55,9 +56,9 @@ three workers (0.9 core-minutes).
 | paper claims | 9 | supply currents and one transient of each topology at typ_1p20V_25C with a fixed 20 ps maximum step |
 
 The topologies are schematic-level buffers in studies/vddmin, with MN1, MN2, MP3, MP4, MN5 and MP6 at the
-sizes of zarcol_pfbuf_t3_1, which the study reads back from each CDL before it runs. The NMOS-switch
-topology 3 is the cell's own CDL. The 2.08 um and 2.32 um load candidates are made at run time from the
-cell's CDL with only MP3 and MP4 changed.
+sizes of zarcol_pfbuf_t3_1 (loads of 2.30 um), which the study reads back from each CDL before it runs. The
+NMOS-switch topology 3 is the cell's own CDL. The 2.08 um, 2.26 um and 2.32 um load candidates are made at run
+time from the cell's CDL with only MP3 and MP4 changed.
 
 | topology | CDL | switch |
 |---|---|---|
@@ -85,14 +86,14 @@ input device's Vgs as V_BIAS, while MN2 needs 0.67 to 0.70 V.
 | zarcol_pfbuf_t3_1, A low, enabled | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
 | V_BIAS (V) | 0.544 | 0.551 | 0.526 |
-| I_BIAS, tail current (uA) | 48.32 | 33.88 | 67.06 |
+| I_BIAS, tail current (uA) | 48.32 | 33.89 | 67.06 |
 | V_T of MN5, PSP vth (V) | 0.256 | 0.231 | 0.247 |
 | MN5 Vgs - V_T (V) | 0.288 | 0.320 | 0.279 |
-| MN5 Vds (V) | 0.459 | 0.364 | 0.563 |
+| MN5 Vds (V) | 0.460 | 0.365 | 0.563 |
 | MN5 vdss (V) | 0.257 | 0.300 | 0.238 |
-| MN2 Vgs (V) | 0.691 | 0.670 | 0.703 |
-| \|V_TP\| of MP6, PSP vth (V) | 0.492 | 0.502 | 0.469 |
-| R_N of MN7, Vds / Id (kohm) | 1.04 | 1.36 | 0.81 |
+| MN2 Vgs (V) | 0.690 | 0.668 | 0.703 |
+| \|V_TP\| of MP6, PSP vth (V) | 0.491 | 0.500 | 0.468 |
+| R_N of MN7, Vds / Id (kohm) | 1.04 | 1.38 | 0.81 |
 | \|V_TP\| of topology 2's MP7, PSP vth (V) | 0.534 | 0.520 | 0.529 |
 | topology 2's MP7 Vsd (V) | 0.365 | 0.371 | 0.355 |
 | topology 4's MP7 Vsg (V) | 0.544 | 0.551 | 0.526 |
@@ -107,7 +108,7 @@ constant-current value.
 
 | device at typ_1p20V_25C | \|Vds\| (V) | Vsb, reverse (V) | PSP vth (V) | criterion current | constant-current V_T (V) | ratio |
 |---|---|---|---|---|---|---|
-| t3_nmos MN5 | 0.459 | 0.000 | 0.2560 | 360 nA | 0.2058 | 1.244 |
+| t3_nmos MN5 | 0.460 | 0.000 | 0.2560 | 360 nA | 0.2058 | 1.244 |
 | t2 MP7 | 0.365 | 0.835 | 0.5343 | 2769 nA | 0.5300 | 1.008 |
 
 Each ratio lies inside 0.707 to 1.414.
@@ -119,21 +120,21 @@ The tail switches of topologies 2 and 3 at their own bias points give these figu
 | topology 2, PMOS below MN5 | typ_1p20V_25C | 0.04 | 0.365 | 0.534 | 365.4 | 9659.58 |
 | topology 2, PMOS below MN5 | slow_1p08V_125C | 0.16 | 0.371 | 0.520 | 370.7 | 2365.89 |
 | topology 2, PMOS below MN5 | fast_1p32V_m40C | 0.02 | 0.355 | 0.529 | 355.2 | 22867.50 |
-| topology 3, PMOS 3.6 um, body VDD (paper) | typ_1p20V_25C | 18.15 | 0.599 | 0.500 | 543.6 | 29.95 |
-| topology 3, PMOS 3.6 um, body VDD (paper) | slow_1p08V_125C | 7.91 | 0.541 | 0.494 | 504.7 | 63.77 |
-| topology 3, PMOS 3.6 um, body VDD (paper) | fast_1p32V_m40C | 46.82 | 0.656 | 0.487 | 534.2 | 11.41 |
-| topology 3, PMOS 14.4 um, body VDD | typ_1p20V_25C | 31.19 | 0.555 | 0.509 | 444.1 | 14.24 |
-| topology 3, PMOS 14.4 um, body VDD | slow_1p08V_125C | 14.19 | 0.501 | 0.502 | 430.9 | 30.38 |
-| topology 3, PMOS 14.4 um, body VDD | fast_1p32V_m40C | 66.19 | 0.618 | 0.511 | 111.5 | 1.68 |
-| topology 3, PMOS 3.6 um, body at source | typ_1p20V_25C | 28.88 | 0.562 | 0.423 | 462.6 | 16.02 |
-| topology 3, PMOS 3.6 um, body at source | slow_1p08V_125C | 13.27 | 0.506 | 0.423 | 441.2 | 33.24 |
-| topology 3, PMOS 3.6 um, body at source | fast_1p32V_m40C | 63.78 | 0.623 | 0.408 | 252.0 | 3.95 |
-| topology 3, PMOS 14.4 um, body at source | typ_1p20V_25C | 46.83 | 0.513 | 0.433 | 162.4 | 3.47 |
-| topology 3, PMOS 14.4 um, body at source | slow_1p08V_125C | 23.89 | 0.455 | 0.427 | 316.2 | 13.24 |
-| topology 3, PMOS 14.4 um, body at source | fast_1p32V_m40C | 67.40 | 0.616 | 0.414 | 30.9 | 0.46 |
-| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1) | typ_1p20V_25C | 48.32 | 0.741 | 0.506 | 50.1 | 1.04 |
-| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1) | slow_1p08V_125C | 33.88 | 0.716 | 0.507 | 46.2 | 1.36 |
-| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1) | fast_1p32V_m40C | 67.06 | 0.757 | 0.481 | 54.2 | 0.81 |
+| topology 3, PMOS 3.6 um, body VDD (paper) | typ_1p20V_25C | 18.17 | 0.599 | 0.500 | 543.6 | 29.92 |
+| topology 3, PMOS 3.6 um, body VDD (paper) | slow_1p08V_125C | 7.92 | 0.541 | 0.494 | 504.7 | 63.72 |
+| topology 3, PMOS 3.6 um, body VDD (paper) | fast_1p32V_m40C | 46.88 | 0.656 | 0.487 | 534.0 | 11.39 |
+| topology 3, PMOS 14.4 um, body VDD | typ_1p20V_25C | 31.24 | 0.555 | 0.509 | 444.0 | 14.21 |
+| topology 3, PMOS 14.4 um, body VDD | slow_1p08V_125C | 14.21 | 0.501 | 0.502 | 430.8 | 30.33 |
+| topology 3, PMOS 14.4 um, body VDD | fast_1p32V_m40C | 66.22 | 0.619 | 0.511 | 110.2 | 1.66 |
+| topology 3, PMOS 3.6 um, body at source | typ_1p20V_25C | 28.92 | 0.562 | 0.423 | 462.5 | 15.99 |
+| topology 3, PMOS 3.6 um, body at source | slow_1p08V_125C | 13.29 | 0.506 | 0.423 | 441.2 | 33.21 |
+| topology 3, PMOS 3.6 um, body at source | fast_1p32V_m40C | 63.82 | 0.623 | 0.408 | 250.2 | 3.92 |
+| topology 3, PMOS 14.4 um, body at source | typ_1p20V_25C | 46.87 | 0.514 | 0.433 | 159.6 | 3.41 |
+| topology 3, PMOS 14.4 um, body at source | slow_1p08V_125C | 23.94 | 0.455 | 0.427 | 315.9 | 13.19 |
+| topology 3, PMOS 14.4 um, body at source | fast_1p32V_m40C | 67.41 | 0.617 | 0.414 | 30.8 | 0.46 |
+| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1) | typ_1p20V_25C | 48.32 | 0.740 | 0.506 | 50.3 | 1.04 |
+| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1) | slow_1p08V_125C | 33.89 | 0.715 | 0.507 | 46.7 | 1.38 |
+| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1) | fast_1p32V_m40C | 67.06 | 0.757 | 0.481 | 54.3 | 0.81 |
 
 ## Minimum supply
 
@@ -145,32 +146,32 @@ the next point down misses.
 
 | topology | typ_1p20V_25C expression (V) | typ_1p20V_25C sweep (V) | slow_1p08V_125C expression (V) | slow_1p08V_125C sweep (V) | fast_1p32V_m40C expression (V) | fast_1p32V_m40C sweep (V) |
 |---|---|---|---|---|---|---|
-| topology 1, loads on ENB | 0.832 fits | 0.91 fits, below it swing > 500, low_drop > 500 | 0.872 fits | 1.03 fits, below it swing > 500, low_drop > 500 | 0.805 fits | 0.80 fits, below it swing > 500, low_drop > 500 |
+| topology 1, loads on ENB | 0.832 fits | 0.89 fits, below it swing > 500, low_drop > 500 | 0.872 fits | 1.00 fits, below it swing > 500, low_drop > 500 | 0.805 fits | 0.79 fits, below it swing > 500, low_drop > 500 |
 | topology 2, PMOS below MN5 | 1.366 does not fit | does not fit, swing < 300, low_drop < 300 at 1.20 | 1.392 does not fit | does not fit, swing < 300, low_drop < 300 at 1.08 | 1.334 does not fit | does not fit, swing < 300, low_drop < 300 at 1.32 |
 | topology 3, PMOS 3.6 um, body VDD (paper) | 1.375 does not fit | does not fit, swing < 300, low_drop < 300 at 1.20 | 1.376 does not fit | does not fit, swing < 300, low_drop < 300 at 1.08 | 1.339 does not fit | does not fit, swing < 300, low_drop < 300 at 1.32 |
-| topology 3, PMOS 14.4 um, body VDD | 1.276 does not fit | does not fit, swing < 300, low_drop < 300 at 1.20 | 1.302 does not fit | does not fit, swing < 300, low_drop < 300 at 1.08 | 0.917 fits | 1.26 fits, below it swing < 300, low_drop < 300 |
-| topology 3, PMOS 3.6 um, body at source | 1.294 does not fit | does not fit, swing < 300, low_drop < 300 at 1.20 | 1.313 does not fit | does not fit, swing < 300, low_drop < 300 at 1.08 | 1.057 fits | 1.29 fits, below it swing < 300, low_drop < 300 |
-| topology 3, PMOS 14.4 um, body at source | 0.994 fits | 1.17 fits, below it swing < 300, low_drop < 300 | 1.188 does not fit | does not fit, swing < 300, low_drop < 300 at 1.08 | 0.836 fits | 1.15 fits, below it swing < 300, low_drop < 300 |
-| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1) | 0.882 fits | 0.89 fits, below it swing > 500, low_drop > 500 | 0.918 fits | 1.00 fits, below it swing > 500, low_drop > 500 | 0.859 fits | 0.77 fits, below it swing > 500, low_drop > 500 |
-| topology 4, VBIAS pass and pull-down | 0.832 fits | 0.91 fits, below it swing > 500, low_drop > 500 | 0.872 fits | 1.03 fits, below it swing > 500, low_drop > 500 | 0.805 fits | 0.80 fits, below it swing > 500, low_drop > 500 |
-| switch-based buffer | 0.832 fits | 0.91 fits, below it swing > 500, low_drop > 500 | 0.872 fits | 1.03 fits, below it swing > 500, low_drop > 500 | 0.805 fits | 0.80 fits, below it swing > 500, low_drop > 500 |
+| topology 3, PMOS 14.4 um, body VDD | 1.276 does not fit | does not fit, swing < 300, low_drop < 300 at 1.20 | 1.302 does not fit | does not fit, swing < 300, low_drop < 300 at 1.08 | 0.915 fits | 1.27 fits, below it swing < 300, low_drop < 300 |
+| topology 3, PMOS 3.6 um, body at source | 1.294 does not fit | does not fit, swing < 300, low_drop < 300 at 1.20 | 1.313 does not fit | does not fit, swing < 300, low_drop < 300 at 1.08 | 1.055 fits | 1.30 fits, below it swing < 300, low_drop < 300 |
+| topology 3, PMOS 14.4 um, body at source | 0.991 fits | 1.17 fits, below it swing < 300, low_drop < 300 | 1.187 does not fit | does not fit, swing < 300, low_drop < 300 at 1.08 | 0.836 fits | 1.16 fits, below it swing < 300, low_drop < 300 |
+| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1) | 0.882 fits | 0.87 fits, below it swing > 500, low_drop > 500 | 0.918 fits | 0.98 fits, below it swing > 500, low_drop > 500 | 0.860 fits | 0.75 fits, below it swing > 500, low_drop > 500 |
+| topology 4, VBIAS pass and pull-down | 0.832 fits | 0.89 fits, below it swing > 500, low_drop > 500 | 0.872 fits | 1.00 fits, below it swing > 500, low_drop > 500 | 0.805 fits | 0.79 fits, below it swing > 500, low_drop > 500 |
+| switch-based buffer | 0.832 fits | 0.89 fits, below it swing > 500, low_drop > 500 | 0.872 fits | 1.00 fits, below it swing > 500, low_drop > 500 | 0.805 fits | 0.79 fits, below it swing > 500, low_drop > 500 |
 
 For topologies 1 and 4, the switch-based buffer and the NMOS-switch topology 3, the swing rises as the supply
 drops, and the sweep ends where it passes 500 mV, not where MN5 runs out of headroom. At slow the sweep
-minimum (1.00 V for the cell) lies 80 to 160 mV above the expression, and at fast it lies below it. The
+minimum (0.98 V for the cell) lies 60 to 130 mV above the expression, and at fast it lies below it. The
 levels at each corner's own supply are these, with the tail current of the buffer with A low.
 
 | topology: swing / high drop / low drop (mV) / tail (uA) | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
-| topology 1, loads on ENB | 362.9 / 0.4 / 363.3 / 48.9 | 454.4 / 0.1 / 454.5 / 34.3 | 349.8 / 0.4 / 350.2 / 67.8 |
-| topology 2, PMOS below MN5 | 0.1 / 0.1 / 0.2 / 0.0 | 0.6 / 0.7 / 1.3 / 0.2 | 0.0 / 0.0 / 0.1 / 0.0 |
-| topology 3, PMOS 3.6 um, body VDD (paper) | 91.5 / 19.2 / 110.7 / 18.2 | 48.7 / 20.9 / 69.6 / 7.9 | 217.8 / 5.7 / 223.6 / 46.8 |
-| topology 3, PMOS 14.4 um, body VDD | 196.0 / 7.0 / 203.0 / 31.2 | 115.0 / 16.5 / 131.5 / 14.2 | 338.7 / 0.5 / 339.2 / 66.2 |
-| topology 3, PMOS 3.6 um, body at source | 176.4 / 9.2 / 185.6 / 28.9 | 104.1 / 18.0 / 122.0 / 13.3 | 322.8 / 0.8 / 323.6 / 63.8 |
-| topology 3, PMOS 14.4 um, body at source | 340.2 / 0.6 / 340.8 / 46.8 | 243.1 / 4.0 / 247.1 / 23.9 | 346.9 / 0.4 / 347.3 / 67.4 |
-| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1) | 356.3 / 0.4 / 356.7 / 48.3 | 439.2 / 0.1 / 439.3 / 33.9 | 344.6 / 0.5 / 345.0 / 67.1 |
-| topology 4, VBIAS pass and pull-down | 362.9 / 0.4 / 363.3 / 48.9 | 454.4 / 0.1 / 454.5 / 34.3 | 349.8 / 0.4 / 350.2 / 67.8 |
-| switch-based buffer | 362.9 / 0.4 / 363.3 / 48.9 | 454.4 / 0.1 / 454.5 / 34.3 | 349.8 / 0.4 / 350.2 / 67.8 |
+| topology 1, loads on ENB | 354.4 / 0.4 / 354.8 / 48.9 | 437.1 / 0.1 / 437.2 / 34.4 | 342.7 / 0.5 / 343.2 / 67.8 |
+| topology 2, PMOS below MN5 | 0.1 / 0.1 / 0.2 / 0.0 | 0.6 / 0.6 / 1.3 / 0.2 | 0.0 / 0.0 / 0.1 / 0.0 |
+| topology 3, PMOS 3.6 um, body VDD (paper) | 89.4 / 19.6 / 108.9 / 18.2 | 47.5 / 21.0 / 68.5 / 7.9 | 213.6 / 6.3 / 219.9 / 46.9 |
+| topology 3, PMOS 14.4 um, body VDD | 192.1 / 7.5 / 199.6 / 31.2 | 112.4 / 16.9 / 129.3 / 14.2 | 332.0 / 0.6 / 332.6 / 66.2 |
+| topology 3, PMOS 3.6 um, body at source | 172.7 / 9.8 / 182.5 / 28.9 | 101.6 / 18.4 / 120.0 / 13.3 | 316.6 / 0.9 / 317.5 / 63.8 |
+| topology 3, PMOS 14.4 um, body at source | 332.9 / 0.7 / 333.6 / 46.9 | 238.2 / 4.4 / 242.6 / 23.9 | 339.8 / 0.5 / 340.3 / 67.4 |
+| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1) | 348.0 / 0.5 / 348.5 / 48.3 | 423.3 / 0.2 / 423.5 / 33.9 | 337.5 / 0.6 / 338.1 / 67.1 |
+| topology 4, VBIAS pass and pull-down | 354.4 / 0.4 / 354.8 / 48.9 | 437.1 / 0.1 / 437.2 / 34.4 | 342.7 / 0.5 / 343.2 / 67.8 |
+| switch-based buffer | 354.4 / 0.4 / 354.8 / 48.9 | 437.1 / 0.1 / 437.2 / 34.4 | 342.7 / 0.5 / 343.2 / 67.8 |
 
 ## Topologies that do not fit 1.2 V
 
@@ -186,29 +187,34 @@ Each candidate is one bias cell driving a buffer with A high and one with A low.
 of the buffer with A low. The mismatch samples use the kit's mos_*_mismatch and res_*_mismatch libraries with
 `.option seed=N` for N from 1 to 30. The replica-load bias (vddmin_replica_bias.cdl) sets VBIAS on a diode that
 a PMOS feeds, and a five-transistor OTA moves that current until the drain of a half-size replica of the
-buffer's low side sits on a reference 4/14 of VDD below VDD, taken from 14 equal rppd segments.
+buffer's low side sits on a reference 4/14 of VDD below VDD, taken from 14 equal rppd segments. The replica's
+load MPR is one 1.15 um finger, the finger width of MP4.
 
 | candidate | corner | swing (mV) | swing over 30 samples (mV) | sigma (mV) | margin to 300 mV | margin to 500 mV | tail (uA) | tail over 30 samples (uA) | bias cell supply (uA) |
 |---|---|---|---|---|---|---|---|---|---|
 | rppd mirror, loads 2.08 um | typ_1p20V_25C | 400.5 | 378.1 to 423.2 | 11.9 | +78.1 | +76.8 | 48.29 | 46.56 to 49.70 | 49.32 |
 | rppd mirror, loads 2.08 um | slow_1p08V_125C | 550.1 | 496.2 to 620.7 | 32.8 | +196.2 | -120.7 | 33.73 | 32.77 to 34.37 | 35.59 |
 | rppd mirror, loads 2.08 um | fast_1p32V_m40C | 380.5 | 361.0 to 398.9 | 10.0 | +61.0 | +101.1 | 67.03 | 64.46 to 69.17 | 66.50 |
-| rppd mirror, loads 2.26 um (cell) | typ_1p20V_25C | 356.3 | 331.5 to 378.4 | 11.3 | +31.5 | +121.6 | 48.32 | 45.99 to 50.32 | 49.32 |
-| rppd mirror, loads 2.26 um (cell) | slow_1p08V_125C | 439.2 | 400.7 to 476.8 | 19.3 | +100.7 | +23.2 | 33.88 | 32.53 to 35.01 | 35.59 |
-| rppd mirror, loads 2.26 um (cell) | fast_1p32V_m40C | 344.6 | 321.7 to 364.7 | 10.2 | +21.7 | +135.3 | 67.06 | 63.58 to 70.09 | 66.50 |
-| rppd mirror, loads 2.32 um | typ_1p20V_25C | 344.0 | 329.2 to 363.9 | 8.1 | +29.2 | +136.1 | 48.32 | 46.80 to 50.42 | 49.32 |
-| rppd mirror, loads 2.32 um | slow_1p08V_125C | 416.0 | 395.7 to 449.0 | 12.5 | +95.7 | +51.0 | 33.90 | 33.05 to 35.15 | 35.59 |
-| rppd mirror, loads 2.32 um | fast_1p32V_m40C | 334.1 | 320.0 to 351.9 | 7.4 | +20.0 | +148.1 | 67.07 | 64.74 to 70.18 | 66.50 |
-| replica-load bias, loads 2.26 um (cell) | typ_1p20V_25C | 341.4 | 314.7 to 377.3 | 13.8 | +14.7 | +122.7 | 46.94 | 44.30 to 50.15 | 53.09 |
-| replica-load bias, loads 2.26 um (cell) | slow_1p08V_125C | 304.8 | 280.8 to 336.9 | 12.6 | -19.2 | +163.1 | 27.81 | 26.33 to 29.56 | 35.03 |
-| replica-load bias, loads 2.26 um (cell) | fast_1p32V_m40C | 377.3 | 349.3 to 414.2 | 14.3 | +49.3 | +85.8 | 71.77 | 67.73 to 76.79 | 77.11 |
+| rppd mirror, loads 2.26 um | typ_1p20V_25C | 356.3 | 331.5 to 378.4 | 11.3 | +31.5 | +121.6 | 48.32 | 45.99 to 50.32 | 49.32 |
+| rppd mirror, loads 2.26 um | slow_1p08V_125C | 439.2 | 400.7 to 476.8 | 19.3 | +100.7 | +23.2 | 33.88 | 32.53 to 35.01 | 35.59 |
+| rppd mirror, loads 2.26 um | fast_1p32V_m40C | 344.6 | 321.7 to 364.7 | 10.2 | +21.7 | +135.3 | 67.06 | 63.58 to 70.09 | 66.50 |
+| rppd mirror, loads 2.30 um (cell) | typ_1p20V_25C | 348.0 | 333.0 to 368.3 | 8.2 | +33.0 | +131.7 | 48.32 | 46.80 to 50.42 | 49.32 |
+| rppd mirror, loads 2.30 um (cell) | slow_1p08V_125C | 423.3 | 402.1 to 458.1 | 13.1 | +102.1 | +41.9 | 33.89 | 33.04 to 35.14 | 35.59 |
+| rppd mirror, loads 2.30 um (cell) | fast_1p32V_m40C | 337.5 | 323.2 to 355.6 | 7.5 | +23.2 | +144.4 | 67.06 | 64.74 to 70.17 | 66.50 |
+| rppd mirror, loads 2.32 um | typ_1p20V_25C | 344.0 | 326.1 to 358.6 | 8.2 | +26.1 | +141.4 | 48.32 | 46.62 to 49.94 | 49.32 |
+| rppd mirror, loads 2.32 um | slow_1p08V_125C | 416.0 | 390.0 to 435.5 | 12.1 | +90.0 | +64.5 | 33.90 | 32.87 to 34.80 | 35.59 |
+| rppd mirror, loads 2.32 um | fast_1p32V_m40C | 334.1 | 317.3 to 348.3 | 7.7 | +17.3 | +151.7 | 67.07 | 64.55 to 69.53 | 66.50 |
+| replica-load bias, loads 2.30 um (cell) | typ_1p20V_25C | 341.3 | 313.0 to 373.2 | 15.4 | +13.0 | +126.8 | 47.68 | 44.60 to 50.70 | 53.56 |
+| replica-load bias, loads 2.30 um (cell) | slow_1p08V_125C | 304.6 | 280.1 to 334.2 | 14.1 | -19.9 | +165.8 | 28.25 | 26.61 to 29.93 | 35.31 |
+| replica-load bias, loads 2.30 um (cell) | fast_1p32V_m40C | 377.2 | 346.1 to 410.2 | 16.0 | +46.1 | +89.8 | 72.90 | 68.00 to 77.54 | 77.82 |
 
 | candidate | worst corner | least window margin (mV) | at least 20 mV | tail at fast, nominal / largest sample (uA) | nominal at most 70 uA |
 |---|---|---|---|---|---|
 | rppd mirror, loads 2.08 um | slow_1p08V_125C | -120.7 | no | 67.03 / 69.17 | yes |
-| rppd mirror, loads 2.26 um (cell) | fast_1p32V_m40C | +21.7 | yes | 67.06 / 70.09 | yes |
-| rppd mirror, loads 2.32 um | fast_1p32V_m40C | +20.0 | yes | 67.07 / 70.18 | yes |
-| replica-load bias, loads 2.26 um (cell) | slow_1p08V_125C | -19.2 | no | 71.77 / 76.79 | no |
+| rppd mirror, loads 2.26 um | fast_1p32V_m40C | +21.7 | yes | 67.06 / 70.09 | yes |
+| rppd mirror, loads 2.30 um (cell) | fast_1p32V_m40C | +23.2 | yes | 67.06 / 70.17 | yes |
+| rppd mirror, loads 2.32 um | fast_1p32V_m40C | +17.3 | no | 67.07 / 69.53 | yes |
+| replica-load bias, loads 2.30 um (cell) | slow_1p08V_125C | -19.9 | no | 72.90 / 77.54 | no |
 
 The supply currents, delays and enable times that the study prints for each topology at typ_1p20V_25C are
 set beside the paper's Table 1 in the report on the paper's claims.
