@@ -30,8 +30,9 @@ ratio of 2.5, as wide as the whole ibias window of 30 to 75 uA.
 The margins of the chosen design are thin. Its least window margin here is 23.2 mV against the 20 mV that R1
 asks for, and its largest tail sample at fast is 70.17 uA against R14's 70 uA, while the nominal tail there is
 67.06 uA. The samples of this study are drawn with five candidates in one deck, and the draws of a candidate
-depend on the other candidates in the same deck, so they differ from those of signoff's own pfbuf_dc samples. Of the four load sizes, the
-2.08 um load misses the 500 mV edge at slow, and the 2.32 um load falls short of R1's 20 mV at fast.
+depend on the other candidates in the same deck, so they differ from those of signoff's own pfbuf_dc samples.
+Of the four load sizes, the 2.08 um load misses the 500 mV edge at slow, and the 2.32 um load falls short of
+R1's 20 mV at fast.
 
 ## Running the study
 
