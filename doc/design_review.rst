@@ -71,8 +71,9 @@ signoff/pending that is named.
      - The two-core CI time was over the limit and nothing would report a breach.
      - .ci/run runs under a 60-minute ``timeout`` that fails the job and writes every stage's wall
        and CPU time to build/stages.txt with tools/stage.sh.
-     - Every CI run prints the stage table. reports/ci-two-cores.md gives the run pinned to two
-       cores (``taskset -c 0,1``), which took 108 s.
+     - Every CI run prints the stage table. reports/ci-two-cores.md gives the run of commit
+       76a280d pinned to two cores (``taskset -c 0,1``), whose stages add up to 305 s and 8.6
+       core-minutes.
    * - R8
      - high
      - The switch-based and double-current buffers would fail the idd_off and idd_on rows of
