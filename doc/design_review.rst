@@ -72,7 +72,7 @@ signoff/pending that is named.
      - .ci/run runs under a 60-minute ``timeout`` that fails the job and writes every stage's wall
        and CPU time to build/stages.txt with tools/stage.sh.
      - Every CI run prints the stage table. reports/ci-two-cores.md gives the run of commit
-       76a280d pinned to two cores (``taskset -c 0,1``), whose stages add up to 305 s and 8.6
+       76a280d pinned to two cores (``taskset -c 0,1``), whose stages add up to 305 s and 8.7
        core-minutes.
    * - R8
      - high
