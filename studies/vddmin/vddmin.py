@@ -153,14 +153,16 @@ def simulate(runner, jobs):
 def threshold_checks(runner, results):
     """Constant-current threshold of the cell's MN5 and of topology 2's MP7 at the typical corner."""
     checks = []
-    for key, device, model, width, length, fingers, prefix in (
-            ("t3_nmos", "MN5", "sg13_lv_nmos", 3.6, 1.0, 4, "mn5"),
-            ("t2", "MP7", "sg13_lv_pmos", 3.6, 0.13, 3, "switch")):
+    topologies = {topology.key: topology for topology in decks.TOPOLOGIES}
+    for key, device, prefix in (("t3_nmos", "MN5", "mn5"), ("t2", "MP7", "switch")):
+        topology = topologies[key]
+        sizes = cdl.read_cell(topology.path, topology.cell).device(device)
+        model, width, length, fingers = sizes.model, sizes.w, sizes.l, sizes.ng
         values, _ = results[("sweep", key, TYPICAL)]
         bias = {name: values[f"{prefix}_{name}_v"] for name in ("vds", "vsb", "vgs")}
         model_vt = values[f"{prefix}_vth_v"]
         name = f"threshold_{key}_{device.lower()}"
-        deck = decks.threshold_deck(name, CORNERS[TYPICAL], model, f"{width}u", f"{length}u", fingers, bias,
+        deck = decks.threshold_deck(name, CORNERS[TYPICAL], model, f"{width:g}u", f"{length:g}u", fingers, bias,
                                     THRESHOLD_POINTS)
         checked, columns = runner.run(name, deck, ["check_vth_v"], (f"{name}.dat", ["drain_a"]))
         if abs(checked["check_vth_v"] - model_vt) > 1e-3:
