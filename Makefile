@@ -9,10 +9,15 @@ export PDK := ihp-sg13g2
 CELLS := zarcol_pfbias zarcol_pfbuf_t3_1
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+LIBS := $(CORNERS:%=build/lib/zarcol_%.lib)
+CHAR_SOURCES := $(wildcard zarcol/char/*.py)
+LAYOUT_SOURCES := zarcol/__init__.py zarcol/canvas.py zarcol/cdl.py zarcol/rppd.py
 KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
-.PHONY: all cells lef views vddmin test pytest signoff pending template clean
+.PHONY: all cells lef char lib verilog datasheets views vddmin test pytest signoff pending template clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -35,7 +40,7 @@ template: $(VENV)/stamp
 # Layouts
 cells: $(GDS)
 
-build/gds/%.gds: cells/$$*/$$*.py cells/$$*/$$*.cdl spec/template.toml $(wildcard zarcol/*.py) $(VENV)/stamp
+build/gds/%.gds: cells/$$*/$$*.py cells/$$*/$$*.cdl spec/template.toml $(LAYOUT_SOURCES) $(VENV)/stamp
 	@mkdir -p $(@D)
 	$(PY) cells/$*/$*.py $@
 
@@ -46,8 +51,30 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl tools/lef_write.sh tools/lef_
 	@mkdir -p $(@D) build/magic/$*
 	CELL=$* GDS=$(abspath $<) OUT=$(abspath $@) tools/lef_write.sh build/magic/$*
 
-views: $(LEF)
+# Netlists that signoff extracts, which the characteriser simulates
+build/extracted/%.spice: build/gds/%.gds
+	signoff extract signoff/zarcol.toml $*
+
+# Characterisation at every corner, then Liberty
+char: build/char/stamp
+
+build/char/stamp: $(EXTRACTED) $(CHAR_SOURCES) signoff/zarcol.limits.toml $(VENV)/stamp
+	$(PY) -m zarcol.char --jobs $(JOBS)
+	touch $@
+
+lib: $(LIBS)
+
+build/lib/zarcol_%.lib: build/char/stamp $(LEF) zarcol/liberty.py
+	$(PY) -m zarcol.liberty --corners $* --lef build/lef --out build/lib
+
+# Verilog models from the committed typical Liberty
+verilog: $(VENV)/stamp
+	$(PY) -m zarcol.verilog
+
+views: $(LEF) $(LIBS)
 	cp $(LEF) views/lef/
+	cp $(LIBS) views/lib/
+	$(MAKE) verilog
 
 # Minimum-supply study, schematic level
 vddmin: $(VENV)/stamp
@@ -59,7 +86,7 @@ test: pytest signoff pending
 pytest: $(VENV)/stamp
 	tools/stage.sh pytest -- $(PY) -m pytest -q tests
 
-signoff: $(GDS) $(LEF)
+signoff: $(GDS) $(LEF) $(LIBS)
 	tools/stage.sh signoff -- signoff run signoff/zarcol.toml
 
 pending:

@@ -1,0 +1,109 @@
+"""Cells and their characterisation decks"""
+
+from dataclasses import dataclass, field
+
+# Kit end points for input slew; PFSCL outputs see eight drivers, a keeper and a receiver.
+SLEWS_NS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
+BUS_LOADS_PF = (0.001, 0.02, 0.05, 0.1, 0.2)
+SLEW_SPAN = 0.6
+STEP = 20e-12
+LEAD = 0.2e-9
+FIXTURE_SUPPLY = "vdd_fixture"
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: tuple
+    kind: str
+    inputs: tuple = ()
+    output: str = ""
+    function: str = ""
+    three_state: str = ""
+    bias_pin: str = ""
+    fixture: tuple = ()
+    description: str = ""
+    rtl: str = ""
+    slews_ns: tuple = SLEWS_NS
+    loads_pf: tuple = BUS_LOADS_PF
+    extra: dict = field(default_factory=dict)
+
+
+CELLS = {
+    "zarcol_pfbias": Cell(
+        name="zarcol_pfbias",
+        ports=("VBIAS", "VDD", "VSS"),
+        kind="bias",
+        bias_pin="VBIAS",
+        description="tail bias from an rppd resistor and an NMOS current mirror",
+        rtl="",
+    ),
+    "zarcol_pfbuf_t3_1": Cell(
+        name="zarcol_pfbuf_t3_1",
+        ports=("A", "ENB", "Z", "VBIAS", "VDD", "VSS"),
+        kind="pfscl_tristate",
+        inputs=("A", "ENB"),
+        output="Z",
+        function="A",
+        three_state="ENB",
+        bias_pin="VBIAS",
+        fixture=("zarcol_pfbias",),
+        description="PFSCL tristate buffer, topology 3, NMOS switch in the current-source leg",
+        rtl="assign Z = ENB ? 1'bz : A;",
+    ),
+}
+
+
+def ramp(slew_ns):
+    """Full ramp time of a straight edge whose 20 to 80 percent time is the slew."""
+    return slew_ns * 1e-9 / SLEW_SPAN
+
+
+def netlists(cell, folder):
+    """Include lines for the cell's extracted netlist and its fixture's."""
+    names = (cell.name,) + tuple(cell.fixture)
+    return "\n".join(f'.include "{folder}/{name}.spice"' for name in names) + "\n"
+
+
+def dut(cell, prefix=""):
+    """Instance of the cell with its supplies, and the bias cell on a supply of its own."""
+    nodes = " ".join(port.lower() for port in cell.ports)
+    lines = [f"Xdut{prefix} {nodes} {cell.name}", f"Vvdd{prefix} vdd 0 {{vdd}}", f"Vvss{prefix} vss 0 0"]
+    for index, fixture in enumerate(cell.fixture):
+        lines.append(f"Vfixture{index}{prefix} {FIXTURE_SUPPLY}{index} 0 {{vdd}}")
+        lines.append(f"Xfixture{index}{prefix} {cell.bias_pin.lower()} {FIXTURE_SUPPLY}{index} vss {fixture}")
+    return lines
+
+
+def pwl(points):
+    """PWL list for alter, from (time, value) pairs, held to the end."""
+    words = []
+    for time, value in points:
+        words += [f"{time:.6e}", f"{value:.6g}"]
+    return "[ " + " ".join(words) + " 1 " + f"{points[-1][1]:.6g} ]"
+
+
+def pulse_points(vdd, start_high, edges, slew_ns):
+    """(time, value) pairs for a wave that toggles at each edge start."""
+    level = vdd if start_high else 0.0
+    points = [(0.0, level)]
+    for when in edges:
+        points.append((when, level))
+        level = 0.0 if level else vdd
+        points.append((when + ramp(slew_ns), level))
+    return points
+
+
+def settle_time(corner_levels, load_pf):
+    """Window after a ramp that lets a bus output settle: twelve load time constants and 0.3 ns."""
+    resistance = corner_levels["swing"] / corner_levels["tail"]
+    tau = 1.5 * resistance * (load_pf * 1e-12 + 15e-15)
+    return 12 * tau + 0.3e-9, tau
+
+
+def options():
+    return ".option klu method=gear trtol=0.15\n"
+
+
+def control(body):
+    return ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" + body + "quit\n.endc\n.end\n"

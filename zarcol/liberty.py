@@ -1,0 +1,189 @@
+"""Liberty writer for zarcol.char results"""
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+from zarcol.char.cells import CELLS
+from zarcol.char.spice import ROOT, CharError, load_corners
+
+GENERATOR = "zarcol/liberty.py"
+TABLE_KEYS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def lef_area(path):
+    """Area in um2 from the SIZE statement of a one-macro LEF."""
+    text = Path(path).read_text()
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.MULTILINE)
+    if not match:
+        raise CharError(f"{path} has no SIZE statement")
+    return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+def number(value, scale=1.0):
+    if value is None:
+        raise CharError("a table entry is missing")
+    return f"{value * scale:.6g}"
+
+
+def index(values):
+    return '"' + ", ".join(f"{value:.6g}" for value in values) + '"'
+
+
+def table(kind, template, values, scale, indent):
+    pad = " " * indent
+    rows = ", \\\n".join(f'{pad}  "' + ", ".join(number(value, scale) for value in row) + '"' for row in values)
+    return f"{pad}{kind} ({template}) {{\n{pad}  values ( \\\n{rows} );\n{pad}}}\n"
+
+
+def check_tables(record, arc):
+    """Every table of an arc is full and its delays and slews are finite."""
+    if arc not in record:
+        raise CharError(f"{record['cell']} at {record['corner']} has no {arc} results")
+    for key in TABLE_KEYS:
+        values = record[arc].get(key)
+        if not values or len(values) != len(record["slews_ns"]) or any(len(row) != len(record["loads_pf"]) for row in values):
+            raise CharError(f"{record['cell']} {record['corner']} {arc} {key} is not a full table")
+        if key.endswith("transition") and any(value is None or value <= 0 for row in values for value in row):
+            raise CharError(f"{record['cell']} {record['corner']} {arc} {key} holds a slew of zero or less")
+
+
+def mean(values):
+    values = list(values)
+    if not values:
+        raise CharError("no values to average")
+    return sum(values) / len(values)
+
+
+def timing_group(related, sense, kind, tables, template):
+    text = (f"      timing () {{\n        related_pin : \"{related}\";\n"
+            f"        timing_sense : {sense};\n        timing_type : {kind};\n")
+    for key in TABLE_KEYS:
+        text += table(key, template, tables[key], 1e9, 8)
+    return text + "      }\n"
+
+
+def power_group(related, tables, template):
+    text = f"      internal_power () {{\n        related_pin : \"{related}\";\n"
+    text += table("rise_power", template, tables["rise_energy"], 1e12, 8)
+    text += table("fall_power", template, tables["fall_energy"], 1e12, 8)
+    return text + "      }\n"
+
+
+def input_pin(name, capacitance, slews):
+    rise, fall = mean(capacitance["rise"]), mean(capacitance["fall"])
+    return (f"    pin ({name}) {{\n      direction : input;\n"
+            f"      capacitance : {number(0.5 * (rise + fall), 1e12)};\n"
+            f"      rise_capacitance : {number(rise, 1e12)};\n"
+            f"      fall_capacitance : {number(fall, 1e12)};\n"
+            f"      max_transition : {slews[-1]:.6g};\n    }}\n")
+
+
+def buffer_cell(cell, record, area):
+    check_tables(record, "a_z")
+    check_tables(record, "enable")
+    check_tables(record, "disable")
+    capacitance = record["capacitance"]
+    leakage = record["levels"]["leakage"]
+    text = f"  cell ({cell.name}) {{\n    area : {area:.6g};\n"
+    text += f"    cell_leakage_power : {number(mean(leakage.values()), 1e9)};\n"
+    for when, value in leakage.items():
+        text += f"    leakage_power () {{\n      value : {number(value, 1e9)};\n      when : \"{when}\";\n    }}\n"
+    for pin in cell.inputs:
+        text += input_pin(pin, capacitance[pin], record["slews_ns"])
+    bias = mean(capacitance[cell.bias_pin]["small_signal"])
+    text += f"    pin ({cell.bias_pin}) {{\n      direction : input;\n      capacitance : {number(bias, 1e12)};\n    }}\n"
+    output = mean(capacitance[cell.output]["rise"] + capacitance[cell.output]["fall"])
+    text += (f"    pin ({cell.output}) {{\n      direction : output;\n      function : \"{cell.function}\";\n"
+             f"      three_state : \"{cell.three_state}\";\n"
+             f"      max_capacitance : {record['loads_pf'][-1]:.6g};\n      capacitance : {number(output, 1e12)};\n")
+    text += timing_group("A", "positive_unate", "combinational", record["a_z"], "bus_delay")
+    text += timing_group(cell.three_state, "negative_unate", "three_state_enable", record["enable"], "bus_delay")
+    text += timing_group(cell.three_state, "positive_unate", "three_state_disable", record["disable"], "bus_delay")
+    text += power_group("A", record["a_z"], "bus_energy")
+    text += power_group(cell.three_state, record["enable"], "bus_energy")
+    return text + "    }\n  }\n"
+
+
+def bias_cell(cell, record, area):
+    leakage = record["levels"]["leakage"][""]
+    capacitance = mean(record["capacitance"][cell.bias_pin]["small_signal"])
+    return (f"  cell ({cell.name}) {{\n    area : {area:.6g};\n    dont_use : true;\n"
+            f"    cell_leakage_power : {number(leakage, 1e9)};\n"
+            f"    pin ({cell.bias_pin}) {{\n      direction : output;\n      capacitance : {number(capacitance, 1e12)};\n    }}\n  }}\n")
+
+
+def library(corner, records, areas):
+    first = next(iter(records.values()))
+    slews, loads = first["slews_ns"], first["loads_pf"]
+    text = (f"/* Generated by {GENERATOR} from zarcol.char results; do not edit. */\n"
+            f"/* Bus pin delays and slews are taken at the mid-swing of the pin's own levels. */\n"
+            f"library (zarcol_{corner['name']}) {{\n"
+            "  delay_model : table_lookup;\n  capacitive_load_unit (1,pf);\n  current_unit : \"1uA\";\n"
+            "  leakage_power_unit : \"1nW\";\n  pulling_resistance_unit : \"1kohm\";\n  time_unit : \"1ns\";\n"
+            "  voltage_unit : \"1V\";\n  default_fanout_load : 1;\n"
+            "  input_threshold_pct_fall : 50;\n  input_threshold_pct_rise : 50;\n"
+            "  output_threshold_pct_fall : 50;\n  output_threshold_pct_rise : 50;\n"
+            "  slew_derate_from_library : 1;\n"
+            "  slew_lower_threshold_pct_fall : 20;\n  slew_lower_threshold_pct_rise : 20;\n"
+            "  slew_upper_threshold_pct_fall : 80;\n  slew_upper_threshold_pct_rise : 80;\n"
+            f"  nom_process : 1;\n  nom_temperature : {corner['temp']:g};\n  nom_voltage : {corner['vdd']:g};\n"
+            f"  operating_conditions ({corner['name']}) {{\n    process : 1;\n"
+            f"    temperature : {corner['temp']:g};\n    voltage : {corner['vdd']:g};\n  }}\n"
+            f"  default_operating_conditions : {corner['name']};\n"
+            "  lu_table_template (bus_delay) {\n    variable_1 : input_net_transition;\n"
+            f"    variable_2 : total_output_net_capacitance;\n    index_1 ({index(slews)});\n    index_2 ({index(loads)});\n  }}\n"
+            "  power_lut_template (bus_energy) {\n    variable_1 : input_transition_time;\n"
+            f"    variable_2 : total_output_net_capacitance;\n    index_1 ({index(slews)});\n    index_2 ({index(loads)});\n  }}\n")
+    for name, record in records.items():
+        cell = CELLS[name]
+        if record["slews_ns"] != slews or record["loads_pf"] != loads:
+            raise CharError(f"{name} at {corner['name']} has other index points than the library's templates")
+        if abs(record["vdd"] - corner["vdd"]) > 1e-9 or abs(record["temp"] - corner["temp"]) > 1e-9:
+            raise CharError(f"{name} was characterised at {record['vdd']} V and {record['temp']} C, not at {corner['name']}")
+        if cell.kind == "bias":
+            text += bias_cell(cell, record, areas[name])
+        else:
+            text += buffer_cell(cell, record, areas[name])
+    return text + "}\n"
+
+
+def write(cells, corners, results, lef_folder, out):
+    corner_data = load_corners()
+    out.mkdir(parents=True, exist_ok=True)
+    areas = {name: lef_area(lef_folder / f"{name}.lef") for name in cells}
+    for corner in corners:
+        records = {}
+        for name in cells:
+            path = results / corner / f"{name}.json"
+            if not path.exists():
+                raise CharError(f"no characterisation record {path}")
+            try:
+                records[name] = json.loads(path.read_text())
+            except json.JSONDecodeError as error:
+                raise CharError(f"{path} is not JSON: {error}") from None
+        target = out / f"zarcol_{corner}.lib"
+        target.write_text(library(corner_data[corner], records, areas))
+        print(f"wrote {target}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m zarcol.liberty")
+    parser.add_argument("--cells", nargs="+", default=list(CELLS))
+    parser.add_argument("--corners", nargs="+", default=list(load_corners()))
+    parser.add_argument("--results", type=Path, default=ROOT / "build" / "char")
+    parser.add_argument("--lef", type=Path, default=ROOT / "build" / "lef")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "lib")
+    arguments = parser.parse_args(argv)
+    try:
+        write(arguments.cells, arguments.corners, arguments.results, arguments.lef, arguments.out)
+    except CharError as error:
+        print(f"zarcol.liberty: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
