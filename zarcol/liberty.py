@@ -72,10 +72,18 @@ def power_group(related, tables, template):
     return text + "      }\n"
 
 
+def greatest(values):
+    """Largest of the values measured in each side state, the worst load for the driving net."""
+    values = list(values)
+    if not values or any(value is None or value != value for value in values):
+        raise CharError(f"no usable capacitance among {values}")
+    return max(values)
+
+
 def input_pin(name, capacitance, slews):
-    rise, fall = mean(capacitance["rise"]), mean(capacitance["fall"])
+    rise, fall = greatest(capacitance["rise"]), greatest(capacitance["fall"])
     return (f"    pin ({name}) {{\n      direction : input;\n"
-            f"      capacitance : {number(0.5 * (rise + fall), 1e12)};\n"
+            f"      capacitance : {number(max(rise, fall), 1e12)};\n"
             f"      rise_capacitance : {number(rise, 1e12)};\n"
             f"      fall_capacitance : {number(fall, 1e12)};\n"
             f"      max_transition : {slews[-1]:.6g};\n    }}\n")
@@ -95,7 +103,7 @@ def buffer_cell(cell, record, area):
         text += input_pin(pin, capacitance[pin], record["slews_ns"])
     bias = mean(capacitance[cell.bias_pin]["small_signal"])
     text += f"    pin ({cell.bias_pin}) {{\n      direction : input;\n      capacitance : {number(bias, 1e12)};\n    }}\n"
-    output = mean(capacitance[cell.output]["rise"] + capacitance[cell.output]["fall"])
+    output = greatest(capacitance[cell.output]["rise"] + capacitance[cell.output]["fall"])
     text += (f"    pin ({cell.output}) {{\n      direction : output;\n      function : \"{cell.function}\";\n"
              f"      three_state : \"{cell.three_state}\";\n"
              f"      max_capacitance : {record['loads_pf'][-1]:.6g};\n      capacitance : {number(output, 1e12)};\n")

@@ -1,0 +1,311 @@
+"""Characteriser, Liberty and Verilog generator tests"""
+
+import json
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from zarcol import liberty, verilog
+from zarcol.char import arcs, cells, spice, waves
+from zarcol.char.spice import CharError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "char"
+CORNER = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
+LEVELS = {"high": 1.2, "low": 0.85, "swing": 0.35, "tail": 50e-6, "vbias": 0.54}
+
+
+def exponential_edge(start, end, begin, tau, stop, step=2e-12):
+    """A wave that holds start until begin and then relaxes towards end."""
+    times, values = [], []
+    count = int(stop / step) + 1
+    for index in range(count):
+        t = index * step
+        times.append(t)
+        values.append(start if t <= begin else end + (start - end) * math.exp(-(t - begin) / tau))
+    return times, values
+
+
+def write_table(path, names, columns):
+    lines = [" ".join(["time"] + names)]
+    for row in zip(*columns):
+        lines.append(" ".join(f"{value:.9e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ngspice output files
+
+def test_read_table_reads_named_columns():
+    print("reading a good wrdata file")
+    data = spice.read_table(CASES / "good.txt", ["v(a)", "v(z)"])
+    assert data["time"][0] == 0.0
+    assert data["v(z)"][-1] == pytest.approx(0.85)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing.txt", "wrote no"),
+    ("garbled.txt", "not numeric"),
+    ("short_row.txt", "columns, not"),
+    ("wrong_header.txt", "has columns"),
+    ("one_row.txt", "data rows"),
+])
+def test_read_table_refuses_bad_files(name, message):
+    print(f"a bad wrdata file must fail: {name}")
+    with pytest.raises(CharError, match=message):
+        spice.read_table(CASES / name, ["v(a)", "v(z)"])
+
+
+def test_read_values_needs_each_name_once():
+    print("printed values: missing, twice and not a number must fail")
+    assert spice.read_values("power = 5.8e-05\nvbias = 0.54\n", ["power", "vbias"]) == {"power": 5.8e-05, "vbias": 0.54}
+    with pytest.raises(CharError, match="printed no vbias"):
+        spice.read_values("power = 5.8e-05\n", ["power", "vbias"])
+    with pytest.raises(CharError, match="twice"):
+        spice.read_values("power = 1\npower = 2\n", ["power"])
+    with pytest.raises(CharError, match="not a number"):
+        spice.read_values("power = nonsense\n", ["power"])
+
+
+def test_ngspice_error_voids_the_run(tmp_path):
+    print("an ngspice deck that includes a missing netlist must fail")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    deck = spice.header("broken", CORNER) + '.include "no_such_netlist.spice"\nX1 a b no_such_cell\n.control\nop\nquit\n.endc\n.end\n'
+    with pytest.raises(CharError):
+        spice.run(tmp_path / "run", deck, "broken")
+
+
+def test_corners_come_from_the_limits():
+    print("corners of the locked limits file")
+    corners = spice.load_corners()
+    assert list(corners) == ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]
+    assert corners["slow_1p08V_125C"]["vdd"] == 1.08
+    text = spice.header("t", corners["slow_1p08V_125C"])
+    assert "mos_ss" in text and "res_wcs" in text and ".temp 125" in text
+
+
+def test_corner_file_without_corners_fails(tmp_path):
+    print("a limits file with no corner must fail")
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "cells"\n')
+    with pytest.raises(CharError, match="names no corner"):
+        spice.load_corners(path)
+
+
+# Edge measurement
+
+def test_edge_takes_mid_swing_and_twenty_eighty():
+    print("an RC edge: mid-swing at ln 2 tau, slew at ln 4 tau")
+    tau = 100e-12
+    times, values = exponential_edge(1.2, 0.85, 0.2e-9, tau, 2.2e-9)
+    found = waves.edge(times, values, 0.2e-9, tau, 2.2e-9)
+    assert not found["rising"]
+    assert found["time"] - 0.2e-9 == pytest.approx(tau * math.log(2), rel=0.01)
+    assert found["slew"] == pytest.approx(tau * math.log(4), rel=0.01)
+
+
+def test_edge_settling_limit():
+    print("an edge that has not settled by the window's end must fail; one just inside passes")
+    tau = 100e-12
+    times, values = exponential_edge(1.2, 0.85, 0.0, tau, 3e-9)
+
+    # Drift over the last tau is e^(-t/tau) (e - 1) of the swing: 0.5 percent at about t = 5.84 tau
+    inside = 6.0 * tau
+    outside = 5.6 * tau
+    waves.edge(times, values, 0.0, tau, inside)
+    with pytest.raises(CharError, match="not settled"):
+        waves.edge(times, values, 0.0, tau, outside)
+
+
+def test_edge_without_swing_fails():
+    print("an output that does not move must fail")
+    times = [i * 1e-11 for i in range(100)]
+    with pytest.raises(CharError, match="moves only"):
+        waves.edge(times, [1.2] * 100, 0.1e-9, 1e-10, 0.9e-9)
+
+
+def test_crossing_not_found_fails():
+    print("a level the wave never reaches must fail")
+    with pytest.raises(CharError, match="does not rise"):
+        waves.crossing([0, 1, 2], [0.0, 0.1, 0.2], 0.5, True, 0)
+
+
+def test_value_outside_run_fails():
+    print("a time past the run must fail")
+    with pytest.raises(CharError, match="outside the run"):
+        waves.value_at([0.0, 1e-9], [0.0, 1.0], 2e-9)
+
+
+# A to Z measurement on written waves
+
+def a_to_z_case(folder, swap):
+    """Point files for a 1 by 1 grid: A rises then falls, Z follows (or moves the other way)."""
+    cell = cells.Cell(name="test", ports=("A", "ENB", "Z", "VBIAS", "VDD", "VSS"), kind="pfscl_tristate",
+                      inputs=("A", "ENB"), output="Z", slews_ns=(0.0966,), loads_pf=(0.05,))
+    settle, tau = cells.settle_time(LEVELS, 0.05)
+    first, second, stop = arcs._edges(0.0966, settle)
+    edge = cells.ramp(0.0966)
+    step = 2e-12
+    times = [index * step for index in range(int(stop / step) + 1)]
+    times[-1] = stop
+    a, z, current = [], [], []
+    high, low = (0.85, 1.2) if swap else (1.2, 0.85)
+    for t in times:
+        a.append(min(max((t - first) / edge, 0), 1) * 1.2 if t < second else (1 - min((t - second) / edge, 1)) * 1.2)
+        if t <= first + edge / 2:
+            z.append(low)
+        elif t <= second + edge / 2:
+            z.append(high + (low - high) * math.exp(-(t - first - edge / 2) / tau))
+        else:
+            z.append(low + (high - low) * math.exp(-(t - second - edge / 2) / tau))
+        current.append(-50e-6)
+    write_table(folder / "point_0_0.txt", ["v(a)", "v(z)", "i(vvdd)"], [times, a, z, current])
+    return cell, tau
+
+
+def test_a_to_z_delay_from_written_waves(tmp_path):
+    print("A to Z on a written RC wave: delay is ln 2 tau after the input's midpoint")
+    cell, tau = a_to_z_case(tmp_path, swap=False)
+    tables = arcs.measure_data(cell, CORNER, tmp_path, LEVELS)
+    assert tables["cell_rise"][0][0] == pytest.approx(tau * math.log(2), rel=0.02)
+    assert tables["cell_fall"][0][0] == pytest.approx(tau * math.log(2), rel=0.02)
+    assert tables["rise_transition"][0][0] == pytest.approx(tau * math.log(4), rel=0.02)
+
+
+def test_swapped_rise_and_fall_fail(tmp_path):
+    print("Z falling on A's rise must fail")
+    cell, _ = a_to_z_case(tmp_path, swap=True)
+    with pytest.raises(CharError, match="wrong way"):
+        arcs.measure_data(cell, CORNER, tmp_path, LEVELS)
+
+
+def test_missing_point_file_fails(tmp_path):
+    print("a point that ngspice did not write must fail")
+    cell, _ = a_to_z_case(tmp_path, swap=False)
+    (tmp_path / "point_0_0.txt").unlink()
+    with pytest.raises(CharError, match="wrote no"):
+        arcs.measure_data(cell, CORNER, tmp_path, LEVELS)
+
+
+def test_load_energy_goes_to_the_rising_edge():
+    print("C VDD^2 of the load is charged to the rising edge only")
+    assert arcs.load_energy(0.05, 1.2, True) == pytest.approx(0.05e-12 * 1.44)
+    assert arcs.load_energy(0.05, 1.2, False) == 0.0
+
+
+# Worst-state pick
+
+@pytest.mark.parametrize("values", [[2.7e-15, 3.4e-15], [3.4e-15, 2.7e-15]])
+def test_greatest_capacitance_in_both_orders(values):
+    print(f"greatest of {values}")
+    assert liberty.greatest(values) == 3.4e-15
+
+
+def test_greatest_refuses_empty_and_missing():
+    print("no value or a missing value must fail")
+    with pytest.raises(CharError):
+        liberty.greatest([])
+    with pytest.raises(CharError):
+        liberty.greatest([1e-15, None])
+    with pytest.raises(CharError):
+        liberty.greatest([1e-15, float("nan")])
+
+
+# Liberty writer
+
+def record(corner="typ_1p20V_25C"):
+    path = CASES / "record.json"
+    data = json.loads(path.read_text())
+    data["corner"] = corner
+    return data
+
+
+def test_liberty_from_a_record():
+    print("a Liberty library from a written record")
+    text = liberty.library(CORNER, {"zarcol_pfbuf_t3_1": record()}, {"zarcol_pfbuf_t3_1": 47.174})
+    assert 'three_state : "ENB";' in text
+    assert "timing_type : three_state_disable;" in text
+    assert text.startswith("/* Generated by zarcol/liberty.py")
+
+
+def test_liberty_refuses_a_hole_in_a_table():
+    print("a table with a missing entry must fail")
+    data = record()
+    data["a_z"]["cell_rise"][0][0] = None
+    with pytest.raises(CharError):
+        liberty.library(CORNER, {"zarcol_pfbuf_t3_1": data}, {"zarcol_pfbuf_t3_1": 47.174})
+
+
+def test_liberty_refuses_a_zero_slew():
+    print("a slew of zero must fail")
+    data = record()
+    data["enable"]["fall_transition"][1][1] = 0.0
+    with pytest.raises(CharError, match="slew of zero"):
+        liberty.library(CORNER, {"zarcol_pfbuf_t3_1": data}, {"zarcol_pfbuf_t3_1": 47.174})
+
+
+def test_liberty_refuses_another_corner():
+    print("a record made at another supply must fail")
+    data = record()
+    data["vdd"] = 1.08
+    with pytest.raises(CharError, match="characterised at"):
+        liberty.library(CORNER, {"zarcol_pfbuf_t3_1": data}, {"zarcol_pfbuf_t3_1": 47.174})
+
+
+def test_lef_area_needs_size(tmp_path):
+    print("a LEF without SIZE must fail")
+    path = tmp_path / "cell.lef"
+    path.write_text("MACRO x\nEND x\n")
+    with pytest.raises(CharError, match="SIZE"):
+        liberty.lef_area(path)
+    path.write_text("MACRO x\n  SIZE 12.48 BY 3.78 ;\nEND x\n")
+    assert liberty.lef_area(path) == pytest.approx(47.1744)
+
+
+# Verilog generator
+
+def test_specify_takes_the_bus_point():
+    print("specify delays are the typical table entries at 0.0966 ns and 50 fF")
+    text = liberty.library(CORNER, {"zarcol_pfbuf_t3_1": record()}, {"zarcol_pfbuf_t3_1": 47.174})
+    found = verilog.delays(text, cells.CELLS["zarcol_pfbuf_t3_1"])
+    data = record()
+    assert found[("A", "combinational")][0] == pytest.approx(data["a_z"]["cell_rise"][1][2] * 1e9, rel=1e-5)
+    assert found[("A", "combinational")][1] == pytest.approx(data["a_z"]["cell_fall"][1][2] * 1e9, rel=1e-5)
+
+
+def test_specify_refuses_a_negative_enable():
+    print("a negative enable time must fail")
+    with pytest.raises(CharError, match="negative enable"):
+        verilog.specify(cells.CELLS["zarcol_pfbuf_t3_1"], {
+            ("A", "combinational"): (0.4, 0.3),
+            ("ENB", "three_state_enable"): (-0.01, 0.3),
+            ("ENB", "three_state_disable"): (0.05, 0.05)})
+
+
+def test_specify_gives_a_negative_disable_as_zero():
+    print("a negative disable time is written as 0 with its reason")
+    lines = verilog.specify(cells.CELLS["zarcol_pfbuf_t3_1"], {
+        ("A", "combinational"): (0.4, 0.3),
+        ("ENB", "three_state_enable"): (0.5, 0.4),
+        ("ENB", "three_state_disable"): (-0.02, 0.05)})
+    assert "(ENB => Z) = (0.5000, 0.4000, 0.0000, 0.5000, 0.0500, 0.4000);" in lines[-1]
+    assert any("no negative delay" in line for line in lines)
+
+
+def test_table_value_needs_a_grid_point():
+    print("a specify point off the grid must fail")
+    body = 'cell_rise (bus_delay) {\n values ( "1, 2", "3, 4" );\n}\n'
+    assert verilog.table_value(body, "cell_rise", ([0.1, 0.2], [0.01, 0.02]), 0.2, 0.01) == 3
+    with pytest.raises(CharError, match="not a grid point"):
+        verilog.table_value(body, "cell_rise", ([0.1, 0.2], [0.01, 0.02]), 0.15, 0.01)
+
+
+def test_committed_models_match_the_committed_typical_liberty():
+    print("cells/*/*.v equal what zarcol/verilog.py writes from views/lib")
+    source = ROOT / "views" / "lib" / "zarcol_typ_1p20V_25C.lib"
+    text = source.read_text()
+    for name, cell in cells.CELLS.items():
+        committed = (ROOT / "cells" / name / f"{name}.v").read_text()
+        assert committed == verilog.model(cell, text, Path("views/lib/zarcol_typ_1p20V_25C.lib")), name
