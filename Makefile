@@ -71,6 +71,10 @@ build/lib/zarcol_%.lib: build/char/stamp $(LEF) zarcol/liberty.py
 verilog: $(VENV)/stamp
 	$(PY) -m zarcol.verilog
 
+# Datasheets from the committed views and the last full signoff run's specification table
+datasheets: $(VENV)/stamp
+	$(PY) -m zarcol.datasheet
+
 views: $(LEF) $(LIBS)
 	cp $(LEF) views/lef/
 	cp $(LIBS) views/lib/

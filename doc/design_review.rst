@@ -64,8 +64,17 @@ signoff/pending that is named.
    * - R6
      - high
      - Fine delay grids and long bisections would need about 9,200 ngspice runs.
-     - 5 by 5 delay grids, 3 by 3 constraint tables and 6-step searches. Not built yet.
-     - ``brief:views:liberty``
+     - zarcol.char uses 5 by 5 delay grids with the kit's slew end points and loads up to 200 fF,
+       one ngspice process an arc, and prints its runs and points for each cell and corner. The
+       buffer takes 108 points at each corner (one operating point, 25 A to Z, 50 enable, 25
+       disable and 7 capacitance runs) and the bias cell 2. The 3 by 3 constraint search in
+       zarcol/char/search.py starts each entry from its neighbour and stops after 6 steps. No cell
+       with a constraint is built yet, so it is tested only on written pass and fail functions.
+     - The characteriser's printed counts in the CI stage ``char``. reports/characterisation.md
+       gives the counts and 116 s of one core for both cells at three corners (commit 17a6096).
+       tests/test_char_search.py, where the neighbour start saves no call at a step equal to the
+       resolution (a listed miss). The ten-cell budget stays open as
+       ``brief:budget:characterisation``.
    * - R7
      - high
      - The two-core CI time was over the limit and nothing would report a breach.
@@ -101,9 +110,12 @@ signoff/pending that is named.
    * - R11
      - medium
      - A fault built with plain ``make`` would redo the characterisation.
-     - The rppd contact fault builds only build/gds/zarcol_pfbias.gds. The three-state fault will
-       patch the committed Liberty and need no build.
-     - The faults check of ``signoff run signoff/zarcol.toml``; ``brief:fault:liberty_three_state``.
+     - The rppd contact fault builds only build/gds/zarcol_pfbias.gds, and the A and ENB swap
+       only build/gds/zarcol_pfbuf_t3_1.gds. The three-state fault patches the committed typical
+       Liberty and has no build. No fault starts the characteriser, because signoff reads the
+       committed views/lib.
+     - The faults check of ``signoff run signoff/zarcol.toml`` catches pfbuf_a_enb_swap and
+       liberty_three_state on logic (run at commit 17a6096, 146 s for seven faults).
    * - R12
      - medium
      - A whole-slice transient for bus8 would take 81 core-minutes with samples.
@@ -196,4 +208,6 @@ signoff/pending that is named.
        pair's gates, so the ripple is not C dVz/dt alone. The row stands in signoff/pending as an
        unmet stretch figure.
      - tests/test_pfbuf_tran.py checks the measured ripple against the bound and against
-       C (max dVz/dt + max -dVz/dt) from the same run.
+       C (max dVz/dt + max -dVz/dt) from the same run. The kit comparison (studies/kitcomp, 100 ps
+       input edges) gives 37.9 uA at typical, and a trial of the same bench with 40 ps edges gave
+       54.5 uA, so part of the miss comes from the ideal 40 ps edge of A.

@@ -1,0 +1,210 @@
+# Datasheet generator tests
+
+import shutil
+
+import pytest
+
+from zarcol import datasheet, verilog
+from zarcol.char.cells import CELLS
+from zarcol.char.spice import ROOT
+from zarcol.datasheet import DatasheetError, Liberty
+
+CASES = ROOT / "tests" / "cases" / "datasheet"
+RUN = ROOT / "build" / "tests" / "datasheet"
+LIMITS = ROOT / "signoff" / "zarcol.limits.toml"
+TYPICAL_LIBERTY = ROOT / "views" / "lib" / "zarcol_typ_1p20V_25C.lib"
+CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]
+SPEC_ROWS = [name for name, _ in datasheet.BUFFER_ROWS + datasheet.BIAS_ROWS]
+
+
+def limits():
+    corners, _, rows = datasheet.load_limits(LIMITS)
+    return {name: datasheet.limit_row(rows, name, corners, LIMITS) for name in SPEC_ROWS}
+
+
+def spec(name):
+    path = CASES / name
+    return datasheet.spec_figures(datasheet.read_values(path), limits(), SPEC_ROWS, CORNERS, path)
+
+
+def run(folder, *extra):
+    """The generator's command line into a fresh folder; its exit code and the pages it left."""
+    out = RUN / folder
+    shutil.rmtree(out, ignore_errors=True)
+    code = datasheet.main(["--out", str(out), "--run-commit", "0000000", *map(str, extra)])
+    return code, sorted(path.name for path in out.glob("*.md")) if out.exists() else []
+
+
+# worst value of a row
+@pytest.mark.parametrize("values", [[48.3233, 48.3214], [48.3214, 48.3233]])
+def test_worst_against_a_maximum_is_the_greatest(values):
+    print(f"at most 75 from {values}")
+    assert datasheet.worst(values, None, 75) == 48.3233
+
+
+@pytest.mark.parametrize("values", [[562.3, 283.9], [283.9, 562.3]])
+def test_worst_against_a_minimum_is_the_least(values):
+    print(f"at least 400 from {values}")
+    assert datasheet.worst(values, 400, None) == 283.9
+
+
+@pytest.mark.parametrize("values", [[480.0, 330.0], [330.0, 480.0]])
+def test_worst_against_a_window_has_the_smallest_margin(values):
+    print(f"300 to 500 from {values}: 480 is 20 from its edge, 330 is 30")
+    assert datasheet.worst(values, 300, 500) == 480.0
+
+
+def test_worst_needs_values_and_a_limit():
+    print("no values, then no limit")
+    with pytest.raises(DatasheetError, match="no values"):
+        datasheet.worst([], None, 75)
+    with pytest.raises(DatasheetError, match="no limit"):
+        datasheet.worst([1.0, 2.0])
+
+
+def test_spec_rows_pick_the_worst_in_both_orders():
+    print("idd_on has the greater value first at typical and second at slow")
+    found = spec("values.csv")
+    assert found["idd_on"]["typ_1p20V_25C"]["value"] == 48.3233
+    assert found["idd_on"]["slow_1p08V_125C"]["value"] == 33.8903
+    assert found["ibias"]["slow_1p08V_125C"]["value"] == 33.8894
+    assert found["ibias"]["fast_1p32V_m40C"]["value"] == 67.0672
+    print("the schematic swing at typical is left out")
+    assert found["swing"]["typ_1p20V_25C"]["value"] == 348.008
+    print("ibias_typ holds at the typical corner only")
+    assert list(found["ibias_typ"]) == ["typ_1p20V_25C"]
+
+
+# limits
+def test_a_value_just_past_a_limit_is_missed():
+    rows = limits()
+    cases = [("idd_on", 75.0, True), ("idd_on", 75.001, False), ("swing", 300.0, True), ("swing", 299.999, False),
+             ("swing", 500.001, False), ("max_rate", 399.999, False), ("max_rate", 400.0, True)]
+    for name, value, met in cases:
+        print(f"{name} {value}: {'met' if met else 'missed'}")
+        assert datasheet.meets(value, rows[name]) is met
+
+
+def test_stretch_rows_say_so_and_misses_are_printed():
+    rows = limits()
+    found = spec("values.csv")
+    text = datasheet.spec_table(datasheet.BUFFER_ROWS, rows, found, CORNERS)
+    print(text)
+    assert "| ps | at most 500 (stretch goal) | 425.4, met | 735.6, missed | 297.4, met |" in text
+    assert "| uA | at most 75 | 48.32, met | 33.89, met | 67.07, met |" in text
+
+
+# independent reading of the Liberty
+@pytest.mark.parametrize("path", [TYPICAL_LIBERTY, CASES / "excerpt_typ.lib"])
+def test_delays_agree_with_the_verilog_reader(path):
+    text = path.read_text()
+    figures = datasheet.buffer_figures(Liberty(path), "zarcol_pfbuf_t3_1")
+    found = verilog.delays(text, CELLS["zarcol_pfbuf_t3_1"])
+    pairs = {("A", "combinational"): "a_z", ("ENB", "three_state_enable"): "enable",
+             ("ENB", "three_state_disable"): "disable"}
+    for key, name in pairs.items():
+        rise, fall = found[key]
+        print(f"{path.name} {name}: rise {rise * 1e3:.3f} ps, fall {fall * 1e3:.3f} ps")
+        assert figures[f"{name}.cell_rise"] == pytest.approx(rise * 1e3, abs=1e-9)
+        assert figures[f"{name}.cell_fall"] == pytest.approx(fall * 1e3, abs=1e-9)
+
+
+def test_excerpt_figures():
+    liberty = Liberty(CASES / "excerpt_typ.lib")
+    figures = datasheet.buffer_figures(liberty, "zarcol_pfbuf_t3_1")
+    print("A to Z slew and the capacitances of the excerpt")
+    assert figures["a_z.rise_transition"] == pytest.approx(665.592)
+    assert figures["a_z.fall_transition"] == pytest.approx(854.075)
+    assert figures["capacitance"]["Z"] == pytest.approx(1.32629)
+    assert figures["leakage"]["!A&ENB"] == pytest.approx(0.574713)
+    bias = datasheet.bias_figures(liberty, "zarcol_pfbias")
+    print(f"bias supply current {bias['supply_ua']:.4f} uA")
+    assert bias["supply_ua"] == pytest.approx(59187.3 / 1.2 / 1e3)
+
+
+def test_a_point_off_the_grid_fails():
+    liberty = Liberty(CASES / "excerpt_typ.lib")
+    timing = liberty.group(liberty.group(liberty.cell("zarcol_pfbuf_t3_1"), "pin", "Z"), "timing",
+                           related="A", timing_type="combinational")
+    print("slew 0.1 ns is not a grid point")
+    with pytest.raises(DatasheetError, match="not a grid point"):
+        liberty.table(timing, "cell_rise", 0.1, 0.05)
+
+
+# missing and garbled inputs
+@pytest.mark.parametrize("name, message", [
+    ("excerpt_unclosed.lib", "is not closed"),
+    ("excerpt_bad_number.lib", "is not a number: '0.48x231'"),
+])
+def test_garbled_liberty_fails(name, message):
+    print(f"{name}: {message}")
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.buffer_figures(Liberty(CASES / name), "zarcol_pfbuf_t3_1")
+
+
+def test_missing_table_fails():
+    print("excerpt_no_cell_fall.lib")
+    with pytest.raises(DatasheetError, match="has no cell_fall"):
+        datasheet.buffer_figures(Liberty(CASES / "excerpt_no_cell_fall.lib"), "zarcol_pfbuf_t3_1")
+
+
+def test_missing_liberty_fails():
+    print("no Liberty in tests/cases/datasheet/none")
+    with pytest.raises(DatasheetError, match="no Liberty"):
+        Liberty(CASES / "none" / "zarcol_typ_1p20V_25C.lib")
+
+
+def test_lef_without_size_fails():
+    print("lef_no_size.lef")
+    with pytest.raises(DatasheetError, match="0 SIZE statements"):
+        datasheet.lef_macro(CASES / "lef_no_size.lef", "zarcol_pfbias")
+    print("the committed LEF of the buffer")
+    width, height, directions = datasheet.lef_macro(ROOT / "views" / "lef" / "zarcol_pfbuf_t3_1.lef", "zarcol_pfbuf_t3_1")
+    assert height == 3.78
+    assert directions["Z"] == "output"
+
+
+@pytest.mark.parametrize("name, message", [
+    ("values_missing_row.csv", "no value of row ten at typ_1p20V_25C"),
+    ("values_garbled.csv", "line 27 value is not a number: 'n/a'"),
+    ("values_wrong_unit.csv", "row idd_off at fast_1p32V_m40C is in nA, not uA"),
+    ("values_schematic_only.csv", "no value of row swing at typ_1p20V_25C on the extracted netlist"),
+    ("values_columns.csv", "has the columns"),
+    ("values_none.csv", "no specification values"),
+])
+def test_bad_spec_values_fail(name, message):
+    print(f"{name}: {message}")
+    with pytest.raises(DatasheetError, match=message):
+        spec(name)
+
+
+# the command line
+def test_pages_are_written_whole():
+    code, pages = run("good", "--values", CASES / "values.csv")
+    print(f"exit {code}, pages {pages}")
+    assert code == 0
+    assert pages == ["zarcol_pfbias.md", "zarcol_pfbuf_t3_1.md"]
+    for page in pages:
+        lines = (RUN / "good" / page).read_text().splitlines()
+        print(f"{page}: {lines[0][:60]}")
+        assert lines[0].startswith("<!-- Generated by zarcol/datasheet.py from ")
+        assert lines[0].endswith("; do not edit. -->")
+        assert "commit 0000000" in "\n".join(lines)
+        for line in lines:
+            if line.startswith("|") and not line.startswith("|---"):
+                assert all(cell.strip() for cell in line.strip("|").split("|")), line
+
+
+@pytest.mark.parametrize("folder, extra, message", [
+    ("missing_row", ["--values", CASES / "values_missing_row.csv"], "row ten"),
+    ("no_values", ["--values", CASES / "values_none.csv"], "no specification values"),
+    ("no_liberty", ["--values", CASES / "values.csv", "--liberty", CASES / "none"], "no Liberty"),
+    ("no_lef", ["--values", CASES / "values.csv", "--lef", CASES / "none"], "no LEF"),
+])
+def test_command_fails_and_writes_nothing(folder, extra, message, capsys):
+    code, pages = run(folder, *extra)
+    error = capsys.readouterr().err
+    print(f"{folder}: exit {code}, pages {pages}, {error.strip()}")
+    assert code == 1
+    assert pages == []
+    assert message in error

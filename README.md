@@ -22,7 +22,7 @@ sg13g2_stdcell cells in either flip. VBIAS has its own Metal2 pin at mid-height 
 You need a Debian machine with the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3.12, ngspice,
 Magic, KLayout and the sign-off command `signoff` on the PATH. Then two commands do everything:
 
-    make          # builds every cell, its LEF and the committed views
+    make          # builds every cell, its LEF, Liberty and Verilog views
     make test     # runs pytest and every signoff configuration, then prints signoff/pending
 
 Both create the Python virtual environment `.venv` from requirements.txt when it is missing.
@@ -30,8 +30,15 @@ Python 3.12 is taken from `python3.12` on the PATH or from a pyenv installation;
 to point elsewhere. The pinned packages are PDKMaster, c4m-flexcell, c4m-pdk-ihpsg13g2, klayout
 and pytest with their dependencies.
 
+`make lib` characterises the cells with the project's characteriser (`python -m zarcol.char`) on the
+netlists that `signoff extract` writes, at the three corners of the specification, and writes
+build/lib/zarcol_CORNER.lib. `make views` copies the LEF and Liberty views into views/ and writes
+the Verilog models from the typical Liberty. `make datasheets` writes views/datasheets from those
+views and the specification table of the last full `signoff run`. reports/characterisation.md gives
+the characteriser's conventions, run counts and time.
+
 `.ci/run` is the CI job. It installs the Debian packages it needs, builds the environment, the
-layouts and the LEF views, runs the minimum-supply study (`make vddmin`), and calls `make test` under
+layouts and the LEF views, characterises the cells (`make lib`), runs the minimum-supply study (`make vddmin`), and calls `make test` under
 a 60-minute limit that fails the run. Each stage's wall time and CPU time are written to
 build/stages.txt and printed at the end.
 
@@ -51,11 +58,15 @@ built yet. No release is cut while signoff/pending holds a row.
 | folder | contents |
 |---|---|
 | cells/CELL | schematic (CDL) and layout source of one cell |
-| zarcol | Python package with the row canvas, the CDL reader and the rppd placement |
+| zarcol | Python package with the row canvas, the CDL reader, the rppd placement, the characteriser (zarcol.char) and the Liberty, Verilog and datasheet writers |
+| cells/CELL/CELL.v | Verilog model, generated from the typical Liberty by zarcol/verilog.py |
 | spec | template.toml, the row template measured from the kit by tools/measure_template.py |
 | views/lef | LEF written by Magic from the built GDS |
+| views/lib | Liberty at the three corners, written by zarcol/liberty.py from zarcol.char's results |
+| views/datasheets | one generated page for each cell |
 | benches | ngspice decks behind the specification's rows |
 | studies/vddmin | the minimum-supply study of the buffer topologies, bias schemes and loads (`make vddmin`) |
+| studies/kitcomp | zarcol_pfbuf_t3_1 against the kit's sg13g2_ebufn_2 after extraction (reports/kit-comparison.md) |
 | studies/review | schematic probes behind the design review table (`.venv/bin/python studies/review/probes.py --help`) |
 | signoff | sign-off configurations, locked limits and the pending list |
 | tests | pytest, with inputs in tests/cases and planted faults in tests/faults |
