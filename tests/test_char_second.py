@@ -470,3 +470,15 @@ def test_enable_energy(library, levels):
     rows = second.compare_energy(library, second.run("energy", second.energy_deck(levels)), levels)
     show(rows)
     second.require(rows)
+
+
+def test_a_to_z_load_slope_against_hand(levels):
+    print("delay added by 50 fF more load against 0.69 (swing/I_tail) 50 fF, rise and fall")
+    text = LIBRARY.read_text()
+    near = second.liberty_figures(text, second.SLEW_NS, 0.05)["a_z"]
+    far = second.liberty_figures(text, second.SLEW_NS, 0.1)["a_z"]
+    estimate = second.hand_delay(levels, 0.1) - second.hand_delay(levels, 0.05)
+    rows = [second.check_factor(f"A to Z {sense} from 50 to 100 fF", far[sense] - near[sense], estimate, 2)
+            for sense in ("rise", "fall")]
+    show(rows)
+    second.require(rows)
