@@ -1,21 +1,21 @@
 """Characterisation arcs, one ngspice process each"""
 
-import math
-
 from zarcol.char import waves
 from zarcol.char.cells import (LEAD, STEP, control, dut, netlists, options, pulse_points, pwl, ramp,
                                settle_time)
 from zarcol.char.spice import CharError, header, read_table, read_values, run
 
 STATES = ((1, 0), (0, 0), (1, 1), (0, 1))
+EDGE_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+ENERGY_TABLES = EDGE_TABLES + ("rise_energy", "fall_energy")
 PULL_SIEMENS = 1e-3
 CAP_SLEW_NS = 0.0966
 CAP_SETTLE = 2e-9
 AC_HERTZ = 1e6
 
 
-def state_name(values):
-    return "_".join(f"{pin.lower()}{value}" for pin, value in values)
+def empty_tables(cell, keys):
+    return {key: [[None] * len(cell.loads_pf) for _ in cell.slews_ns] for key in keys}
 
 
 # Static levels and leakage
@@ -118,8 +118,7 @@ def energy(times, power, begin, stop, settle):
 
 def measure_data(cell, corner, folder, levels_found):
     vdd = corner["vdd"]
-    tables = {key: [[None] * len(cell.loads_pf) for _ in cell.slews_ns]
-              for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy")}
+    tables = empty_tables(cell, ENERGY_TABLES)
     for i, slew in enumerate(cell.slews_ns):
         for j, load in enumerate(cell.loads_pf):
             settle, tau = settle_time(levels_found, load)
@@ -136,8 +135,6 @@ def measure_data(cell, corner, folder, levels_found):
                 tables[f"{sense}_transition"][i][j] = found["slew"]
                 used, _ = energy(times, power, begin, end, settle)
                 tables[f"{sense}_energy"][i][j] = used - load_energy(load, vdd, rising)
-                tables.setdefault(f"{sense}_swing", [[None] * len(cell.loads_pf) for _ in cell.slews_ns])
-                tables[f"{sense}_swing"][i][j] = found["end"] - found["start"]
     return tables
 
 
@@ -179,8 +176,7 @@ def enable_deck(cell, corner, netlist_folder, levels_found):
 
 def measure_enable(cell, corner, folder, levels_found):
     vdd = corner["vdd"]
-    tables = {key: [[None] * len(cell.loads_pf) for _ in cell.slews_ns]
-              for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy")}
+    tables = empty_tables(cell, ENERGY_TABLES)
     for i, slew in enumerate(cell.slews_ns):
         for j, load in enumerate(cell.loads_pf):
             settle, tau = settle_time(levels_found, load)
@@ -254,8 +250,7 @@ def disable_deck(cell, corner, netlist_folder, levels_found):
 
 def measure_disable(cell, corner, folder, levels_found):
     vdd = corner["vdd"]
-    tables = {key: [[None] * len(cell.loads_pf) for _ in cell.slews_ns]
-              for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    tables = empty_tables(cell, EDGE_TABLES)
     for i, slew in enumerate(cell.slews_ns):
         for j, load in enumerate(cell.loads_pf):
             when = disable_times(slew, levels_found, load)

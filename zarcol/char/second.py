@@ -473,7 +473,6 @@ def compare_disable(figures, log, levels):
 
 def capacitance_deck(levels, netlists=NETLISTS):
     """Z by AC with the driver off, VBIAS of both cells by AC, and the buffer's VBIAS by a step's charge."""
-    vdd = supply()
     bias = levels["vbias"]
     lines = [header(f"{BUFFER} and {BIAS} pin capacitance at {CORNER}, second simulation", netlists),
              "Vdd vdd 0 {vdd}",
