@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from zarcol import liberty, verilog
+from zarcol.libread import Liberty, LibertyError, grid_point
 from zarcol.char import arcs, cells, spice, waves
 from zarcol.char.spice import CharError
 
@@ -269,10 +270,21 @@ def test_lef_area_needs_size(tmp_path):
 def test_specify_takes_the_bus_point():
     print("specify delays are the typical table entries at 0.0966 ns and 50 fF")
     text = liberty.library(CORNER, {"zarcol_pfbuf_t3_1": record()}, {"zarcol_pfbuf_t3_1": 47.174})
-    found = verilog.delays(text, cells.CELLS["zarcol_pfbuf_t3_1"])
+    found = verilog.delays(Liberty("written.lib", text), cells.CELLS["zarcol_pfbuf_t3_1"])
     data = record()
     assert found[("A", "combinational")][0] == pytest.approx(data["a_z"]["cell_rise"][1][2] * 1e9, rel=1e-5)
     assert found[("A", "combinational")][1] == pytest.approx(data["a_z"]["cell_fall"][1][2] * 1e9, rel=1e-5)
+    assert found[("ENB", "three_state_disable")][0] == pytest.approx(data["disable"]["cell_rise"][1][2] * 1e9, rel=1e-5)
+
+
+def test_specify_refuses_a_repeated_arc():
+    print("two timing groups for one arc must fail")
+    text = liberty.library(CORNER, {"zarcol_pfbuf_t3_1": record()}, {"zarcol_pfbuf_t3_1": 47.174})
+    start = text.index("      timing () {")
+    end = text.index("      timing () {", start + 1)
+    doubled = text[:end] + text[start:end] + text[end:]
+    with pytest.raises(LibertyError, match="repeats the arc"):
+        verilog.delays(Liberty("doubled.lib", doubled), cells.CELLS["zarcol_pfbuf_t3_1"])
 
 
 def test_specify_refuses_a_negative_enable():
@@ -294,18 +306,16 @@ def test_specify_gives_a_negative_disable_as_zero():
     assert any("no negative delay" in line for line in lines)
 
 
-def test_table_value_needs_a_grid_point():
+def test_specify_point_must_be_on_the_grid():
     print("a specify point off the grid must fail")
-    body = 'cell_rise (bus_delay) {\n values ( "1, 2", "3, 4" );\n}\n'
-    assert verilog.table_value(body, "cell_rise", ([0.1, 0.2], [0.01, 0.02]), 0.2, 0.01) == 3
-    with pytest.raises(CharError, match="not a grid point"):
-        verilog.table_value(body, "cell_rise", ([0.1, 0.2], [0.01, 0.02]), 0.15, 0.01)
+    assert grid_point([0.01, 0.05], 0.05, "loads") == 1
+    with pytest.raises(LibertyError, match="not a grid point"):
+        grid_point([0.01, 0.02], 0.05, "loads")
 
 
 def test_committed_models_match_the_committed_typical_liberty():
     print("cells/*/*.v equal what zarcol/verilog.py writes from views/lib")
-    source = ROOT / "views" / "lib" / "zarcol_typ_1p20V_25C.lib"
-    text = source.read_text()
+    source = Liberty(ROOT / "views" / "lib" / "zarcol_typ_1p20V_25C.lib")
     for name, cell in cells.CELLS.items():
         committed = (ROOT / "cells" / name / f"{name}.v").read_text()
-        assert committed == verilog.model(cell, text, Path("views/lib/zarcol_typ_1p20V_25C.lib")), name
+        assert committed == verilog.model(cell, source, Path("views/lib/zarcol_typ_1p20V_25C.lib")), name

@@ -4,10 +4,13 @@ import shutil
 
 import pytest
 
-from zarcol import datasheet, verilog
+import re
+
+from zarcol import datasheet
 from zarcol.char.cells import CELLS
 from zarcol.char.spice import ROOT
-from zarcol.datasheet import DatasheetError, Liberty
+from zarcol.datasheet import Liberty
+from zarcol.libread import LibertyError
 
 CASES = ROOT / "tests" / "cases" / "datasheet"
 RUN = ROOT / "build" / "tests" / "datasheet"
@@ -56,9 +59,9 @@ def test_worst_against_a_window_has_the_smallest_margin(values):
 
 def test_worst_needs_values_and_a_limit():
     print("no values, then no limit")
-    with pytest.raises(DatasheetError, match="no values"):
+    with pytest.raises(LibertyError, match="no values"):
         datasheet.worst([], None, 75)
-    with pytest.raises(DatasheetError, match="no limit"):
+    with pytest.raises(LibertyError, match="no limit"):
         datasheet.worst([1.0, 2.0])
 
 
@@ -95,15 +98,28 @@ def test_stretch_rows_say_so_and_misses_are_printed():
 
 
 # independent reading of the Liberty
-@pytest.mark.parametrize("path", [TYPICAL_LIBERTY, CASES / "excerpt_typ.lib"])
-def test_delays_agree_with_the_verilog_reader(path):
+def table_by_text(text, related, timing_type, kind, row, column):
+    """One entry of a table found with plain text searches, apart from zarcol.libread."""
+    pin = text[text.index("cell (zarcol_pfbuf_t3_1)"):]
+    pin = pin[pin.index("pin (Z)"):]
+    for body in pin.split("timing () {")[1:]:
+        if f'related_pin : "{related}";' in body and f"timing_type : {timing_type};" in body:
+            values = body[body.index(f"{kind} ("):]
+            rows = re.findall(r'"([^"]*)"', values[:values.index(");")])
+            return float(rows[row].split(",")[column])
+    raise AssertionError(f"no {kind} from {related} ({timing_type}) in the text")
+
+
+# The point 0.0966 ns and 50 fF is row 1, column 2 of the full grid and row 1, column 1 of the excerpt
+@pytest.mark.parametrize("path, row, column", [(TYPICAL_LIBERTY, 1, 2), (CASES / "excerpt_typ.lib", 1, 1)])
+def test_delays_agree_with_a_text_search(path, row, column):
     text = path.read_text()
     figures = datasheet.buffer_figures(Liberty(path), "zarcol_pfbuf_t3_1")
-    found = verilog.delays(text, CELLS["zarcol_pfbuf_t3_1"])
     pairs = {("A", "combinational"): "a_z", ("ENB", "three_state_enable"): "enable",
              ("ENB", "three_state_disable"): "disable"}
-    for key, name in pairs.items():
-        rise, fall = found[key]
+    for (related, timing_type), name in pairs.items():
+        rise = table_by_text(text, related, timing_type, "cell_rise", row, column)
+        fall = table_by_text(text, related, timing_type, "cell_fall", row, column)
         print(f"{path.name} {name}: rise {rise * 1e3:.3f} ps, fall {fall * 1e3:.3f} ps")
         assert figures[f"{name}.cell_rise"] == pytest.approx(rise * 1e3, abs=1e-9)
         assert figures[f"{name}.cell_fall"] == pytest.approx(fall * 1e3, abs=1e-9)
@@ -127,7 +143,7 @@ def test_a_point_off_the_grid_fails():
     timing = liberty.group(liberty.group(liberty.cell("zarcol_pfbuf_t3_1"), "pin", "Z"), "timing",
                            related="A", timing_type="combinational")
     print("slew 0.1 ns is not a grid point")
-    with pytest.raises(DatasheetError, match="not a grid point"):
+    with pytest.raises(LibertyError, match="not a grid point"):
         liberty.table(timing, "cell_rise", 0.1, 0.05)
 
 
@@ -138,25 +154,25 @@ def test_a_point_off_the_grid_fails():
 ])
 def test_garbled_liberty_fails(name, message):
     print(f"{name}: {message}")
-    with pytest.raises(DatasheetError, match=message):
+    with pytest.raises(LibertyError, match=message):
         datasheet.buffer_figures(Liberty(CASES / name), "zarcol_pfbuf_t3_1")
 
 
 def test_missing_table_fails():
     print("excerpt_no_cell_fall.lib")
-    with pytest.raises(DatasheetError, match="has no cell_fall"):
+    with pytest.raises(LibertyError, match="has no cell_fall"):
         datasheet.buffer_figures(Liberty(CASES / "excerpt_no_cell_fall.lib"), "zarcol_pfbuf_t3_1")
 
 
 def test_missing_liberty_fails():
     print("no Liberty in tests/cases/datasheet/none")
-    with pytest.raises(DatasheetError, match="no Liberty"):
+    with pytest.raises(LibertyError, match="no Liberty"):
         Liberty(CASES / "none" / "zarcol_typ_1p20V_25C.lib")
 
 
 def test_lef_without_size_fails():
     print("lef_no_size.lef")
-    with pytest.raises(DatasheetError, match="0 SIZE statements"):
+    with pytest.raises(LibertyError, match="0 SIZE statements"):
         datasheet.lef_macro(CASES / "lef_no_size.lef", "zarcol_pfbias")
     print("the committed LEF of the buffer")
     width, height, directions = datasheet.lef_macro(ROOT / "views" / "lef" / "zarcol_pfbuf_t3_1.lef", "zarcol_pfbuf_t3_1")
@@ -174,7 +190,7 @@ def test_lef_without_size_fails():
 ])
 def test_bad_spec_values_fail(name, message):
     print(f"{name}: {message}")
-    with pytest.raises(DatasheetError, match=message):
+    with pytest.raises(LibertyError, match=message):
         spec(name)
 
 
