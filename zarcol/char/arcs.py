@@ -113,7 +113,7 @@ def energy(times, power, begin, stop, settle):
     before = waves.average(times, power, max(times[0], begin - 0.5 * LEAD), begin)
     after = waves.average(times, power, stop - 0.5 * settle, stop)
     static = 0.5 * (before + after)
-    return waves.integral(times, power, begin, stop) - static * (stop - begin), static
+    return waves.integral(times, power, begin, stop) - static * (stop - begin)
 
 
 def measure_data(cell, corner, folder, levels_found):
@@ -133,7 +133,7 @@ def measure_data(cell, corner, folder, levels_found):
                 start = waves.input_time(times, a, vdd, rising, begin)
                 tables[f"cell_{sense}"][i][j] = found["time"] - start
                 tables[f"{sense}_transition"][i][j] = found["slew"]
-                used, _ = energy(times, power, begin, end, settle)
+                used = energy(times, power, begin, end, settle)
                 tables[f"{sense}_energy"][i][j] = used - load_energy(load, vdd, rising)
     return tables
 
