@@ -17,7 +17,7 @@ LAYOUT_SOURCES := zarcol/__init__.py zarcol/canvas.py zarcol/cdl.py zarcol/rppd.
 KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
-.PHONY: all cells lef char lib verilog datasheets views vddmin test pytest signoff pending template clean
+.PHONY: all cells lef char lib char-step verilog datasheets views vddmin test pytest signoff pending template clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -64,6 +64,10 @@ build/char/stamp: $(EXTRACTED) $(CHAR_SOURCES) signoff/zarcol.limits.toml $(VENV
 
 lib: $(LIBS)
 
+# Corner points of each arc's grid against a 2 ps step, at the slow and fast corners
+char-step: $(LIBS)
+	$(PY) -m pytest -q tests/step
+
 build/lib/zarcol_%.lib: build/char/stamp $(LEF) zarcol/liberty.py
 	$(PY) -m zarcol.liberty --corners $* --lef build/lef --out build/lib
 
@@ -87,8 +91,9 @@ vddmin: $(VENV)/stamp
 # Tests and sign-off
 test: pytest signoff pending
 
+# The 2 ps step check runs in the characterisation stage of CI
 pytest: $(VENV)/stamp
-	tools/stage.sh pytest -- $(PY) -m pytest -q tests
+	tools/stage.sh pytest -- $(PY) -m pytest -q tests --ignore=tests/step
 
 signoff: $(GDS) $(LEF) $(LIBS)
 	tools/stage.sh signoff -- signoff run signoff/zarcol.toml

@@ -1,7 +1,7 @@
 """Characterisation arcs, one ngspice process each"""
 
 from zarcol.char import waves
-from zarcol.char.cells import (LEAD, STEP, control, dut, netlists, options, pulse_points, pwl, ramp,
+from zarcol.char.cells import (LEAD, control, dut, netlists, options, pulse_points, pwl, ramp,
                                settle_time)
 from zarcol.char.spice import CharError, header, read_table, read_values, run
 
@@ -94,7 +94,7 @@ def data_deck(cell, corner, netlist_folder, levels_found):
             first, second, stop = _edges(slew, settle)
             body += f"alter @va[pwl] = {pwl(pulse_points(vdd, False, (first, second), slew))}\n"
             body += f"alter cload = {load * 1e-12:.6e}\n"
-            body += f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
+            body += f"tran {cell.step:.3e} {stop:.6e} 0 {cell.step:.3e}\n"
             body += f"wrdata point_{i}_{j}.txt v(a) v(z) i(vvdd)\ndestroy all\n"
     return "\n".join(lines) + "\n" + options() + control(body)
 
@@ -169,7 +169,7 @@ def enable_deck(cell, corner, netlist_folder, levels_found):
                 body += f"alter @vpull0[pwl] = {pwl(pull0)}\n"
                 body += f"alter @vpull1[pwl] = {pwl(pull1)}\n"
                 body += f"alter cload = {load * 1e-12:.6e}\n"
-                body += f"tran {STEP:.3e} {when['stop']:.6e} 0 {STEP:.3e}\n"
+                body += f"tran {cell.step:.3e} {when['stop']:.6e} 0 {cell.step:.3e}\n"
                 body += f"wrdata point_{i}_{j}_{sense}.txt v(enb) v(z) i(vvdd)\ndestroy all\n"
     return "\n".join(lines) + "\n" + options() + control(body)
 
@@ -243,7 +243,7 @@ def disable_deck(cell, corner, netlist_folder, levels_found):
             body += f"alter @venb[pwl] = {pwl(enb)}\n"
             body += f"alter @vtarget[pwl] = {pwl(target)}\n"
             body += f"alter cload = {load * 1e-12:.6e}\n"
-            body += f"tran {STEP:.3e} {when['stop']:.6e} 0 {STEP:.3e}\n"
+            body += f"tran {cell.step:.3e} {when['stop']:.6e} 0 {cell.step:.3e}\n"
             body += f"wrdata point_{i}_{j}.txt v(enb) v(z)\ndestroy all\n"
     return "\n".join(lines) + "\n" + options() + control(body)
 
@@ -305,7 +305,7 @@ def capacitance_deck(cell, corner, netlist_folder, levels_found):
                 body += f"alter @vz[pwl] = {pwl(waves_by_pin[pin])}\nalter rz = 1\n"
             else:
                 body += "alter rz = 1e12\n"
-            body += f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
+            body += f"tran {cell.step:.3e} {stop:.6e} 0 {cell.step:.3e}\n"
             source = "i(vz)" if pin == cell.output else f"i(v{pin.lower()})"
             body += f"wrdata charge_{index}.txt v({pin.lower()}) {source}\ndestroy all\n"
 

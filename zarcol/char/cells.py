@@ -1,6 +1,6 @@
 """Cells and their characterisation decks"""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 # Kit end points for input slew; PFSCL outputs see eight drivers, a keeper and a receiver.
 SLEWS_NS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
@@ -26,7 +26,7 @@ class Cell:
     rtl: str = ""
     slews_ns: tuple = SLEWS_NS
     loads_pf: tuple = BUS_LOADS_PF
-    extra: dict = field(default_factory=dict)
+    step: float = STEP
 
 
 CELLS = {

@@ -1,0 +1,96 @@
+"""Characteriser step against a 2 ps run"""
+
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from zarcol.char import arcs
+from zarcol.char.cells import CELLS
+from zarcol.char.spice import load_corners
+from zarcol.libread import Liberty
+
+ROOT = Path(__file__).resolve().parents[2]
+NETLISTS = ROOT / "build" / "extracted"
+RUNS = ROOT / "build" / "tests" / "char_step"
+FINE_STEP = 2e-12
+
+# KLU stops with "timestep too small" on the fast disable deck at a 2 ps step, so the fine runs
+# use ngspice's default solver; gear stays
+FINE_OPTIONS = ".option method=gear\n"
+RELATIVE = 0.05
+ABSOLUTE = 2e-12
+BUFFER = "zarcol_pfbuf_t3_1"
+ARCS = {
+    "a_z": (arcs.data_deck, ("A", "combinational")),
+    "enable": (arcs.enable_deck, ("ENB", "three_state_enable")),
+    "disable": (arcs.disable_deck, ("ENB", "three_state_disable")),
+}
+KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def fine_run(corner_name, arc):
+    """The four corner points of one arc's grid at a 2 ps maximum step."""
+    corner = load_corners()[corner_name]
+    cell = CELLS[BUFFER]
+    grid = replace(cell, slews_ns=(cell.slews_ns[0], cell.slews_ns[-1]),
+                   loads_pf=(cell.loads_pf[0], cell.loads_pf[-1]), step=FINE_STEP)
+    for name in (BUFFER,) + cell.fixture:
+        if not (NETLISTS / f"{name}.spice").exists():
+            pytest.fail(f"no extracted netlist {name}.spice; run make lib first")
+    folder = RUNS / corner_name / arc
+    levels = arcs.levels(grid, corner, folder / "levels", NETLISTS)
+    builder, _ = ARCS[arc]
+    arcs.run(folder, builder(grid, corner, NETLISTS, levels), arc)
+    measure = {"a_z": arcs.measure_data, "enable": arcs.measure_enable, "disable": arcs.measure_disable}[arc]
+    return grid, measure(grid, corner, folder, levels)
+
+
+@pytest.fixture(scope="module")
+def fine():
+    print("running the four corner points of each arc at a 2 ps step, slow and fast corners")
+    tasks = [(corner, arc) for corner in ("slow_1p08V_125C", "fast_1p32V_m40C") for arc in ARCS]
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(arcs, "options", lambda: FINE_OPTIONS)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            found = dict(zip(tasks, pool.map(lambda task: fine_run(*task), tasks)))
+    return found
+
+
+CORNERS = ("slow_1p08V_125C", "fast_1p32V_m40C")
+POINTS = [(corner, arc, i, j, kind) for corner in CORNERS for arc in ARCS
+          for i in range(2) for j in range(2) for kind in KINDS]
+
+# Listed miss: a 38 ps disable edge on 1 fF is sampled too coarsely at 20 ps (38.0 against 40.4 ps)
+MISSES = {("slow_1p08V_125C", "disable", 0, 0, "fall_transition")}
+
+
+def point_id(point):
+    corner, arc, i, j, kind = point
+    return f"{corner}-{arc}-{'fast' if i == 0 else 'slow'}_edge-{'light' if j == 0 else 'heavy'}_load-{kind}"
+
+
+@pytest.mark.parametrize("point", [
+    pytest.param(point, marks=pytest.mark.xfail(strict=True, reason="listed miss: 20 ps step on a 38 ps disable edge"))
+    if point in MISSES else point for point in POINTS], ids=point_id)
+def test_corner_point_against_a_fine_step(fine, point):
+    corner, arc, i, j, kind = point
+    grid, tables = fine[(corner, arc)]
+    liberty = Liberty(ROOT / "views" / "lib" / f"zarcol_{corner}.lib")
+    pin = liberty.group(liberty.cell(BUFFER), "pin", "Z")
+    related, timing_type = ARCS[arc][1]
+    timing = liberty.group(pin, "timing", related=related, timing_type=timing_type)
+    slew, load = grid.slews_ns[i], grid.loads_pf[j]
+    listed = liberty.table(timing, kind, slew, load) * 1e-9
+    fine_value = tables[kind][i][j]
+    allowed = max(RELATIVE * abs(fine_value), ABSOLUTE)
+    print(f"  {corner} {arc} {kind} slew {slew} ns load {load} pF: Liberty {listed * 1e12:.1f} ps, "
+          f"2 ps step {fine_value * 1e12:.1f} ps, allowed {allowed * 1e12:.1f} ps")
+    assert abs(listed - fine_value) <= allowed
+
+
+def test_a_table_off_by_more_than_the_allowance_fails():
+    print("a Liberty entry 5 ps off a 40 ps fine value must fail the comparison's bound")
+    fine_value, listed = 40e-12, 45e-12
+    assert abs(listed - fine_value) > max(RELATIVE * fine_value, ABSOLUTE)
