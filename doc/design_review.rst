@@ -73,8 +73,9 @@ signoff/pending that is named.
      - The characteriser's printed counts in the CI stage ``char``. reports/characterisation.md
        gives the counts and 116 s of one core for both cells at three corners (commit 17a6096).
        tests/test_char_search.py, where the neighbour start saves no call at a step equal to the
-       resolution (a listed miss). The ten-cell budget stays open as
-       ``brief:budget:characterisation``.
+       resolution (a listed miss). tests/step/test_char_step.py compares the grid corners with a
+       2 ps step at the slow and fast corners (96 of 97 held, one listed miss). The ten-cell budget
+       stays open as ``brief:budget:characterisation``.
    * - R7
      - high
      - The two-core CI time was over the limit and nothing would report a breach.

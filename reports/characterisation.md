@@ -86,7 +86,7 @@ tests/step/test_char_step.py runs the four corner points of the A to Z, enable a
 again at a 2 ps maximum step at the slow and the fast corner, and compares every delay and slew of
 views/lib with them, within 5 percent or 2 ps. The fine runs use ngspice's default solver, because
 KLU stopped with "timestep too small" on the fast disable deck at that step. `make char-step` runs
-it in the CI stage char. At commit 1318919 with the check added, 96 of the 97 comparisons held and
+it in the CI stage char. With the files of commit 3e350fa, 96 of the 97 comparisons held and
 took 175 s of CPU on two workers. The one miss is the 1 to Z disable slew at the fastest input edge
 and 1 fF at the slow corner, 38.0 ps in Liberty against 40.4 ps at 2 ps, because a 20 ps step
 samples that 40 ps edge too coarsely. It stands as a listed miss in signoff/pending. The A to Z and
