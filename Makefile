@@ -92,7 +92,7 @@ vddmin: $(VENV)/stamp
 test: pytest signoff pending
 
 # The 2 ps step check runs in the characterisation stage of CI
-pytest: $(VENV)/stamp
+pytest: $(VENV)/stamp $(EXTRACTED)
 	tools/stage.sh pytest -- $(PY) -m pytest -q tests --ignore=tests/step
 
 signoff: $(GDS) $(LEF) $(LIBS)

@@ -169,7 +169,7 @@ def a_to_z_case(folder, swap):
 def test_a_to_z_delay_from_written_waves(tmp_path):
     print("A to Z on a written RC wave: delay is ln 2 tau after the input's midpoint")
     cell, tau = a_to_z_case(tmp_path, swap=False)
-    tables = arcs.measure_data(cell, CORNER, tmp_path, LEVELS)
+    tables = arcs.measure_data(cell, CORNER, tmp_path, LEVELS, "")
     assert tables["cell_rise"][0][0] == pytest.approx(tau * math.log(2), rel=0.02)
     assert tables["cell_fall"][0][0] == pytest.approx(tau * math.log(2), rel=0.02)
     assert tables["rise_transition"][0][0] == pytest.approx(tau * math.log(4), rel=0.02)
@@ -179,7 +179,7 @@ def test_swapped_rise_and_fall_fail(tmp_path):
     print("Z falling on A's rise must fail")
     cell, _ = a_to_z_case(tmp_path, swap=True)
     with pytest.raises(CharError, match="wrong way"):
-        arcs.measure_data(cell, CORNER, tmp_path, LEVELS)
+        arcs.measure_data(cell, CORNER, tmp_path, LEVELS, "")
 
 
 def test_missing_point_file_fails(tmp_path):
@@ -187,7 +187,7 @@ def test_missing_point_file_fails(tmp_path):
     cell, _ = a_to_z_case(tmp_path, swap=False)
     (tmp_path / "point_0_0.txt").unlink()
     with pytest.raises(CharError, match="wrote no"):
-        arcs.measure_data(cell, CORNER, tmp_path, LEVELS)
+        arcs.measure_data(cell, CORNER, tmp_path, LEVELS, "")
 
 
 def test_load_energy_goes_to_the_rising_edge():

@@ -107,10 +107,10 @@ def buffer_cell(cell, record, area):
     text += (f"    pin ({cell.output}) {{\n      direction : output;\n      function : \"{cell.function}\";\n"
              f"      three_state : \"{cell.three_state}\";\n"
              f"      max_capacitance : {record['loads_pf'][-1]:.6g};\n      capacitance : {number(output, 1e12)};\n")
-    text += timing_group("A", "positive_unate", "combinational", record["a_z"], "bus_delay")
+    text += timing_group(cell.function, "positive_unate", "combinational", record["a_z"], "bus_delay")
     text += timing_group(cell.three_state, "negative_unate", "three_state_enable", record["enable"], "bus_delay")
     text += timing_group(cell.three_state, "positive_unate", "three_state_disable", record["disable"], "bus_delay")
-    text += power_group("A", record["a_z"], "bus_energy")
+    text += power_group(cell.function, record["a_z"], "bus_energy")
     text += power_group(cell.three_state, record["enable"], "bus_energy")
     return text + "    }\n  }\n"
 

@@ -23,9 +23,9 @@ RELATIVE = 0.05
 ABSOLUTE = 2e-12
 BUFFER = "zarcol_pfbuf_t3_1"
 ARCS = {
-    "a_z": (arcs.data_deck, ("A", "combinational")),
-    "enable": (arcs.enable_deck, ("ENB", "three_state_enable")),
-    "disable": (arcs.disable_deck, ("ENB", "three_state_disable")),
+    "a_z": ("A", "combinational"),
+    "enable": ("ENB", "three_state_enable"),
+    "disable": ("ENB", "three_state_disable"),
 }
 KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
@@ -41,10 +41,9 @@ def fine_run(corner_name, arc):
             pytest.fail(f"no extracted netlist {name}.spice; run make lib first")
     folder = RUNS / corner_name / arc
     levels = arcs.levels(grid, corner, folder / "levels", NETLISTS)
-    builder, _ = ARCS[arc]
-    arcs.run(folder, builder(grid, corner, NETLISTS, levels), arc)
-    measure = {"a_z": arcs.measure_data, "enable": arcs.measure_enable, "disable": arcs.measure_disable}[arc]
-    return grid, measure(grid, corner, folder, levels)
+    _, builder, measure, _ = next(entry for entry in arcs.plan(grid) if entry[0] == arc)
+    log = arcs.run(folder, builder(grid, corner, NETLISTS, levels), arc)
+    return grid, measure(grid, corner, folder, levels, log)
 
 
 @pytest.fixture(scope="module")
@@ -79,7 +78,7 @@ def test_corner_point_against_a_fine_step(fine, point):
     grid, tables = fine[(corner, arc)]
     liberty = Liberty(ROOT / "views" / "lib" / f"zarcol_{corner}.lib")
     pin = liberty.group(liberty.cell(BUFFER), "pin", "Z")
-    related, timing_type = ARCS[arc][1]
+    related, timing_type = ARCS[arc]
     timing = liberty.group(pin, "timing", related=related, timing_type=timing_type)
     slew, load = grid.slews_ns[i], grid.loads_pf[j]
     listed = liberty.table(timing, kind, slew, load) * 1e-9

@@ -12,36 +12,12 @@ from zarcol.char.cells import CELLS
 from zarcol.char.spice import ROOT, CharError, load_corners, run
 
 
-def arc_plan(cell):
-    """(name, deck builder, measurement, points) for each transient arc of a cell."""
-    slews, loads = len(cell.slews_ns), len(cell.loads_pf)
-    if cell.kind == "bias":
-        return [("capacitance", arcs.capacitance_deck, "capacitance", 1)]
-    return [
-        ("a_z", arcs.data_deck, "data", slews * loads),
-        ("enable", arcs.enable_deck, "enable", 2 * slews * loads),
-        ("disable", arcs.disable_deck, "disable", slews * loads),
-        ("capacitance", arcs.capacitance_deck, "capacitance", 2 * len(cell.inputs) + 2 + 1),
-    ]
-
-
-def run_arc(cell, corner, folder, netlists, levels_found, name, builder, kind):
-    deck = builder(cell, corner, netlists, levels_found)
-    log = run(folder, deck, name)
+def run_arc(cell, corner, folder, netlists, levels_found, name, builder, measure):
+    log = run(folder, builder(cell, corner, netlists, levels_found), name)
     try:
-        return measure(cell, corner, folder, levels_found, log, kind)
+        return measure(cell, corner, folder, levels_found, log)
     except CharError as error:
         raise CharError(f"{cell.name} {corner['name']} {name}: {error}") from None
-
-
-def measure(cell, corner, folder, levels_found, log, kind):
-    if kind == "data":
-        return arcs.measure_data(cell, corner, folder, levels_found)
-    if kind == "enable":
-        return arcs.measure_enable(cell, corner, folder, levels_found)
-    if kind == "disable":
-        return arcs.measure_disable(cell, corner, folder, levels_found)
-    return arcs.measure_capacitance(cell, corner, folder, levels_found, log)
 
 
 def characterise(cells, corners, netlists, out, jobs):
@@ -69,14 +45,14 @@ def characterise(cells, corners, netlists, out, jobs):
     # Arcs, one ngspice process each
     tasks = []
     for cell, corner in pairs:
-        for name, builder, kind, points in arc_plan(CELLS[cell]):
-            tasks.append((cell, corner, name, builder, kind, points))
+        for name, builder, measure, points in arcs.plan(CELLS[cell]):
+            tasks.append((cell, corner, name, builder, measure, points))
 
     def work(task):
-        cell, corner, name, builder, kind, points = task
+        cell, corner, name, builder, measure, points = task
         begun = time.time()
         value = run_arc(CELLS[cell], corner_data[corner], out / corner / cell / name, netlists.resolve(),
-                        results[(cell, corner)]["levels"], name, builder, kind)
+                        results[(cell, corner)]["levels"], name, builder, measure)
         print(f"{cell} {corner}: {name} done, {points} points in one ngspice run, {time.time() - begun:.1f} s", flush=True)
         return value
 

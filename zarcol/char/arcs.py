@@ -116,7 +116,7 @@ def energy(times, power, begin, stop, settle):
     return waves.integral(times, power, begin, stop) - static * (stop - begin)
 
 
-def measure_data(cell, corner, folder, levels_found):
+def measure_data(cell, corner, folder, levels_found, log):
     vdd = corner["vdd"]
     tables = empty_tables(cell, ENERGY_TABLES)
     for i, slew in enumerate(cell.slews_ns):
@@ -174,7 +174,7 @@ def enable_deck(cell, corner, netlist_folder, levels_found):
     return "\n".join(lines) + "\n" + options() + control(body)
 
 
-def measure_enable(cell, corner, folder, levels_found):
+def measure_enable(cell, corner, folder, levels_found, log):
     vdd = corner["vdd"]
     tables = empty_tables(cell, ENERGY_TABLES)
     for i, slew in enumerate(cell.slews_ns):
@@ -248,7 +248,7 @@ def disable_deck(cell, corner, netlist_folder, levels_found):
     return "\n".join(lines) + "\n" + options() + control(body)
 
 
-def measure_disable(cell, corner, folder, levels_found):
+def measure_disable(cell, corner, folder, levels_found, log):
     vdd = corner["vdd"]
     tables = empty_tables(cell, EDGE_TABLES)
     for i, slew in enumerate(cell.slews_ns):
@@ -342,3 +342,16 @@ def measure_capacitance(cell, corner, folder, levels_found, log):
             value = abs(charge) / (high - low)
             results.setdefault(pin, {}).setdefault(sense, []).append(value)
     return results
+
+
+def plan(cell):
+    """(name, deck builder, measurement, points) of each arc after the static levels."""
+    slews, loads = len(cell.slews_ns), len(cell.loads_pf)
+    if cell.kind == "bias":
+        return [("capacitance", capacitance_deck, measure_capacitance, 1)]
+    return [
+        ("a_z", data_deck, measure_data, slews * loads),
+        ("enable", enable_deck, measure_enable, 2 * slews * loads),
+        ("disable", disable_deck, measure_disable, slews * loads),
+        ("capacitance", capacitance_deck, measure_capacitance, 2 * len(cell.inputs) + 2 + 1),
+    ]

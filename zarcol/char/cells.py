@@ -22,7 +22,6 @@ class Cell:
     three_state: str = ""
     bias_pin: str = ""
     fixture: tuple = ()
-    description: str = ""
     rtl: str = ""
     slews_ns: tuple = SLEWS_NS
     loads_pf: tuple = BUS_LOADS_PF
@@ -35,8 +34,6 @@ CELLS = {
         ports=("VBIAS", "VDD", "VSS"),
         kind="bias",
         bias_pin="VBIAS",
-        description="tail bias from an rppd resistor and an NMOS current mirror",
-        rtl="",
     ),
     "zarcol_pfbuf_t3_1": Cell(
         name="zarcol_pfbuf_t3_1",
@@ -48,7 +45,6 @@ CELLS = {
         three_state="ENB",
         bias_pin="VBIAS",
         fixture=("zarcol_pfbias",),
-        description="PFSCL tristate buffer, topology 3, NMOS switch in the current-source leg",
         rtl="assign Z = ENB ? 1'bz : A;",
     ),
 }
@@ -65,13 +61,13 @@ def netlists(cell, folder):
     return "\n".join(f'.include "{folder}/{name}.spice"' for name in names) + "\n"
 
 
-def dut(cell, prefix=""):
+def dut(cell):
     """Instance of the cell with its supplies, and the bias cell on a supply of its own."""
     nodes = " ".join(port.lower() for port in cell.ports)
-    lines = [f"Xdut{prefix} {nodes} {cell.name}", f"Vvdd{prefix} vdd 0 {{vdd}}", f"Vvss{prefix} vss 0 0"]
+    lines = [f"Xdut {nodes} {cell.name}", "Vvdd vdd 0 {vdd}", "Vvss vss 0 0"]
     for index, fixture in enumerate(cell.fixture):
-        lines.append(f"Vfixture{index}{prefix} {FIXTURE_SUPPLY}{index} 0 {{vdd}}")
-        lines.append(f"Xfixture{index}{prefix} {cell.bias_pin.lower()} {FIXTURE_SUPPLY}{index} vss {fixture}")
+        lines.append(f"Vfixture{index} {FIXTURE_SUPPLY}{index} 0 {{vdd}}")
+        lines.append(f"Xfixture{index} {cell.bias_pin.lower()} {FIXTURE_SUPPLY}{index} vss {fixture}")
     return lines
 
 

@@ -70,7 +70,7 @@ def prepare(folder):
     return folder
 
 
-def run(folder, deck, name="run", max_steps=None):
+def run(folder, deck, name="run"):
     """One ngspice process in its own folder; any error voids the run."""
     folder = prepare(folder)
     path = folder / f"{name}.sp"

@@ -57,13 +57,13 @@ def settled_level(times, values, stop, span):
     return end, abs(end - earlier)
 
 
-def edge(times, values, begin, settle, stop, start_level=None):
+def edge(times, values, begin, settle, stop):
     """Delay reference and slew of one output edge between two steady levels.
 
     The output threshold lies halfway between the level before the edge and the settled level at
     stop, and the slew is taken between 20 and 80 percent of that excursion.
     """
-    start = value_at(times, values, begin) if start_level is None else start_level
+    start = value_at(times, values, begin)
     end, drift = settled_level(times, values, stop, settle)
     swing = end - start
     if abs(swing) < 1e-3:
@@ -96,8 +96,3 @@ def integral(times, values, start, stop):
 
 def average(times, values, start, stop):
     return integral(times, values, start, stop) / (stop - start)
-
-
-def peak_to_peak(times, values, start, stop):
-    picked = [v for _, v in window(times, values, start, stop)]
-    return max(picked) - min(picked)
