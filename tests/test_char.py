@@ -10,6 +10,7 @@ import pytest
 from zarcol import liberty, verilog
 from zarcol.libread import Liberty, LibertyError, grid_point
 from zarcol.char import arcs, cells, spice, waves
+from zarcol.char.cells import CELLS
 from zarcol.char.spice import CharError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -319,3 +320,29 @@ def test_committed_models_match_the_committed_typical_liberty():
     for name, cell in cells.CELLS.items():
         committed = (ROOT / "cells" / name / f"{name}.v").read_text()
         assert committed == verilog.model(cell, source, Path("views/lib/zarcol_typ_1p20V_25C.lib")), name
+
+
+# Step of one grid point
+def test_point_step_just_either_side_of_the_cell_step():
+    print("a time constant just under 25 cell steps gives a finer step, just over gives the cell's")
+    buffer = CELLS["zarcol_pfbuf_t3_1"]
+    assert cells.point_step(buffer, 0.49e-9) == pytest.approx(19.6e-12)
+    assert cells.point_step(buffer, 0.51e-9) == pytest.approx(20e-12)
+
+
+def test_point_step_needs_a_positive_time_constant():
+    print("a zero or negative time constant must fail")
+    for tau in (0.0, -1e-12, float("nan")):
+        with pytest.raises(ValueError, match="not positive"):
+            cells.point_step(CELLS["zarcol_pfbuf_t3_1"], tau)
+
+
+def test_light_load_points_get_the_finer_step():
+    print("the A to Z deck writes a finer step on 1 fF than on 200 fF")
+    buffer = CELLS["zarcol_pfbuf_t3_1"]
+    levels = {"high": 1.2, "swing": 0.4, "tail": 50e-6}
+    deck = arcs.data_deck(buffer, {"name": "typ_1p20V_25C", "vdd": 1.2, "temp": 25, "process": "tt"},
+                          Path("/nonexistent"), levels)
+    steps = [float(line.split()[1]) for line in deck.splitlines() if line.startswith("tran ")]
+    assert len(steps) == len(buffer.slews_ns) * len(buffer.loads_pf)
+    assert min(steps) < 20e-12 and max(steps) == pytest.approx(20e-12)

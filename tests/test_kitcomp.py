@@ -25,8 +25,8 @@ TYPICAL = "typ_1p20V_25C"
 LOAD = 50e-15
 INPUT_EDGE = 100e-12
 
-# signoff's pfbuf_idd bench on the extracted buffer at typ_1p20V_25C (on_ua 48.3214 and 48.3233)
-PFBUF_IDD_ON_UA = 48.32
+# signoff's pfbuf_idd bench on the extracted buffer at typ_1p20V_25C (on_ua 50.976 and 51.016)
+PFBUF_IDD_ON_UA = 50.98
 STATIC_TOLERANCE = 0.005
 
 # The single-pole estimate leaves out MP6, the input pair's switching point and the input edge, which
@@ -252,7 +252,7 @@ def test_figures_threshold_between_the_levels(low, passes):
 def test_areas_from_the_lefs():
     area = kitcomp.areas(KIT)
     print(f"areas {area}")
-    assert area[kitcomp.BUFFER] == pytest.approx(12.48 * 3.78)
+    assert area[kitcomp.BUFFER] == pytest.approx(4.8 * 3.78)
     liberty = (KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib").read_text()
     listed = re.search(r"cell \(sg13g2_ebufn_2\) \{\s*area : ([0-9.]+);", liberty)
     assert listed, "the kit's Liberty lists no area for sg13g2_ebufn_2"

@@ -1,6 +1,7 @@
 """Minimum-supply study logic and parsers"""
 
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -281,3 +282,84 @@ def test_load_variant_changes_only_the_loads():
     assert ".SUBCKT load_test " in text
     with pytest.raises(analysis.StudyError):
         decks.load_variant(decks.CELL.read_text().replace("MP4 ", "XP4 "), "load_test", "2.08u")
+
+
+# frozen copies of the cells
+@pytest.mark.parametrize("copy, original", [
+    (decks.CELL, "cells/zarcol_pfbuf_t3_1/zarcol_pfbuf_t3_1.cdl"),
+    (decks.BIAS, "cells/zarcol_pfbias/zarcol_pfbias.cdl"),
+])
+def test_frozen_copy_is_the_cell_at_its_commit(copy, original):
+    print(f"{copy.name} against git show {decks.FROZEN_AT}:{original}")
+    shown = subprocess.run(["git", "show", f"{decks.FROZEN_AT}:{original}"], cwd=ROOT, capture_output=True,
+                           text=True)
+    if shown.returncode != 0:
+        pytest.fail(f"git cannot show {decks.FROZEN_AT}:{original}: {shown.stderr.strip()}")
+    first, rest = copy.read_text().split("\n", 1)
+    assert first.startswith("* ") and decks.FROZEN_AT in first and original in first
+    assert rest == shown.stdout
+
+
+def test_study_reads_no_cell_under_cells():
+    print("every CDL the decks include lies in studies/vddmin")
+    paths = [decks.CELL, decks.BIAS, decks.REPLICA] + [topology.path for topology in decks.TOPOLOGIES]
+    assert all(path.parent == decks.STUDY for path in paths)
+    files = decks.subcircuit_files()
+    assert files["zarcol_pfbuf_t3_1.sp"] == decks.spice_subcircuit(decks.CELL.read_text())
+    assert files["zarcol_pfbias.sp"] == decks.spice_subcircuit(decks.BIAS.read_text())
+
+
+def test_reference_without_the_cell_fails():
+    print("a reference CDL that lacks zarcol_pfbuf_t3_1 or does not exist must fail")
+    with pytest.raises(study.cdl.CdlError, match="zarcol_pfbuf_t3_1"):
+        decks.check_core_sizes(reference_path=CASES / "wrong_core.cdl")
+    with pytest.raises(study.cdl.CdlError, match="zarcol_pfbuf_t3_1"):
+        decks.check_cell_loads(reference_path=CASES / "wrong_core.cdl")
+    with pytest.raises(study.cdl.CdlError, match="no such file"):
+        decks.check_core_sizes(reference_path=CASES / "no_such_cell.cdl")
+
+
+# commit stamp
+class FakeGit:
+    """Stands in for subprocess.run with git's answers per command and path."""
+
+    def __init__(self, answers):
+        self.answers = answers
+        self.asked = []
+
+    def __call__(self, command, **_):
+        key = command[1] if command[1] != "status" else command[-1]
+        self.asked.append(key)
+        returncode, stdout = self.answers[key]
+        return subprocess.CompletedProcess(command, returncode, stdout, "")
+
+
+def test_commit_names_only_the_changed_inputs(monkeypatch):
+    print("a change under studies/vddmin is named, the inputs that are clean are not")
+    answers = {"rev-parse": (0, "abc1234\n"), "studies/vddmin": (0, " M studies/vddmin/decks.py\n")}
+    answers.update({path: (0, "") for path in study.INPUTS if path != "studies/vddmin"})
+    fake = FakeGit(answers)
+    monkeypatch.setattr(study.subprocess, "run", fake)
+    assert study.commit() == "abc1234 with uncommitted changes in studies/vddmin"
+    assert fake.asked == ["rev-parse", *study.INPUTS]
+
+
+def test_commit_of_a_clean_tree(monkeypatch):
+    answers = {"rev-parse": (0, "abc1234\n")} | {path: (0, "") for path in study.INPUTS}
+    monkeypatch.setattr(study.subprocess, "run", FakeGit(answers))
+    assert study.commit() == "abc1234"
+
+
+def test_commit_inputs_leave_out_the_cells():
+    print("the cells under cells/ are no input of the study, every named input exists")
+    assert not any(path == "cells" or path.startswith("cells/") for path in study.INPUTS)
+    assert all((ROOT / path).exists() for path in study.INPUTS)
+
+
+@pytest.mark.parametrize("failing", ["rev-parse", "studies/review"])
+def test_commit_when_git_fails_is_never_clean(monkeypatch, failing):
+    print(f"git failing on {failing} must not read as a clean tree")
+    answers = {"rev-parse": (0, "abc1234\n")} | {path: (0, "") for path in study.INPUTS}
+    answers[failing] = (128, "")
+    monkeypatch.setattr(study.subprocess, "run", FakeGit(answers))
+    assert "unknown" in study.commit()

@@ -86,10 +86,13 @@ def build(cell, template=None):
         raise LayoutError(f"{CELL}: {stack.segments} rppd segments of w={stack.width} reach y = {placed.top}, "
                           f"too close to the NWell at {lifted}")
 
-    # diode-connected NMOS right of the stack, a VBIAS diffusion next to the resistor's end
+    # diode-connected NMOS right of the stack, a VBIAS diffusion next to the resistor's end, then the
+    # copy of the buffer's tail switch
     diode_fingers = ["MN1"] * (cell.device("MN1").ng * cell.device("MN1").m)
+    switch_fingers = ["MN2"] * (cell.device("MN2").ng * cell.device("MN2").m)
     diode_x = snap(max(implant.right + rules.psd_nactiv_space, placed.right))
-    diode_right = snap(diode_x + layout.string_width(diode_fingers))
+    switch_x = snap(diode_x + layout.string_width(diode_fingers) + rules.activ_space)
+    diode_right = snap(switch_x + layout.string_width(switch_fingers))
     if not layout.nmos_fits_template("MN1"):
         diode_right = snap(diode_right + rules.nwell_nactiv_space + well_edge)
 
@@ -98,8 +101,17 @@ def build(cell, template=None):
     layout.lift_nwell(well_edge, layout.width - well_edge, lifted)
     layout.frame(pmos_implant=False)
     diode = layout.string("n", diode_x, "VBIAS", diode_fingers)
-    for column in diode.columns_of("VSS"):
+    switch = layout.string("n", switch_x, "rep", switch_fingers)
+    for column in diode.columns_of("VSS") + switch.columns_of("VSS"):
         layout.to_rail(column)
+    if [column.net for column in switch.columns] != ["rep", "VSS"]:
+        raise LayoutError(f"{CELL}: MN2 must run from rep to VSS in one finger")
+
+    # rep diffusions joined on Metal2 low over the row
+    via_reach = rules.via1 / 2 + rules.via1_metal1_enclosure.max()
+    rep_track = snap(template["rail"]["width"] / 2 + rules.metal1_space + via_reach)
+    layout.track("rep", rep_track, [layout.via_on(column, rep_track)
+                                    for column in diode.columns_of("rep") + switch.columns_of("rep")])
 
     # resistor ends in cell coordinates
     scratch = db.Layout()
@@ -136,6 +148,13 @@ def build(cell, template=None):
         layout.metal1("VBIAS", metal1[0], low, metal1[2], high)
         pads.append(metal2)
     layout.vbias_pin(min(pad[0] for pad in pads), max(pad[2] for pad in pads))
+
+    # MN2 gate on VDD, straight up to the rail
+    gate = switch.fingers[0]
+    gate_y = snap(gate.top + rules.poly_contact_activ_space + half_contact)
+    layout.poly("VDD", gate.left, gate.top, gate.right, gate_y)
+    gate_metal = layout.poly_contact("VDD", gate.centre, gate_y, metal="tall")
+    layout.metal1("VDD", gate_metal[0], gate_metal[1], gate_metal[2], layout.height)
 
     for resistor in resistors:
         layout.drawn_elsewhere(resistor.name)

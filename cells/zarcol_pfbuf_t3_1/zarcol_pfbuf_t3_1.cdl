@@ -1,25 +1,25 @@
 * zarcol_pfbuf_t3_1 PFSCL tristate buffer, topology 3
 *
-* The tail switch MN7 is an NMOS driven by en, the inverted ENB, and sits above MN5, because the
-* paper's PMOS switch does not fit 1.2 V. In the minimum-supply study a 3.6 um sg13_lv_pmos switch
-* with its body at VDD gave a swing of 89.4 mV at typ_1p20V_25C, and even a 14.4 um one with its
-* body on its own source fell to 238 mV at slow_1p08V_125C, while this switch drops 47 to 54 mV.
+* The tail switch MN7 is an NMOS driven by en, the inverted ENB, because the paper's PMOS switch does
+* not fit 1.2 V (the minimum-supply study). It sits below MN5 with its gate at the full supply, so one
+* 0.6 um finger drops about 63 mV at the typical corner, and zarcol_pfbias carries the same switch
+* under its diode so that the mirror sees it too.
 *
-* The bias stays the plain rppd mirror of zarcol_pfbias. A replica-load bias holds the swing only by
-* moving the tail current as far as the load resistance spreads (5.0 to 12.5 kohm over the corners),
-* which took it below the 30 uA ibias limit at the slow corner. The loads are 2.30 um wide, because
-* of the widths tried (2.26, 2.30 and 2.32 um) it left the largest least margin to the 300 and 500 mV
-* edges of bus2 over 30 samples of the extracted cell at the three corners.
+* The cell is sized to the ten sites of sg13g2_ebufn_2. MN5 keeps W/L = 4 at a short length, so its
+* gate-source voltage, and with it the tail current set by the rppd mirror, spreads over the corners
+* about as far as the load resistance does, which holds the swing nearly flat from slow to fast and
+* leaves room for the larger mismatch of the smaller devices. The load width comes from the sizing
+* study of the buffer area report, on the two-buffer bus over 30 samples at the three corners.
 
 .SUBCKT zarcol_pfbuf_t3_1 A ENB Z VBIAS VDD VSS
 *.PININFO A:I ENB:I Z:O VBIAS:I VDD:B VSS:B
-MN1 nx A tail VSS sg13_lv_nmos m=1 w=2.4u l=130n ng=3
-MN2 q nx tail VSS sg13_lv_nmos m=1 w=2.4u l=130n ng=3
-MP3 nx VSS VDD VDD sg13_lv_pmos m=1 w=2.30u l=1u ng=2
-MP4 q VSS VDD VDD sg13_lv_pmos m=1 w=2.30u l=1u ng=2
-MN7 tail en src VSS sg13_lv_nmos m=1 w=3.6u l=130n ng=4
-MN5 src VBIAS VSS VSS sg13_lv_nmos m=1 w=3.6u l=1u ng=4
-MP6 Z ENB q VDD sg13_lv_pmos m=1 w=2u l=130n ng=2
+MN1 nx A tail VSS sg13_lv_nmos m=1 w=800n l=130n ng=1
+MN2 q nx tail VSS sg13_lv_nmos m=1 w=800n l=130n ng=1
+MP3 nx VSS VDD VDD sg13_lv_pmos m=1 w=1.05u l=450n ng=1
+MP4 q VSS VDD VDD sg13_lv_pmos m=1 w=1.05u l=450n ng=1
+MN5 tail VBIAS src VSS sg13_lv_nmos m=1 w=1.6u l=400n ng=2
+MN7 src en VSS VSS sg13_lv_nmos m=1 w=600n l=130n ng=1
+MP6 Z ENB q VDD sg13_lv_pmos m=1 w=1u l=130n ng=1
 MP8 en ENB VDD VDD sg13_lv_pmos m=1 w=750n l=130n ng=1
 MN8 en ENB VSS VSS sg13_lv_nmos m=1 w=500n l=130n ng=1
 .ENDS

@@ -9,8 +9,10 @@ from zarcol import cdl
 
 ROOT = Path(__file__).resolve().parents[2]
 STUDY = ROOT / "studies" / "vddmin"
-CELL = ROOT / "cells" / "zarcol_pfbuf_t3_1" / "zarcol_pfbuf_t3_1.cdl"
-BIAS = ROOT / "cells" / "zarcol_pfbias" / "zarcol_pfbias.cdl"
+# Read the cells as sized when the topology and bias were chosen, because the area redesign has its own study
+FROZEN_AT = "54a1ec9"
+CELL = STUDY / f"zarcol_pfbuf_t3_1_{FROZEN_AT}.cdl"
+BIAS = STUDY / f"zarcol_pfbias_{FROZEN_AT}.cdl"
 REPLICA = STUDY / "vddmin_replica_bias.cdl"
 CORE = ("MN1", "MN2", "MP3", "MP4", "MN5", "MP6")
 LOAD_CAPACITANCE = "50f"
@@ -37,7 +39,8 @@ TOPOLOGIES = [
              "topology 3, PMOS 3.6 um, body at source"),
     Topology("t3_psrc_x4", "t3", "vddmin_t3_psrc_x4", STUDY / "vddmin_t3_psrc_x4.cdl", "MP7",
              "topology 3, PMOS 14.4 um, body at source"),
-    Topology("t3_nmos", "t3", "zarcol_pfbuf_t3_1", CELL, "MN7", "topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1)"),
+    Topology("t3_nmos", "t3", "zarcol_pfbuf_t3_1", CELL, "MN7",
+             f"topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1 at {FROZEN_AT})"),
     Topology("t4", "t4", "vddmin_t4", STUDY / "vddmin_t4.cdl", "MP7", "topology 4, VBIAS pass and pull-down"),
     Topology("sw", "sw", "vddmin_sw", STUDY / "vddmin_sw.cdl", None, "switch-based buffer"),
 ]
@@ -55,10 +58,11 @@ class Candidate:
 CANDIDATES = [
     Candidate("mirror_2p08", "vddmin_load_2p08", "2.08u", "zarcol_pfbias", "rppd mirror, loads 2.08 um"),
     Candidate("mirror_2p26", "vddmin_load_2p26", "2.26u", "zarcol_pfbias", "rppd mirror, loads 2.26 um"),
-    Candidate("mirror_2p30", "zarcol_pfbuf_t3_1", "2.30u", "zarcol_pfbias", "rppd mirror, loads 2.30 um (cell)"),
+    Candidate("mirror_2p30", "zarcol_pfbuf_t3_1", "2.30u", "zarcol_pfbias",
+              f"rppd mirror, loads 2.30 um (cell at {FROZEN_AT})"),
     Candidate("mirror_2p32", "vddmin_load_2p32", "2.32u", "zarcol_pfbias", "rppd mirror, loads 2.32 um"),
     Candidate("replica_2p30", "zarcol_pfbuf_t3_1", "2.30u", "vddmin_replica_bias",
-              "replica-load bias, loads 2.30 um (cell)"),
+              f"replica-load bias, loads 2.30 um (cell at {FROZEN_AT})"),
 ]
 
 
@@ -77,7 +81,7 @@ def spice_subcircuit(text):
 
 
 def load_variant(text, name, width):
-    """The cell's CDL with MP3 and MP4 set to another width, under another name."""
+    """The frozen cell's CDL with MP3 and MP4 set to another width, under another name."""
     pattern = re.compile(r"(?m)^(MP[34] .*?\bw=)(\S+)")
     text, count = pattern.subn(lambda match: match[1] + width, text)
     if count != 2:
@@ -85,12 +89,13 @@ def load_variant(text, name, width):
     text, count = re.subn(r"(?mi)^(\.SUBCKT\s+)zarcol_pfbuf_t3_1\b", rf"\g<1>{name}", text)
     if count != 1:
         raise StudyError(f"found {count} .SUBCKT lines for zarcol_pfbuf_t3_1 in {CELL.name}")
-    return f"* {name}: zarcol_pfbuf_t3_1 with MP3 and MP4 at w={width}, written by studies/vddmin\n" + text
+    return (f"* {name}: zarcol_pfbuf_t3_1 at {FROZEN_AT} with MP3 and MP4 at w={width}, written by "
+            f"studies/vddmin\n" + text)
 
 
 def check_core_sizes(topologies=TOPOLOGIES, reference_path=CELL):
-    """Every topology keeps the cell's core devices, nets aside, at the cell's sizes."""
-    reference = cdl.read_cell(reference_path)
+    """Every topology keeps the frozen cell's core devices, nets aside, at its sizes."""
+    reference = cdl.read_cell(reference_path, "zarcol_pfbuf_t3_1")
     for topology in topologies:
         cell = cdl.read_cell(topology.path, topology.cell)
         if cell.ports != reference.ports:
@@ -98,12 +103,12 @@ def check_core_sizes(topologies=TOPOLOGIES, reference_path=CELL):
         for name in CORE:
             mine, theirs = cell.device(name), reference.device(name)
             if (mine.model, mine.w, mine.l, mine.ng, mine.m) != (theirs.model, theirs.w, theirs.l, theirs.ng, theirs.m):
-                raise StudyError(f"{topology.cell} {name} differs from zarcol_pfbuf_t3_1")
+                raise StudyError(f"{topology.cell} {name} differs from zarcol_pfbuf_t3_1 in {reference_path.name}")
 
 
 def check_cell_loads(candidates=CANDIDATES, reference_path=CELL):
-    """Candidates that use the cell itself name its own load width."""
-    reference = cdl.read_cell(reference_path)
+    """Candidates that use the frozen cell itself name its own load width."""
+    reference = cdl.read_cell(reference_path, "zarcol_pfbuf_t3_1")
     for candidate in candidates:
         if candidate.cell != "zarcol_pfbuf_t3_1":
             continue
@@ -111,7 +116,7 @@ def check_cell_loads(candidates=CANDIDATES, reference_path=CELL):
         for name in ("MP3", "MP4"):
             if abs(reference.device(name).w - stated) > 1e-9:
                 raise StudyError(f"{candidate.key} names loads of {candidate.load_width}, but {name} of "
-                                 f"zarcol_pfbuf_t3_1 is {reference.device(name).w:g} um wide")
+                                 f"zarcol_pfbuf_t3_1 in {reference_path.name} is {reference.device(name).w:g} um wide")
 
 
 def subcircuit_files():

@@ -33,6 +33,10 @@ FAST_TAIL_TARGET_UA = 70.0
 WINDOW_MARGIN_MV = 20.0
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 
+# Paths the study reads, for the uncommitted-change note
+# cells/ is left out, because the study reads its own frozen copies of the two cells.
+INPUTS = ("studies/vddmin", "studies/review", "zarcol/cdl.py", "signoff/zarcol.limits.toml")
+
 
 class Runner:
     """ngspice runs on a pool of worker folders, one run at a time in each."""
@@ -91,10 +95,23 @@ class Runner:
 def commit():
     """Short commit of the checkout and whether the study's inputs differ from it."""
     def git(*words):
-        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    head = git("rev-parse", "--short", "HEAD") or "unknown"
-    dirty = git("status", "--porcelain", "--", "studies/vddmin", "cells", "studies/review")
-    return head + (" with uncommitted changes in studies/vddmin or cells" if dirty else "")
+        try:
+            result = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
+        except OSError:
+            return None
+        return result.stdout.strip() if result.returncode == 0 else None
+
+    head = git("rev-parse", "--short", "HEAD")
+    if head is None:
+        return "unknown (git rev-parse failed)"
+    changed = []
+    for path in INPUTS:
+        status = git("status", "--porcelain", "--", path)
+        if status is None:
+            return head + ", with the state of its inputs unknown (git status failed)"
+        if status:
+            changed.append(path)
+    return head + (f" with uncommitted changes in {', '.join(changed)}" if changed else "")
 
 
 def table(headings, rows):
@@ -197,7 +214,7 @@ def bias_table(results):
     values = [results[("sweep", "t4", corner)][0] for corner in CORNERS]
     rows.append(["topology 4's MP7 Vsg (V)"] + [number(value["switch_vgs_v"], 3) for value in values])
     rows.append(["|V_TP| of topology 4's MP7, PSP vth (V)"] + [number(value["switch_vth_v"], 3) for value in values])
-    return table(["zarcol_pfbuf_t3_1, A low, enabled"] + list(CORNERS), rows)
+    return table([f"zarcol_pfbuf_t3_1 at {decks.FROZEN_AT}, A low, enabled"] + list(CORNERS), rows)
 
 
 def threshold_table(checks):

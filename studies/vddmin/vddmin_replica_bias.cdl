@@ -3,7 +3,7 @@
 * VBIAS is the gate of the diode MND, which carries an eighth of a buffer tail and whose current MPO
 * sets. The OTA (MNA, MNB, MPA, MPB, MNT) moves that current until the drain of a half-size replica of
 * one buffer's low side (MPR, MNR2, MNR7, MNR5) sits on vref, so the drop across the replica load, and
-* with it the swing, is held instead of the tail current. MPR keeps the 1.15 um finger width of MP4.
+* with it the swing, is held instead of the tail current. MPR keeps the 1.15 um finger width of MP4 at 54a1ec9.
 * An earlier version with a quarter-size replica (MPR one 565 nm finger), run in ngspice 45 at
 * typ_1p20V_25C, held its replica drop at 349 mV while the buffer's own load dropped 390 mV. MNR2
 * keeps MN2's 0.8 um fingers. vref comes from 14 equal rppd segments, 4 above it and 10 below, so it lies 4/14 of

@@ -1,7 +1,7 @@
 * vddmin_sw switch-based PFSCL tristate buffer
 *
 * Only the output switch MP6 disables the buffer, and MN5 draws its tail current in both states.
-* MN1 to MP6 have the sizes of zarcol_pfbuf_t3_1.
+* MN1 to MP6 have the sizes of zarcol_pfbuf_t3_1 at 54a1ec9.
 
 .SUBCKT vddmin_sw A ENB Z VBIAS VDD VSS
 *.PININFO A:I ENB:I Z:O VBIAS:I VDD:B VSS:B

@@ -1,7 +1,7 @@
 * vddmin_t1 PFSCL tristate buffer, topology 1
 *
 * The load gates are on ENB, so a disabled buffer turns its loads and MP6 off while MN5 keeps
-* its gate on VBIAS. There is no tail switch. MN1 to MP6 have the sizes of zarcol_pfbuf_t3_1.
+* its gate on VBIAS. There is no tail switch. MN1 to MP6 have the sizes of zarcol_pfbuf_t3_1 at 54a1ec9.
 
 .SUBCKT vddmin_t1 A ENB Z VBIAS VDD VSS
 *.PININFO A:I ENB:I Z:O VBIAS:I VDD:B VSS:B

@@ -3,7 +3,7 @@
 * The tail switch MP7 is an sg13_lv_pmos above MN5, gate on ENB, with its body on its own source
 * (the tail node) and w=14.4u l=130n ng=12, four times the width of the switch probe in
 * zarcol_pfbuf_t3_1. Its n-well must then be a separate well on the tail node. MN1 to MP6 have the
-* sizes of zarcol_pfbuf_t3_1.
+* sizes of zarcol_pfbuf_t3_1 at 54a1ec9.
 
 .SUBCKT vddmin_t3_psrc_x4 A ENB Z VBIAS VDD VSS
 *.PININFO A:I ENB:I Z:O VBIAS:I VDD:B VSS:B

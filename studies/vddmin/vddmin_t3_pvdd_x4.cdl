@@ -2,7 +2,7 @@
 *
 * The tail switch MP7 is an sg13_lv_pmos above MN5, gate on ENB and body at VDD, with w=14.4u
 * l=130n ng=12, four times the width of the switch probe in zarcol_pfbuf_t3_1. MN1 to MP6 have
-* the sizes of zarcol_pfbuf_t3_1.
+* the sizes of zarcol_pfbuf_t3_1 at 54a1ec9.
 
 .SUBCKT vddmin_t3_pvdd_x4 A ENB Z VBIAS VDD VSS
 *.PININFO A:I ENB:I Z:O VBIAS:I VDD:B VSS:B

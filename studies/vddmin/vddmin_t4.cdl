@@ -2,7 +2,7 @@
 *
 * MN5's gate (node x) is fed from VBIAS through the pass switch MP7 (sg13_lv_pmos, w=1u l=130n,
 * body at VDD) and pulled to VSS by MN8 (sg13_lv_nmos, w=500n l=130n), both gated by ENB. There
-* is no tail switch. MN1 to MP6 have the sizes of zarcol_pfbuf_t3_1.
+* is no tail switch. MN1 to MP6 have the sizes of zarcol_pfbuf_t3_1 at 54a1ec9.
 
 .SUBCKT vddmin_t4 A ENB Z VBIAS VDD VSS
 *.PININFO A:I ENB:I Z:O VBIAS:I VDD:B VSS:B

@@ -1,4 +1,4 @@
-"""Characteriser step against a 2 ps run"""
+"""Characteriser step against a 2.5 ps run"""
 
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
@@ -14,10 +14,11 @@ from zarcol.libread import Liberty
 ROOT = Path(__file__).resolve().parents[2]
 NETLISTS = ROOT / "build" / "extracted"
 RUNS = ROOT / "build" / "tests" / "char_step"
-FINE_STEP = 2e-12
+FINE_STEP = 2.5e-12
 
-# KLU stops with "timestep too small" on the fast disable deck at a 2 ps step, so the fine runs
-# use ngspice's default solver; gear stays
+# ngspice 45 stopped with "timestep too small" at an ENB breakpoint of the fast disable deck at a
+# 2 ps step (at 1, 2.5, 3 and 5 ps it did not), and KLU did so too, so the fine runs take 2.5 ps
+# and ngspice's default solver; gear stays
 FINE_OPTIONS = ".option method=gear\n"
 RELATIVE = 0.05
 ABSOLUTE = 2e-12
@@ -31,7 +32,7 @@ KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 def fine_run(corner_name, arc):
-    """The four corner points of one arc's grid at a 2 ps maximum step."""
+    """The four corner points of one arc's grid at a 2.5 ps maximum step."""
     corner = load_corners()[corner_name]
     cell = CELLS[BUFFER]
     grid = replace(cell, slews_ns=(cell.slews_ns[0], cell.slews_ns[-1]),
@@ -48,7 +49,7 @@ def fine_run(corner_name, arc):
 
 @pytest.fixture(scope="module")
 def fine():
-    print("running the four corner points of each arc at a 2 ps step, slow and fast corners")
+    print("running the four corner points of each arc at a 2.5 ps step, slow and fast corners")
     tasks = [(corner, arc) for corner in ("slow_1p08V_125C", "fast_1p32V_m40C") for arc in ARCS]
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(arcs, "options", lambda: FINE_OPTIONS)
@@ -61,18 +62,13 @@ CORNERS = ("slow_1p08V_125C", "fast_1p32V_m40C")
 POINTS = [(corner, arc, i, j, kind) for corner in CORNERS for arc in ARCS
           for i in range(2) for j in range(2) for kind in KINDS]
 
-# Listed miss: a 38 ps disable edge on 1 fF is sampled too coarsely at 20 ps (38.0 against 40.4 ps)
-MISSES = {("slow_1p08V_125C", "disable", 0, 0, "fall_transition")}
-
 
 def point_id(point):
     corner, arc, i, j, kind = point
     return f"{corner}-{arc}-{'fast' if i == 0 else 'slow'}_edge-{'light' if j == 0 else 'heavy'}_load-{kind}"
 
 
-@pytest.mark.parametrize("point", [
-    pytest.param(point, marks=pytest.mark.xfail(strict=True, reason="listed miss: 20 ps step on a 38 ps disable edge"))
-    if point in MISSES else point for point in POINTS], ids=point_id)
+@pytest.mark.parametrize("point", POINTS, ids=point_id)
 def test_corner_point_against_a_fine_step(fine, point):
     corner, arc, i, j, kind = point
     grid, tables = fine[(corner, arc)]
@@ -85,7 +81,7 @@ def test_corner_point_against_a_fine_step(fine, point):
     fine_value = tables[kind][i][j]
     allowed = max(RELATIVE * abs(fine_value), ABSOLUTE)
     print(f"  {corner} {arc} {kind} slew {slew} ns load {load} pF: Liberty {listed * 1e12:.1f} ps, "
-          f"2 ps step {fine_value * 1e12:.1f} ps, allowed {allowed * 1e12:.1f} ps")
+          f"2.5 ps step {fine_value * 1e12:.1f} ps, allowed {allowed * 1e12:.1f} ps")
     assert abs(listed - fine_value) <= allowed
 
 

@@ -2,7 +2,7 @@
 
 from zarcol.char import waves
 from zarcol.char.cells import (LEAD, control, dut, netlists, options, pulse_points, pwl, ramp,
-                               settle_time)
+                               point_step, settle_time)
 from zarcol.char.spice import CharError, header, read_table, read_values, run
 
 STATES = ((1, 0), (0, 0), (1, 1), (0, 1))
@@ -90,11 +90,12 @@ def data_deck(cell, corner, netlist_folder, levels_found):
     body = ""
     for i, slew in enumerate(cell.slews_ns):
         for j, load in enumerate(cell.loads_pf):
-            settle, _ = settle_time(levels_found, load)
+            settle, tau = settle_time(levels_found, load)
+            step = point_step(cell, tau)
             first, second, stop = _edges(slew, settle)
             body += f"alter @va[pwl] = {pwl(pulse_points(vdd, False, (first, second), slew))}\n"
             body += f"alter cload = {load * 1e-12:.6e}\n"
-            body += f"tran {cell.step:.3e} {stop:.6e} 0 {cell.step:.3e}\n"
+            body += f"tran {step:.3e} {stop:.6e} 0 {step:.3e}\n"
             body += f"wrdata point_{i}_{j}.txt v(a) v(z) i(vvdd)\ndestroy all\n"
     return "\n".join(lines) + "\n" + options() + control(body)
 
@@ -156,7 +157,8 @@ def enable_deck(cell, corner, netlist_folder, levels_found):
     body = ""
     for i, slew in enumerate(cell.slews_ns):
         for j, load in enumerate(cell.loads_pf):
-            settle, _ = settle_time(levels_found, load)
+            settle, tau = settle_time(levels_found, load)
+            step = point_step(cell, tau)
             when = enable_times(slew, settle)
             enb = pulse_points(vdd, True, (when["first"],), slew)
             pull = [(0.0, PULL_SIEMENS), (when["release"][0], PULL_SIEMENS), (when["release"][1], 0.0)]
@@ -169,7 +171,7 @@ def enable_deck(cell, corner, netlist_folder, levels_found):
                 body += f"alter @vpull0[pwl] = {pwl(pull0)}\n"
                 body += f"alter @vpull1[pwl] = {pwl(pull1)}\n"
                 body += f"alter cload = {load * 1e-12:.6e}\n"
-                body += f"tran {cell.step:.3e} {when['stop']:.6e} 0 {cell.step:.3e}\n"
+                body += f"tran {step:.3e} {when['stop']:.6e} 0 {step:.3e}\n"
                 body += f"wrdata point_{i}_{j}_{sense}.txt v(enb) v(z) i(vvdd)\ndestroy all\n"
     return "\n".join(lines) + "\n" + options() + control(body)
 
@@ -233,6 +235,7 @@ def disable_deck(cell, corner, netlist_folder, levels_found):
     for i, slew in enumerate(cell.slews_ns):
         for j, load in enumerate(cell.loads_pf):
             when = disable_times(slew, levels_found, load)
+            step = point_step(cell, settle_time(levels_found, load)[1])
             edge = ramp(slew)
 
             # 1 to Z against a pull to the low level, then 0 to Z against a pull to the high level
@@ -243,7 +246,7 @@ def disable_deck(cell, corner, netlist_folder, levels_found):
             body += f"alter @venb[pwl] = {pwl(enb)}\n"
             body += f"alter @vtarget[pwl] = {pwl(target)}\n"
             body += f"alter cload = {load * 1e-12:.6e}\n"
-            body += f"tran {cell.step:.3e} {when['stop']:.6e} 0 {cell.step:.3e}\n"
+            body += f"tran {step:.3e} {when['stop']:.6e} 0 {step:.3e}\n"
             body += f"wrdata point_{i}_{j}.txt v(enb) v(z)\ndestroy all\n"
     return "\n".join(lines) + "\n" + options() + control(body)
 

@@ -7,6 +7,7 @@ SLEWS_NS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
 BUS_LOADS_PF = (0.001, 0.02, 0.05, 0.1, 0.2)
 SLEW_SPAN = 0.6
 STEP = 20e-12
+STEPS_PER_TAU = 25
 LEAD = 0.2e-9
 FIXTURE_SUPPLY = "vdd_fixture"
 
@@ -97,8 +98,21 @@ def settle_time(corner_levels, load_pf):
     return 12 * tau + 0.3e-9, tau
 
 
+def point_step(cell, tau):
+    """Maximum step of one grid point: the cell's own, or a 25th of the output's time constant.
+
+    A 20 ps step read a 51 ps fall slew on 1 fF as 55 ps at the fast corner, so light loads get a
+    finer step.
+    """
+    if not tau > 0:
+        raise ValueError(f"time constant {tau} s is not positive")
+    return min(cell.step, tau / STEPS_PER_TAU)
+
+
 def options():
-    return ".option klu method=gear trtol=0.15\n"
+    # The default sparse solver, because KLU reported a singular matrix at the node between two rppd
+    # segments of the bias fixture in the slow-corner enable deck, and the default solver did not.
+    return ".option method=gear trtol=0.15\n"
 
 
 def control(body):

@@ -379,8 +379,10 @@ def a_to_z_deck(slew_ns=SLEW_NS, load_pf=LOAD_PF, netlists=NETLISTS):
              f"Xdut a enb z vbias vdd 0 {BUFFER}",
              f"Cload z 0 {load_pf * 1e-12:.6e}"]
 
-    # Read settled levels first, then time both edges to their midpoint
-    body = (f"tran {STEP:.3e} {when['stop']:.6e} 0 {STEP:.3e}\n"
+    # Read settled levels first, then time both edges to their midpoint. The run ends half a step
+    # past the last reading, because ngspice 45 stopped with "timestep too small" at a stop time on
+    # the step grid (21 ns, on the buffer re-sized for area) and not half a step beyond it.
+    body = (f"tran {STEP:.3e} {when['stop'] + STEP / 2:.6e} 0 {STEP:.3e}\n"
             f"meas tran z_low find v(z) at={when['first'] - READ_BEFORE:.6e}\n"
             f"meas tran z_high find v(z) at={when['second'] - READ_BEFORE:.6e}\n"
             f"meas tran z_high_early find v(z) at={when['second'] - READ_BEFORE - READ_EARLY:.6e}\n"

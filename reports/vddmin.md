@@ -49,6 +49,14 @@ time in its own folder build/vddmin/workerN.
 Every table below comes from one run of that command at commit 7567baf with a clean tree. It
 made 131 ngspice runs in 19.5 s of wall time on four workers.
 
+The study runs on its own copies of zarcol_pfbuf_t3_1 and zarcol_pfbias as they stood at commit 54a1ec9,
+before the two cells were re-sized for area (zarcol_pfbuf_t3_1_54a1ec9.cdl and zarcol_pfbias_54a1ec9.cdl in
+studies/vddmin). Its purpose was the choice of topology, bias scheme and load for the buffer as it was sized
+then, and the new sizing is judged by a study of its own. The copies keep the subcircuit names, so the decks
+and the mismatch draws are those of the earlier runs, and the size checks now compare against the copy. A run
+of `make vddmin` at commit 54a1ec9, with the copies and the study's changes not yet committed, printed every
+figure of the tables below unchanged. Only the titles of the cell's rows differ, because they now name 54a1ec9.
+
 | run | count | content |
 |---|---|---|
 | operating point and supply sweep | 27 | each topology with its own zarcol_pfbias at each corner, A high and A low, ENB low, 50 fF on Z, 1.50 V down to 0.70 V in 81 steps of 10 mV |
@@ -57,9 +65,9 @@ made 131 ngspice runs in 19.5 s of wall time on four workers.
 | paper claims | 9 | supply currents and one transient of each topology at typ_1p20V_25C with a fixed 20 ps maximum step |
 
 The topologies are schematic-level buffers in studies/vddmin, with MN1, MN2, MP3, MP4, MN5 and MP6 at the
-sizes of zarcol_pfbuf_t3_1 (loads of 2.30 um), which the study reads back from each CDL before it runs. The
-NMOS-switch topology 3 is the cell's own CDL. The 2.08 um, 2.26 um and 2.32 um load candidates are made at run
-time from the cell's CDL with only MP3 and MP4 changed.
+sizes of zarcol_pfbuf_t3_1 at 54a1ec9 (loads of 2.30 um), which the study reads back from each CDL before it
+runs. The NMOS-switch topology 3 is the study's copy of the cell's CDL at 54a1ec9. The 2.08 um, 2.26 um and
+2.32 um load candidates are made at run time from that copy with only MP3 and MP4 changed.
 
 | topology | CDL | switch |
 |---|---|---|
@@ -69,7 +77,7 @@ time from the cell's CDL with only MP3 and MP4 changed.
 | 3 as in the paper, wide | vddmin_t3_pvdd_x4.cdl | as above, w=14.4u ng=12 |
 | 3, body at source | vddmin_t3_psrc.cdl | sg13_lv_pmos MP7 above MN5, w=3.6u l=130n ng=3, body on the tail node |
 | 3, body at source, wide | vddmin_t3_psrc_x4.cdl | as above, w=14.4u ng=12 |
-| 3, NMOS switch | cells/zarcol_pfbuf_t3_1/zarcol_pfbuf_t3_1.cdl | sg13_lv_nmos MN7 above MN5, w=3.6u l=130n ng=4, gate on the inverted ENB |
+| 3, NMOS switch | zarcol_pfbuf_t3_1_54a1ec9.cdl | sg13_lv_nmos MN7 above MN5, w=3.6u l=130n ng=4, gate on the inverted ENB |
 | 4 | vddmin_t4.cdl | sg13_lv_pmos MP7 (w=1u) passes VBIAS to MN5's gate, sg13_lv_nmos MN8 (w=500n) pulls it low |
 | switch-based | vddmin_sw.cdl | output switch MP6 only |
 
