@@ -128,7 +128,7 @@ def build(cell, template=None):
     # MN2 gate on nx: a contact above the VBIAS bar, a riser beside the q wire, a Metal2 track to the loads
     nx_gate = pair.fingers_of("MN2")[0]
     nx_x = snap(q_low.strip[0] - space - via_side)
-    nx_y = snap(load_bottom - rules.poly_contact_activ_space - half_contact)
+    nx_y = snap(min(load_bottom, output.fingers[0].bottom) - rules.poly_contact_activ_space - half_contact)
     require(nx_y - pad - (bar_bottom + rules.poly_width) >= rules.poly_space - 1e-6,
             "the nx gate contact is too close to the VBIAS bar")
     layout.poly("nx", nx_gate.left, nx_gate.top, nx_gate.right, nx_y)

@@ -9,9 +9,9 @@ module zarcol_pfbuf_t3_1 (A, ENB, Z, VBIAS);
   assign Z = ENB ? 1'bz : A;
 
   specify
-    (A => Z) = (0.4495, 0.3936);
+    (A => Z) = (0.4359, 0.3770);
     // Z starts to leave its level before ENB reaches half the supply, and Verilog
     // has no negative delay, so such a disable time is given as 0
-    (ENB => Z) = (0.7023, 0.5536, 0.0000, 0.7023, 0.0382, 0.5536);
+    (ENB => Z) = (0.6732, 0.5331, 0.0000, 0.6732, 0.0467, 0.5331);
   endspecify
 endmodule
