@@ -325,6 +325,8 @@ def buffer_page(name, sources, inputs, corners):
         raise DatasheetError(f"{name}: the loads MP3 and MP4 differ in size")
     if "nmos" not in switch.model or switch.gate != "en":
         raise DatasheetError(f"{name}: the tail switch MN7 is not an NMOS on en, so the design notes no longer hold")
+    if "VSS" not in (switch.drain, switch.source) or "VSS" in (source.drain, source.source):
+        raise DatasheetError(f"{name}: the tail switch MN7 does not sit below MN5, so the design notes no longer hold")
     if f"{load.w:.2f} um" not in inputs["header"]:
         raise DatasheetError(f"{name}: the CDL header does not give the reason for {load.w:.2f} um loads")
 
@@ -342,17 +344,20 @@ def buffer_page(name, sources, inputs, corners):
 
     text += "## Design\n\n"
     text += (
-        f"The tail switch MN7 is an NMOS ({switch.w:g} um / {switch.l * 1e3:g} nm) driven by the inverse of ENB, "
-        f"and it sits above the current source MN5 ({source.w:g} um / {source.l:g} um). The paper's PMOS switch "
-        "does not fit 1.2 V. In the minimum-supply study a 3.6 um sg13_lv_pmos switch with its body at VDD left "
-        "a swing of 89.4 mV at typ_1p20V_25C, and a 14.4 um one with its body on its own source still fell to "
-        "238 mV at slow_1p08V_125C, while the NMOS switch drops 47 to 54 mV.\n\n"
-        "The bias is the plain rppd mirror of zarcol_pfbias. A bias from a replica of the load would hold the "
-        "swing only by moving the tail current as far as the load resistance spreads over the corners (5.0 to "
-        "12.5 kohm), and that took the current below the 30 uA ibias limit at the slow corner. "
-        f"The PMOS loads MP3 and MP4 are {load.w:.2f} um wide and {load.l:g} um long. Of the widths tried "
-        "(2.26, 2.30 and 2.32 um), this one left the largest least margin to the 300 and 500 mV edges of the "
-        "two-buffer bus over 30 mismatch samples of the extracted cell at the three corners.\n\n")
+        f"The tail switch MN7 is an NMOS ({switch.w:g} um / {switch.l * 1e3:g} nm) driven by the inverse of ENB. "
+        f"It sits below the current source MN5 ({source.w:g} um / {source.l:g} um), so its gate sees the full "
+        "supply when the buffer is enabled, and zarcol_pfbias carries a copy of it under its diode, so that the "
+        "mirror sees the same drop. The paper's PMOS switch does not fit 1.2 V. In the minimum-supply study a "
+        "3.6 um sg13_lv_pmos switch with its body at VDD left a swing of 89.4 mV at typ_1p20V_25C, and a 14.4 um "
+        "one with its body on its own source still fell to 238 mV at slow_1p08V_125C.\n\n"
+        "The cell takes the ten sites of sg13g2_ebufn_2. MN5 keeps W/L = 4 at a short length, so the tail "
+        "current that the plain rppd mirror sets spreads over the corners about as far as the load resistance "
+        "does, and the swing stays nearly flat from the slow to the fast corner. A bias from a replica of the "
+        "load would hold the swing only by moving the tail current as far as the load resistance spreads, and "
+        "that took the current below the 30 uA ibias limit at the slow corner. "
+        f"The PMOS loads MP3 and MP4 are {load.w:.2f} um wide and {load.l * 1e3:g} nm long. Of the widths tried on "
+        "the extracted two-buffer bus with this bias, this one left the larger least margin to the 300 and 500 mV "
+        "edges over 30 mismatch samples at the three corners.\n\n")
 
     text += "## Pins\n\n" + pins_table(pins, directions, typical)
     text += ("\nVDD and VSS are the supply pins. "
@@ -409,6 +414,9 @@ def bias_page(name, sources, inputs, corners):
     mirror = inputs["mirror"]
     if (mirror.w, mirror.l) != (diode.w, diode.l):
         raise DatasheetError(f"{name}: the buffer's MN5 is not the size of the diode MN1, so the mirror is not 1:1")
+    copy = {device.name: device for device in circuit.devices}.get("MN2")
+    if copy is None or copy.gate != "VDD" or diode.source not in (copy.drain, copy.source):
+        raise DatasheetError(f"{name}: MN2 is not a switch on VDD under the diode, so the design notes no longer hold")
 
     text = f"# {name}\n\n"
     text += (
@@ -422,9 +430,10 @@ def bias_page(name, sources, inputs, corners):
     text += "## Design\n\n"
     text += (
         "The CDL lists every drawn rppd segment, because each one adds its own contact resistance of about "
-        "140 ohm. The bias is a plain rppd mirror, not a replica of the buffer's load. A replica-load bias "
-        "holds the swing only by moving the tail current as far as the load resistance spreads over the "
-        "corners (5.0 to 12.5 kohm), and that took the current below the 30 uA ibias limit at the slow "
+        "140 ohm. MN2 copies the tail switch of zarcol_pfbuf_t3_1, which sits below MN5 there, so the diode's "
+        "source sits where MN5's does. The bias is a plain rppd mirror, not a replica of the buffer's load. A "
+        "replica-load bias holds the swing only by moving the tail current as far as the load resistance "
+        "spreads over the corners, and that took the current below the 30 uA ibias limit at the slow "
         "corner.\n\n")
 
     text += "## Pins\n\n" + pins_table((("VBIAS", "bias voltage for the VBIAS pins of the buffers"),), directions, typical)

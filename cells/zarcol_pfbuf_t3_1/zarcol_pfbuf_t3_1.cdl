@@ -8,8 +8,9 @@
 * The cell is sized to the ten sites of sg13g2_ebufn_2. MN5 keeps W/L = 4 at a short length, so its
 * gate-source voltage, and with it the tail current set by the rppd mirror, spreads over the corners
 * about as far as the load resistance does, which holds the swing nearly flat from slow to fast and
-* leaves room for the larger mismatch of the smaller devices. The load width comes from the sizing
-* study of the buffer area report, on the two-buffer bus over 30 samples at the three corners.
+* leaves room for the larger mismatch of the smaller devices. The loads are 1.05 um wide, because of
+* the widths tried on the extracted two-buffer bus with this bias (1.00 and 1.05 um) it left the
+* larger least margin to the window edges over 30 samples at the three corners.
 
 .SUBCKT zarcol_pfbuf_t3_1 A ENB Z VBIAS VDD VSS
 *.PININFO A:I ENB:I Z:O VBIAS:I VDD:B VSS:B
