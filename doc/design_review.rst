@@ -21,20 +21,24 @@ signoff/pending that is named.
      - A plain rppd mirror with a fixed PMOS load sized to about 400 mV at typical was expected to
        leave the 300 to 500 mV swing window at the fast and slow corners.
      - The case holds for a 400 mV load and not for the chosen one. In the minimum-supply study a
-       2.08 um load (400 mV at typical) reached 620.7 mV at the slow corner over 30 samples. The
-       tail current falls by 30% at the slow corner while the loads' resistance rises, and the
-       loads run close to saturation there, so the tail's mismatch spreads the swing most at that
-       corner. A replica-load bias held the swing only by moving the tail from 28.3 uA at slow to
+       2.08 um load (400 mV at typical) on the first sizing reached 620.7 mV at the slow corner over
+       30 samples, because the tail current falls at the slow corner while the loads' resistance
+       rises. A replica-load bias held the swing only by moving the tail from 28.3 uA at slow to
        72.9 uA at fast, outside the ibias row and R14's target, so the bias stays a plain mirror.
-       The loads were widened from 2.26 um to 2.30 um, because on the extracted two-buffer bus the
-       2.26 um load left only 12.5 mV to the 500 mV edge at slow over 30 samples. With 2.30 um the
-       least margin over 30 samples is 22.6 mV (fast, 300 mV edge) and 28.4 mV at slow, as the
-       report on the buffer benches gives with its runs. The
-       locked bus2 rows sample the typical corner only, so signoff/zarcol.toml adds the rows
-       bus2_high_slow_fast and bus2_low_slow_fast with 30 samples at the other two corners.
-     - studies/vddmin (``make vddmin``, in CI) prints the swing of each candidate at each corner
-       with its 30-sample margins. Spec rows swing, bus2_high, bus2_low, bus2_high_slow_fast and
-       bus2_low_slow_fast on the extracted netlists.
+       When the buffer was re-sized to ten sites (issue 8), the tail switch moved below MN5 with a
+       copy in zarcol_pfbias, and MN5 became 1.6 um / 0.4 um. Its larger gate-source voltage spreads
+       the tail current over the corners (31.6 to 68.8 uA) about as far as the load resistance
+       spreads, so the swing runs only from 355.8 mV at fast to 400.8 mV at slow. With loads of
+       1.05 um and rppd segments of 6.4 um, the extracted two-buffer bus keeps at least 32.1 mV to
+       every window edge over 30 samples at each corner (the bus2_high row at fast), and 34.6 mV to
+       the 300 mV edge. The locked bus2 rows sample the typical corner only, so
+       signoff/zarcol.toml adds the rows bus2_high_slow_fast and bus2_low_slow_fast with 30 samples
+       at the other two corners.
+     - studies/bufarea prints each sizing candidate's levels and 30-sample margins at the three
+       corners on the schematic (reports/buffer-area.md). Spec rows swing, bus2_high, bus2_low,
+       bus2_high_slow_fast and bus2_low_slow_fast on the extracted netlists, in
+       ``signoff run signoff/zarcol.toml`` at commit 0a0df3c. studies/vddmin (``make vddmin``, in
+       CI) keeps the first sizing's candidates on its copies of the cells at 54a1ec9.
    * - R2
      - high
      - ORFS synthesis ends with ``check -assert``, which refuses eight buffer outputs on one bus bit.
@@ -74,8 +78,10 @@ signoff/pending that is named.
        gives the counts and 116 s of one core for both cells at three corners (commit 17a6096).
        tests/test_char_search.py, where the neighbour start saves no call at a step equal to the
        resolution (a listed miss). tests/step/test_char_step.py compares the grid corners with a
-       2 ps step at the slow and fast corners (96 of 97 held, one listed miss). The ten-cell budget
-       stays open as ``brief:budget:characterisation``.
+       2.5 ps step at the slow and fast corners. All 97 points held after the characteriser took a
+       step of a 25th of the output time constant on light loads (the 20 ps step had read a 51 ps
+       fall slew on 1 fF as 55 ps, which signoff's arcs check refused). The ten-cell budget stays
+       open as ``brief:budget:characterisation``.
    * - R7
      - high
      - The two-core CI time was over the limit and nothing would report a breach.
@@ -104,10 +110,10 @@ signoff/pending that is named.
      - tests/faults/pfbuf_sleep.patch turns the buffer into the sleep-transistor variant in its CDL
        and layout source. At schematic level and on the extracted netlist it broke bus2_high at
        every corner and bus2_low at the slow corner only, so it has one entry for each of
-       bus2_high, bus2_low, bus2_high_slow_fast and bus2_low_slow_fast. The entry on bus2_low is
-       not caught, because that locked row samples the typical corner only, and it stands in
-       signoff/pending as a miss.
-     - The faults check of ``signoff run signoff/zarcol.toml``.
+       bus2_high, bus2_low, bus2_high_slow_fast and bus2_low_slow_fast. On the buffer re-sized to
+       ten sites the patch was written again, and all four entries are caught. The catch on the
+       locked bus2_low row is thin: 2 of 60 typical-corner values past 500 mV, by up to 16.7 mV.
+     - The faults check of ``signoff run signoff/zarcol.toml`` (7 of 7 caught at commit 0a0df3c).
    * - R11
      - medium
      - A fault built with plain ``make`` would redo the characterisation.
@@ -131,11 +137,14 @@ signoff/pending that is named.
      - medium
      - A supply-referred rppd current could reach 67 uA at the fast corner, close to the 75 uA
        idd_on limit.
-     - zarcol_pfbias is sized for 48.3 uA at typical. The extracted netlists gave 67.1 uA at
-       fast_1p32V_m40C, 2.9 uA under the 70 uA target and 7.9 uA under the idd_on limit. Over 30
-       schematic samples in the minimum-supply study the largest tail at fast was 70.2 uA.
-     - Spec rows ibias and idd_on at fast_1p32V_m40C on the extracted netlist; the candidates table
-       of studies/vddmin.
+     - zarcol_pfbias is sized for 48.4 uA at typical. After the re-sizing to ten sites the tail
+       spreads more over the corners, and rppd segments of 5.87 um gave 72.8 uA at fast. The
+       segments were lengthened to 6.4 um, and the extracted netlists give 68.8 uA at
+       fast_1p32V_m40C, 1.2 uA under the 70 uA target and 6.2 uA under the idd_on limit, and
+       31.6 uA at slow, 1.6 uA over the ibias limit. Mismatch of the tail current is not sampled by
+       these rows.
+     - Spec rows ibias and idd_on at fast_1p32V_m40C on the extracted netlist
+       (``signoff run signoff/zarcol.toml`` at commit 0a0df3c); the ibias column of studies/bufarea.
    * - R15
      - medium
      - A PMOS tail switch with its body at VDD carries under 20 uA at typical.
@@ -143,8 +152,10 @@ signoff/pending that is named.
        VDD carried 18.2 uA at typical and gave an 89.4 mV swing. Four times wider it gave 192 mV,
        and with its body on its own source (a separate NWell) the 14.4 um switch still fell to
        238 mV at slow. Topology 2 does not work at any corner. The tail switch stays an NMOS driven
-       by the inverted ENB above the current source, which drops 47 to 54 mV, and its sweep meets
-       every level down to 0.87, 0.98 and 0.75 V at typical, slow and fast. The reason is written
+       by the inverted ENB. Since the re-sizing to ten sites it sits below the current source with
+       its gate at the full supply, and one 0.6 um finger drops about 63 mV at typical. The sweep
+       of the first sizing (switch above MN5) met every level down to 0.87, 0.98 and 0.75 V at
+       typical, slow and fast, and it was not run again on the new sizing. The reason is written
        in the header of zarcol_pfbuf_t3_1.cdl.
      - studies/vddmin supply sweep and not-fit list; spec rows idd_on and swing at
        slow_1p08V_125C.
@@ -182,17 +193,20 @@ signoff/pending that is named.
        factor of two to six at the largest slew.
      - benches/pfbuf_tran.sp runs every transient with a fixed 20 ps maximum step. With 50 ps
        input edges, ngspice 45 stopped with "timestep too small" at some source corners and stop
-       times, so the benches use 40 ps edges, and the characteriser will meet the same trap.
+       times, so the benches use 40 ps edges. The characteriser met the same trap.
        benches/bus2.sp reads only settled levels and uses a 100 ps step, which gave the same levels
-       as 20 ps over 30 samples at the slow and fast corners. The characteriser and its step tests
-       against a 2 ps run are not built yet.
-     - benches/pfbuf_tran.sp; ``brief:views:liberty``.
+       as 20 ps over 30 samples at the slow and fast corners. zarcol.char takes a 20 ps maximum
+       step, or a 25th of the output time constant on light loads, and tests/step compares its
+       grid corners with a 2.5 ps run. At 2 ps ngspice 45 stopped with "timestep too small" at an
+       ENB breakpoint of the fast disable deck, and it did not at 1, 2.5, 3 and 5 ps.
+     - benches/pfbuf_tran.sp; ``make char-step`` in the CI stage ``char``.
    * - R17
      - medium
      - The characterisation budget undercounted the points of the ten cells.
-     - Points are to be counted per cell from its arc list, with both edges and outputs from one
-       transient. The characteriser is not built yet.
-     - ``brief:views:liberty``; ``brief:budget:characterisation``.
+     - zarcol.char counts the points of each cell from its arc plan (zarcol/char/arcs.py) and
+       takes both edges of A to Z from one transient. It prints runs and points for each cell and
+       corner: 5 runs and 108 points for the buffer, 2 and 2 for the bias cell.
+     - The characteriser's printed counts in the CI stage ``char``; ``brief:budget:characterisation``.
    * - R18
      - high
      - The routed check needs every row cell in the block, so the cells drawn after the slice would

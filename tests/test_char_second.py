@@ -21,7 +21,7 @@ LOGS = {
     "disable": ("disable.txt",),
     "capacitance": ("capacitance.txt",),
     "energy": ("energy.txt",),
-    "leakage": ("pfbuf_idd.txt", "pfbias_dc.txt"),
+    "leakage": ("pfbuf_idd.txt", "pfbias_dc.txt", "inputs.txt"),
 }
 NAMES = {
     "a_to_z.txt": second.A_TO_Z_NAMES,
@@ -30,6 +30,7 @@ NAMES = {
     "energy.txt": second.ENERGY_NAMES,
     "pfbuf_idd.txt": tuple(second.IDD_COUNTS),
     "pfbias_dc.txt": tuple(second.BIAS_COUNTS),
+    "inputs.txt": tuple(second.INPUT_COUNTS),
 }
 VALUE_CASES = [(helper, log, name) for helper, logs in LOGS.items() for log in logs for name in NAMES[log]]
 
@@ -63,6 +64,7 @@ def compare(helper, figures, logs=None):
     if helper == "energy":
         return second.compare_energy(figures, logs["energy.txt"], case_levels())
     currents = second.bench_currents(logs["pfbuf_idd.txt"], logs["pfbias_dc.txt"])
+    currents.update(second.input_power(logs["inputs.txt"]))
     return second.compare_leakage(figures, currents, VDD)
 
 
@@ -214,6 +216,7 @@ def references():
     energies = second.enable_energies(energy, second.energy_window(levels))
     capacitance = second.read_figures(case("capacitance.txt"), second.CAPACITANCE_NAMES)
     currents = second.bench_currents(case("pfbuf_idd.txt"), case("pfbias_dc.txt"))
+    inputs = second.input_power(case("inputs.txt"))["input_w"]
     return {
         ("a_z", "rise"): levels["rise"], ("a_z", "fall"): levels["fall"],
         ("disable", "rise"): disable["cell_rise"], ("disable", "fall"): disable["cell_fall"],
@@ -221,8 +224,8 @@ def references():
         ("z_capacitance", None): capacitance["z_a0"],
         ("vbias_capacitance", None): second.step_capacitance(capacitance),
         ("bias_capacitance", None): capacitance["bias_cell_ac"],
-        ("leakage", "!A&ENB"): currents["off_ua"][0] * 1e-6 * VDD,
-        ("leakage", "A&ENB"): currents["off_ua"][1] * 1e-6 * VDD,
+        ("leakage", "!A&ENB"): currents["off_ua"][0] * 1e-6 * VDD + inputs[0],
+        ("leakage", "A&ENB"): currents["off_ua"][1] * 1e-6 * VDD + inputs[1],
         ("bias_leakage", None): currents["ibias_ua"][0] * 1e-6 * VDD,
     }
 
@@ -269,7 +272,7 @@ def test_helper_bound(helper, key, sense, label, relative, absolute, sign, share
 FACTOR_BOUNDS = [
     ("a_to_z", "a_z", "rise", "A to Z rise against", "hand"),
     ("a_to_z", "a_z", "fall", "A to Z fall against", "hand"),
-    ("capacitance", "bias_capacitance", None, "step charge, one", "vbias_step"),
+    ("capacitance", "bias_capacitance", None, "step charge, the diode's gate", "vbias_step"),
 ]
 
 
@@ -460,6 +463,8 @@ def test_disabled_leakage(library):
         print("no values.csv from signoff run; running benches pfbuf_idd and pfbias_dc on the extracted netlists")
         currents = second.bench_currents(second.run("pfbuf_idd", second.bench_deck("pfbuf_idd")),
                                          second.run("pfbias_dc", second.bench_deck("pfbias_dc")))
+    print("running the input power deck of the disabled buffer")
+    currents.update(second.input_power(second.run("inputs", second.inputs_deck())))
     rows = second.compare_leakage(library, currents)
     show(rows)
     second.require(rows)

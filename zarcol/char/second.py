@@ -80,6 +80,7 @@ CAPACITANCE_NAMES = ("z_a0", "z_a1", "bias_ac", "bias_cell_ac", "offset", "charg
 ENERGY_NAMES = ("crossing", "rise_charge", "rise_before", "rise_after", "fall_charge", "fall_before",
                 "fall_after", "rise_end", "fall_end")
 IDD_COUNTS = {"on_ua": 2, "off_ua": 2}
+INPUT_COUNTS = {"input_power_w": 2}
 BIAS_COUNTS = {"ibias_ua": 2, "iref_ua": 1}
 
 
@@ -524,7 +525,7 @@ def compare_capacitance(figures, log):
                             values["bias_ac"], CAPACITANCE_RELATIVE, unit=FF))
     rows.append(check_close(f"{BIAS} VBIAS against AC at {AC_HERTZ / 1e6:g} MHz", figures["bias_capacitance"],
                             values["bias_cell_ac"], CAPACITANCE_RELATIVE, unit=FF))
-    rows.append(check_factor(f"{BIAS} VBIAS against the buffer's VBIAS step charge, one 3.6 by 1 um gate each",
+    rows.append(check_factor(f"{BIAS} VBIAS against the buffer's VBIAS step charge, the diode's gate against MN5's",
                              figures["bias_capacitance"], step, GATE_FACTOR, unit=FF))
     return rows
 
@@ -545,15 +546,40 @@ def bench_currents(idd_log, bias_log):
     return {"off_ua": idd["off_ua"], "ibias_ua": bias["ibias_ua"]}
 
 
+def inputs_deck(netlists=NETLISTS):
+    """Power that the A and ENB sources deliver into one disabled buffer, A low and then A high."""
+    vdd = supply()
+    lines = [header(f"{BUFFER} input power, disabled, at {CORNER}, second simulation", netlists)]
+    body = "op\n"
+    for tag, a in (("low", 0.0), ("high", vdd)):
+        lines += [f"Vdd_{tag} vdd_{tag} 0 {{vdd}}",
+                  f"Va_{tag} a_{tag} 0 {a}",
+                  f"Venb_{tag} enb_{tag} 0 {{vdd}}",
+                  f"Vfixture_{tag} fixture_{tag} 0 {{vdd}}",
+                  f"Xfixture_{tag} vbias_{tag} fixture_{tag} 0 {BIAS}",
+                  f"X{tag} a_{tag} enb_{tag} z_{tag} vbias_{tag} vdd_{tag} 0 {BUFFER}",
+                  f"C{tag} z_{tag} 0 50f"]
+        body += (f"let input_{tag} = -({a} * i(va_{tag}) + {vdd} * i(venb_{tag}))\n"
+                 f'echo "input_power_w = $&input_{tag}"\n')
+    return "\n".join(lines) + "\n" + control(body)
+
+
+def input_power(log):
+    """Input power in W of the disabled buffer, A low and then A high."""
+    return {"input_w": read_printed(log, INPUT_COUNTS)["input_power_w"]}
+
+
 def compare_leakage(figures, currents, vdd=None):
+    """Liberty's leakage counts every source, so the disabled states add the inputs' power to the supply's."""
     vdd = supply() if vdd is None else vdd
-    for name in ("off_ua", "ibias_ua"):
+    for name in ("off_ua", "ibias_ua", "input_w"):
         if len(currents.get(name, ())) != 2:
             raise SecondError(f"{name} needs two values, one for each A state")
     rows = []
-    for when, current in (("!A&ENB", currents["off_ua"][0]), ("A&ENB", currents["off_ua"][1])):
-        rows.append(check_close(f"{BUFFER} leakage when {when} against off_ua times VDD", figures["leakage"][when],
-                                current * 1e-6 * vdd, LEAKAGE_RELATIVE, unit=NW))
+    for when, current, inputs in (("!A&ENB", currents["off_ua"][0], currents["input_w"][0]),
+                                  ("A&ENB", currents["off_ua"][1], currents["input_w"][1])):
+        rows.append(check_close(f"{BUFFER} leakage when {when} against off_ua times VDD and the inputs' power",
+                                figures["leakage"][when], current * 1e-6 * vdd + inputs, LEAKAGE_RELATIVE, unit=NW))
     for state, current in zip(("A low", "A high"), currents["ibias_ua"]):
         rows.append(check_close(f"{BIAS} leakage against ibias ({state}) times VDD", figures["bias_leakage"],
                                 current * 1e-6 * vdd, LEAKAGE_RELATIVE, unit=UW))
