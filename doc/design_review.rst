@@ -141,8 +141,10 @@ signoff/pending that is named.
        spreads more over the corners, and rppd segments of 5.87 um gave 72.8 uA at fast. The
        segments were lengthened to 6.4 um, and the extracted netlists give 68.8 uA at
        fast_1p32V_m40C, 1.2 uA under the 70 uA target and 6.2 uA under the idd_on limit, and
-       31.6 uA at slow, 1.6 uA over the ibias limit. Mismatch of the tail current is not sampled by
-       these rows.
+       31.6 uA at slow, 1.6 uA over the ibias limit. The bias cell's own reference current is
+       71.3 uA at fast, because the short diode and MN5 mirror with an error of about 7% (kit
+       comparison at 03c58ad), so the target holds for the tail and not for the reference. Mismatch
+       of the tail current is not sampled by these rows.
      - Spec rows ibias and idd_on at fast_1p32V_m40C on the extracted netlist
        (``signoff run signoff/zarcol.toml`` at commit 0a0df3c); the ibias column of studies/bufarea.
    * - R15

@@ -25,12 +25,12 @@ TYPICAL = "typ_1p20V_25C"
 LOAD = 50e-15
 INPUT_EDGE = 100e-12
 
-# signoff's pfbuf_idd bench on the extracted buffer at typ_1p20V_25C (on_ua 50.976 and 51.016)
-PFBUF_IDD_ON_UA = 50.98
+# signoff's pfbuf_idd bench on the extracted buffer at typ_1p20V_25C (on_ua 48.3725 and 48.4076)
+PFBUF_IDD_ON_UA = 48.37
 STATIC_TOLERANCE = 0.005
 
 # The single-pole estimate leaves out MP6, the input pair's switching point and the input edge, which
-# put the delays at 1.4 to 2.0 times R C ln 2 over the corners. The band still fails a factor of 2.
+# put the delays at 1.3 to 2.0 times R C ln 2 over the corners. The band still fails a factor of 2.
 RC_BAND = (1.2, 2.4)
 LIBERTY_TOLERANCE = 0.10
 SLOPE_TOLERANCE = 0.25

@@ -30,7 +30,8 @@ Bkithold vdd_hold z_kit i=v(hold)*(v(vdd_hold)-v(z_kit))*1m
 
 * Copy each buffer for every A and ENB state, each on its own supply, for the static currents.
 * The copies have a bias cell of their own, because their gates on VBIAS slowed the enable edge
-* of the switching buffer by 35 ps at typ_1p20V_25C.
+* of the switching buffer, by 35 ps at typ_1p20V_25C on the 26-site buffer and by 4.6 ps on the
+* 10-site one.
 Vbiasstaticdd vdd_bias_static 0 {vdd}
 Xbiasstatic vbias_static vdd_bias_static 0 zarcol_pfbias
 Venbon enb_on 0 0
