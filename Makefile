@@ -64,7 +64,7 @@ build/char/stamp: $(EXTRACTED) $(CHAR_SOURCES) signoff/zarcol.limits.toml $(VENV
 
 lib: $(LIBS)
 
-# Corner points of each arc's grid against a 2 ps step, at the slow and fast corners
+# Corner points of each arc's grid against a 2.5 ps step, at the slow and fast corners
 char-step: $(LIBS)
 	$(PY) -m pytest -q tests/step
 
@@ -91,7 +91,7 @@ vddmin: $(VENV)/stamp
 # Tests and sign-off
 test: pytest signoff pending
 
-# The 2 ps step check runs in the characterisation stage of CI
+# The 2.5 ps step check runs in the characterisation stage of CI
 pytest: $(VENV)/stamp $(EXTRACTED)
 	tools/stage.sh pytest -- $(PY) -m pytest -q tests --ignore=tests/step
 

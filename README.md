@@ -35,7 +35,7 @@ netlists that `signoff extract` writes, at the three corners of the specificatio
 build/lib/zarcol_CORNER.lib. `make views` copies the LEF and Liberty views into views/ and writes
 the Verilog models from the typical Liberty. `make datasheets` writes views/datasheets from those
 views and the specification table of the last full `signoff run`. `make char-step` compares the
-corner points of each arc's grid with a 2 ps step at the slow and fast corners (tests/step), and CI
+corner points of each arc's grid with a 2.5 ps step at the slow and fast corners (tests/step), and CI
 runs it in the characterisation stage, so `make test` leaves that folder out of pytest. reports/characterisation.md gives
 the characteriser's conventions, run counts and time.
 
