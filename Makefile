@@ -17,7 +17,7 @@ LAYOUT_SOURCES := zarcol/__init__.py zarcol/canvas.py zarcol/cdl.py zarcol/rppd.
 KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
-.PHONY: all cells lef char lib char-step verilog datasheets views vddmin test pytest signoff pending template clean
+.PHONY: all cells lef char lib char-step verilog datasheets views vddmin bufarea test pytest signoff pending template clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -87,6 +87,10 @@ views: $(LEF) $(LIBS)
 # Minimum-supply study, schematic level
 vddmin: $(VENV)/stamp
 	$(PY) studies/vddmin/vddmin.py --jobs $(JOBS)
+
+# Buffer area sizing study on the schematic netlists, through signoff sim (reports/buffer-area.md)
+bufarea: $(VENV)/stamp
+	$(PY) studies/bufarea/bufarea.py --jobs 2
 
 # Tests and sign-off
 test: pytest signoff pending

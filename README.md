@@ -68,6 +68,7 @@ built yet. No release is cut while signoff/pending holds a row.
 | views/datasheets | one generated page for each cell |
 | benches | ngspice decks behind the specification's rows |
 | studies/vddmin | the minimum-supply study of the buffer topologies, bias schemes and loads (`make vddmin`) |
+| studies/bufarea | the sizing study behind the buffer's ten-site area, on the schematic netlists (`make bufarea`, reports/buffer-area.md) |
 | studies/kitcomp | zarcol_pfbuf_t3_1 against the kit's sg13g2_ebufn_2 after extraction (reports/kit-comparison.md) |
 | studies/review | schematic probes behind the design review table (`.venv/bin/python studies/review/probes.py --help`) |
 | signoff | sign-off configurations, locked limits and the pending list |
