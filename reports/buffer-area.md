@@ -175,7 +175,7 @@ tables to build/bufarea/table.md. before, short_0p49 and top_switch, whose CDLs 
 between that run and an earlier run of the same script at 54a1ec9, gave the same figures in both.
 
 For each candidate the script writes the two CDLs into build/bufarea/NAME/, from the committed CDLs
-(or the frozen copies of 54a1ec9 in studies/bufarea for before) with device lines replaced, removed
+(or, for before, the copies of the cells at 54a1ec9 that studies/vddmin keeps) with device lines replaced, removed
 or added by instance name in the committed order, because signoff's mismatch draws change when device
 lines change order. It writes a configuration build/bufarea/NAME.toml that includes the locked
 limits and lists the five benches, and it runs `signoff sim build/bufarea/NAME.toml BENCH --schematic`
