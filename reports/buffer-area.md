@@ -172,7 +172,9 @@ committed.
 
 It made 125 signoff sim calls in 148 s of wall time on the shared 8-core machine, and it wrote the
 tables to build/bufarea/table.md. before, short_0p49 and top_switch, whose CDLs did not change
-between that run and an earlier run of the same script at 54a1ec9, gave the same figures in both.
+between that run and an earlier run of the same script at 54a1ec9, gave the same figures in both. A
+second run at commit 3982374, where the study reads the old cells from studies/vddmin, wrote the same
+tables in 125 calls and 120 s.
 
 For each candidate the script writes the two CDLs into build/bufarea/NAME/, from the committed CDLs
 (or, for before, the copies of the cells at 54a1ec9 that studies/vddmin keeps) with device lines replaced, removed
