@@ -17,7 +17,7 @@ LAYOUT_SOURCES := zarcol/__init__.py zarcol/canvas.py zarcol/cdl.py zarcol/rppd.
 KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
-.PHONY: all cells lef char lib char-step verilog datasheets views vddmin bufarea test pytest signoff pending template clean
+.PHONY: all cells lef char lib char-step verilog datasheets views vddmin bufarea biasloop test pytest signoff pending template clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -92,6 +92,10 @@ vddmin: $(VENV)/stamp
 bufarea: $(VENV)/stamp
 	$(PY) studies/bufarea/bufarea.py --jobs 2
 
+# Bias-loop study of the bias scheme on the schematic netlists (reports/bias-scheme.md)
+biasloop: $(VENV)/stamp
+	$(PY) studies/biasloop/biasloop.py --jobs 2
+
 # Tests and sign-off
 test: pytest signoff pending
 
@@ -101,6 +105,8 @@ pytest: $(VENV)/stamp $(EXTRACTED)
 
 signoff: $(GDS) $(LEF) $(LIBS)
 	tools/stage.sh signoff -- signoff run signoff/zarcol.toml
+	tools/stage.sh window -- signoff run signoff/window.toml
+	$(PY) tools/window_edges.py
 
 pending:
 	@echo "signoff/pending:"

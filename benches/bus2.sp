@@ -2,7 +2,7 @@
 
 * supply the cells
 Vdd vdd 0 {vdd}
-Xbias vbias vdd 0 zarcol_pfbias
+Xbias vbias vpbias vdd 0 zarcol_pfbias
 
 * B1 drives in phases 1 and 2, B2 in phases 3 and 4. Each phase lasts 30 ns, because the low level
 * settles with a time constant of about 3 ns at the slow corner in the worst mismatch sample.
@@ -14,8 +14,8 @@ Va a 0 pwl(0 {vdd} 30n {vdd} 30.04n 0 90n 0 90.04n {vdd})
 Vb b 0 pwl(0 0 30n 0 30.04n {vdd} 90n {vdd} 90.04n 0)
 
 * place both buffers on the bus
-Xb1 a enb1 z vbias vdd 0 zarcol_pfbuf_t3_1
-Xb2 b enb2 z vbias vdd 0 zarcol_pfbuf_t3_1
+Xb1 a enb1 z vbias vpbias vdd 0 zarcol_pfbuf_t3_1
+Xb2 b enb2 z vbias vpbias vdd 0 zarcol_pfbuf_t3_1
 Cz z 0 50f
 
 .control

@@ -9,9 +9,9 @@ Vhigh vdd_high 0 {vdd}
 Venb enb 0 0
 Valow a_low 0 0
 Vahigh a_high 0 {vdd}
-Xbias vbias vdd_bias 0 zarcol_pfbias
-Xlow a_low enb z_low vbias vdd_low 0 zarcol_pfbuf_t3_1
-Xhigh a_high enb z_high vbias vdd_high 0 zarcol_pfbuf_t3_1
+Xbias vbias vpbias vdd_bias 0 zarcol_pfbias
+Xlow a_low enb z_low vbias vpbias vdd_low 0 zarcol_pfbuf_t3_1
+Xhigh a_high enb z_high vbias vpbias vdd_high 0 zarcol_pfbuf_t3_1
 Clow z_low 0 50f
 Chigh z_high 0 50f
 

@@ -7,9 +7,9 @@ Vdd vdd 0 {vdd}
 Venb enb 0 0
 Vahigh a_high 0 {vdd}
 Valow a_low 0 0
-Xbias vbias vdd 0 zarcol_pfbias
-Xhigh a_high enb z_high vbias vdd 0 zarcol_pfbuf_t3_1
-Xlow a_low enb z_low vbias vdd 0 zarcol_pfbuf_t3_1
+Xbias vbias vpbias vdd 0 zarcol_pfbias
+Xhigh a_high enb z_high vbias vpbias vdd 0 zarcol_pfbuf_t3_1
+Xlow a_low enb z_low vbias vpbias vdd 0 zarcol_pfbuf_t3_1
 Chigh z_high 0 50f
 Clow z_low 0 50f
 

@@ -14,11 +14,11 @@ Valow a_low 0 0
 Vahigh a_high 0 {vdd}
 
 * place one buffer per A and ENB state
-Xbias vbias vdd_bias 0 zarcol_pfbias
-Xonlow a_low enb_on z_on_low vbias vdd_on_low 0 zarcol_pfbuf_t3_1
-Xonhigh a_high enb_on z_on_high vbias vdd_on_high 0 zarcol_pfbuf_t3_1
-Xofflow a_low enb_off z_off_low vbias vdd_off_low 0 zarcol_pfbuf_t3_1
-Xoffhigh a_high enb_off z_off_high vbias vdd_off_high 0 zarcol_pfbuf_t3_1
+Xbias vbias vpbias vdd_bias 0 zarcol_pfbias
+Xonlow a_low enb_on z_on_low vbias vpbias vdd_on_low 0 zarcol_pfbuf_t3_1
+Xonhigh a_high enb_on z_on_high vbias vpbias vdd_on_high 0 zarcol_pfbuf_t3_1
+Xofflow a_low enb_off z_off_low vbias vpbias vdd_off_low 0 zarcol_pfbuf_t3_1
+Xoffhigh a_high enb_off z_off_high vbias vpbias vdd_off_high 0 zarcol_pfbuf_t3_1
 Conlow z_on_low 0 50f
 Conhigh z_on_high 0 50f
 Cofflow z_off_low 0 50f

@@ -6,14 +6,14 @@
 * supply the bias cell on its own, so that VDD carries one buffer alone
 Vdd vdd 0 {vdd}
 Vbias vdd_bias 0 {vdd}
-Xbias vbias vdd_bias 0 zarcol_pfbias
+Xbias vbias vpbias vdd_bias 0 zarcol_pfbias
 
 * drive A and ENB with 40 ps edges
 Va a 0 pulse({vdd} 0 {tstart} 40p 40p {tbit-40p} {2*tbit})
 Venb enb 0 pwl(0 0 {tdisable} 0 {tdisable+40p} {vdd} {tenable} {vdd} {tenable+40p} 0)
 
 * load Z with 50 fF to VSS
-Xdut a enb z vbias vdd 0 zarcol_pfbuf_t3_1
+Xdut a enb z vbias vpbias vdd 0 zarcol_pfbuf_t3_1
 Cz z 0 50f
 
 * hold Z at VDD while the buffer is disabled, as the keeper will, and let go 0.5 ns before ENB falls

@@ -2,7 +2,8 @@ Design review
 =============
 
 This table follows every finding of the design review of the architecture (R1 to R15), every
-case of the second review of the plan (S1 to S3) and the findings of that review (R16 to R19). For
+case of the second review of the plan (S1 to S3) and the findings of that review (R16 to R19), and
+the third round on the bus window at crossed corners (X1, W1 to W4). For
 each it gives the severity, what the project did about it, and the test, sign-off item or run that
 covers it. Where the part concerned is not built yet, the finding waits under the ``brief:`` row of
 signoff/pending that is named.
@@ -228,3 +229,53 @@ signoff/pending that is named.
        C (max dVz/dt + max -dVz/dt) from the same run. The kit comparison (studies/kitcomp, 100 ps
        input edges) gives 37.9 uA at typical, and a trial of the same bench with 40 ps edges gave
        54.5 uA, so part of the miss comes from the ideal 40 ps edge of A.
+   * - X1
+     - high
+     - The rppd mirror with load gates on VSS gave a swing of 202 to 674 mV and a bus2 low level of
+       221 to 669 mV over the 33 crossed corners, because the library's corners pair slow MOS with
+       the high resistor only.
+     - zarcol_pfbias drives a second bias net, VPBIAS, to the gates of every load. Two copies of one
+       buffer's low side carry the mirrored tail current, and an OTA moves VPBIAS until their drop
+       is 4/13 of VDD, taken from thirteen equal rppd segments. The loads are 1.24 um / 0.35 um. On
+       the schematic, studies/biasloop gives a nominal swing of 331.3 to 424.6 mV over the 33
+       corners against 202.1 to 674.2 mV for the cells at fade944. The scheme doubles the spread
+       of the low level over mismatch samples (sigma 22 to 29 mV against 14 mV), because a load whose
+       gate sits above VSS works nearer saturation. Some samples therefore leave the window, which
+       signoff/pending lists row by row.
+     - signoff/window.toml rows swing_crossed, bus2_low_crossed, bus2_high_crossed and
+       idd_on_crossed on the extracted cells; ``make biasloop`` (reports/bias-scheme.md).
+   * - W1
+     - high
+     - A replica loop on VBIAS would move the tail from 29.9 uA at slow to 78.2 uA at fast, outside
+       the ibias and idd_on rows.
+     - The tail stays on the rppd mirror and the loop drives only the load gates. The loop needs
+       VPBIAS from 0.067 to 0.370 V over the 33 corners, and the OTA's mirrored output branch
+       reaches it, where a five-transistor OTA stops at its tail node and misses the window at 28
+       of 33 corners (the ota_5t scheme of the study).
+     - Rows ibias_typ, ibias and idd_on in signoff/zarcol.toml and idd_on_crossed in
+       signoff/window.toml; the loop's range in ``make biasloop``. studies/vddmin keeps the earlier
+       VBIAS loop (vddmin_replica_bias) as a candidate.
+   * - W2
+     - high
+     - Loads of the bias resistor's own kind leave a headroom ratio of 1.69 against the window's 1.5,
+       in about 15 um2 of rppd.
+     - Dropped as a candidate. The bias-loop study keeps it as a reported baseline (rppd_loads):
+       with the fade944 mirror and loads of three 0.5 um / 5.19 um rppd segments each, sized to
+       400 mV at typical, the swing runs from 240.7 to 541.7 mV over the 33 corners (a ratio of
+       2.25, against 1.5 after 20 mV margins) in 15.57 um2 of rppd body, 86% of the area goal.
+     - ``make biasloop`` (reports/bias-scheme.md, rppd loads).
+   * - W3
+     - medium
+     - A window file that paired 1.08 V only with 125 C missed the sf corner at 1.08 V and -40 C.
+     - signoff/window.limits.toml crosses every MOS corner with both supplies, both temperatures and
+       both rppd corners, and signoff/window.toml runs pfbuf_dc, pfbuf_idd and bus2 at all 33.
+     - ``signoff run signoff/window.toml`` in the CI stage ``window``.
+   * - W4
+     - medium
+     - The window rows carry no samples, so a scheme can pass nominally while a third of its parts
+       at the lowest corner fall outside.
+     - signoff/window.toml adds rows with 30 samples at the two corners where the nominal run gives
+       the least and the greatest swing. tools/window_edges.py reads the nominal values of the latest
+       run and fails when the sampled rows name other corners.
+     - tests/test_window_edges.py; ``make test`` runs tools/window_edges.py after
+       ``signoff run signoff/window.toml``.

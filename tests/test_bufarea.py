@@ -246,6 +246,54 @@ def test_before_reads_the_frozen_copies_of_the_old_cells(tmp_path):
         bufarea.check_same(path, tmp_path / f"{cell}.cdl", cell)
 
 
+# ports that the benches pass
+DRAWN_PORTS = {bufarea.BUFFER: ("A", "ENB", "Z", "VBIAS", "VPBIAS", "VDD", "VSS"),
+               bufarea.BIAS: ("VBIAS", "VPBIAS", "VDD", "VSS")}
+
+
+@pytest.mark.parametrize("name", [candidate.name for candidate in bufarea.CANDIDATES])
+def test_every_candidate_has_the_ports_of_the_benches(name):
+    print(f"ports of {name}'s schematics")
+    candidate = next(candidate for candidate in bufarea.CANDIDATES if candidate.name == name)
+    texts = bufarea.texts(candidate, None, candidate.widths[0] if candidate.widths else None)
+    for cell in bufarea.CELLS:
+        parsed = bufarea.parse_cell(texts[cell], cell)
+        assert tuple(parsed.ports) == DRAWN_PORTS[cell]
+        assert parsed.directions["VPBIAS"] == ("input" if cell == bufarea.BUFFER else "output")
+
+
+def test_before_gets_the_port_and_keeps_its_devices(tmp_path):
+    print("the before schematics hold the frozen devices, with loads on VSS and VPBIAS unused")
+    texts = bufarea.texts(BEFORE)
+    for cell in bufarea.CELLS:
+        written, frozen = bufarea.parse_cell(texts[cell], cell), cdl.read_cell(bufarea.base_path(BEFORE, cell), cell)
+        assert [bufarea.device_key(device) for device in written.devices] == \
+            [bufarea.device_key(device) for device in frozen.devices]
+        assert not any("VPBIAS" in device.nets for device in written.devices)
+        assert "with the unused port VPBIAS" in texts[cell].splitlines()[0]
+    assert {bufarea.parse_cell(texts[bufarea.BUFFER], bufarea.BUFFER).device(name).gate for name in bufarea.LOADS} \
+        == {"VSS"}
+
+
+@pytest.mark.parametrize("port, after, message", [("VBIAS", "VBIAS", "already"), ("VPBIAS", "VREF", "no port VREF")])
+def test_port_that_cannot_be_added_fails(port, after, message):
+    print(f"adding {port} after {after}")
+    with pytest.raises(StudyError, match=message):
+        bufarea.add_port(FROZEN.read_text(), bufarea.BUFFER, port, after, "I")
+
+
+def test_port_on_a_garbled_cell_fails():
+    print("adding a port to a text without the cell, with it twice and without its *.PININFO line")
+    text = FROZEN.read_text()
+    with pytest.raises(StudyError, match="found 0"):
+        bufarea.add_port(text, bufarea.BIAS, "VPBIAS", "VBIAS", "O")
+    with pytest.raises(StudyError, match="found 2"):
+        bufarea.add_port(text + text, bufarea.BUFFER, "VPBIAS", "VBIAS", "I")
+    no_pininfo = "\n".join(line for line in text.splitlines() if not line.startswith("*.PININFO"))
+    with pytest.raises(StudyError, match="PININFO"):
+        bufarea.add_port(no_pininfo, bufarea.BUFFER, "VPBIAS", "VBIAS", "I")
+
+
 def test_rewrite_keeps_the_order_and_adds_at_the_end():
     print("replacing MN5, removing MP6 and adding MX9")
     text = bufarea.rewrite(FROZEN.read_text(), {
@@ -273,7 +321,8 @@ def test_candidate_sizes_follow_the_search():
     candidate = next(candidate for candidate in bufarea.CANDIDATES if candidate.name == "top_switch")
     texts = bufarea.texts(candidate, 6.5, 1.2)
     bias, buffer = (bufarea.parse_cell(texts[cell], cell) for cell in bufarea.CELLS)
-    assert [device.name for device in bias.devices] == ["XR1", "XR2", "XR3", "MN1"]
+    drawn = cdl.read_cell(ROOT / "cells" / bufarea.BIAS / f"{bufarea.BIAS}.cdl", bufarea.BIAS)
+    assert [device.name for device in bias.devices] == [device.name for device in drawn.devices if device.name != "MN2"]
     assert {bias.device(name).l for name in bufarea.RPPD_SEGMENTS} == {6.5}
     assert (buffer.device("MP3").w, buffer.device("MP4").w) == (1.2, 1.2)
     assert buffer.device("MN7").source == "src" and buffer.device("MN5").source == "VSS"

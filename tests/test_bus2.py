@@ -36,8 +36,8 @@ def read_values(text, counts=COUNTS):
 def offset_deck(buffer):
     """bus2 with one buffer on its own supply 10 mV below VDD, so that its levels sit lower."""
     deck = bench_deck("bus2", "typ_1p20V_25C")
-    line = {"xb1": "Xb1 a enb1 z vbias vdd 0 zarcol_pfbuf_t3_1",
-            "xb2": "Xb2 b enb2 z vbias vdd 0 zarcol_pfbuf_t3_1"}[buffer]
+    line = {"xb1": "Xb1 a enb1 z vbias vpbias vdd 0 zarcol_pfbuf_t3_1",
+            "xb2": "Xb2 b enb2 z vbias vpbias vdd 0 zarcol_pfbuf_t3_1"}[buffer]
     if line not in deck:
         raise BenchError(f"benches/bus2.sp has no line '{line}'")
     lowered = line.replace(" vdd 0 ", " vdd_low 0 ") + f"\nVlow vdd_low 0 {{vdd-{OFFSET}}}"

@@ -1,6 +1,7 @@
 # Layout canvas tests
 
 import importlib.util
+import re
 import tomllib
 from pathlib import Path
 
@@ -23,7 +24,7 @@ def template_text(changes=(), drop=()):
         table, name = key.rsplit(".", 1)
         del data[table][name]
     lines = []
-    for table in ("row", "rail", "nwell", "psd", "activ", "contact", "vbias", "layers"):
+    for table in ("row", "rail", "nwell", "psd", "activ", "contact", "vbias", "vpbias", "layers"):
         lines.append(f"[{table}]")
         for name, value in data.get(table, {}).items():
             lines.append(f"{name if '.' not in name else repr(name)} = {toml_value(value)}")
@@ -82,11 +83,21 @@ def test_garbled_template_fails(tmp_path):
 
 
 @pytest.mark.parametrize("key", ["row.height", "nwell.bottom", "psd.side", "contact.first_x", "vbias.y",
-                                 "layers.prBoundary"])
+                                 "vpbias.y", "vpbias.layer", "vpbias.metal3_track_y", "layers.prBoundary"])
 def test_missing_key_fails(tmp_path, key):
     print(f"dropping {key}")
     with pytest.raises(canvas.TemplateError, match=f"key {key} is missing"):
         load(tmp_path, drop=[key])
+
+
+def test_missing_vpbias_table_fails(tmp_path):
+    path = tmp_path / "template.toml"
+    text = template_text()
+    start = text.index("[vpbias]")
+    path.write_text(text[:start] + text[text.index("[layers]"):])
+    print("template without [vpbias]")
+    with pytest.raises(canvas.TemplateError, match=r"table \[vpbias\] is missing"):
+        canvas.load_template(path)
 
 
 def test_missing_track_table_fails(tmp_path):
@@ -102,6 +113,10 @@ def test_missing_track_table_fails(tmp_path):
     ("vbias.on_track", 1, "is not a bool"),
     ("rail.layer", "Metal2", "rails on Metal2"),
     ("vbias.layer", "Metal3", "VBIAS on Metal3"),
+    ("vpbias.layer", "Metal3", "VPBIAS on Metal3"),
+    ("vpbias.layer", "Metal1", "VPBIAS on Metal1"),
+    ("vpbias.on_track", 0, "is not a bool"),
+    ("vpbias.metal3_track_y", "2.1", "is not a number"),
     ("psd.tie_top", 1.8, "pSD edges are out of order"),
     ("nwell.bottom", 4.5, "nwell.bottom is not below nwell.top"),
     ("activ.vdd_tie_bottom", 0.1, "Activ tie edges are out of order"),
@@ -110,6 +125,26 @@ def test_missing_track_table_fails(tmp_path):
 def test_bad_value_fails(tmp_path, key, value, message):
     with pytest.raises(canvas.TemplateError, match=message):
         load(tmp_path, changes=[(key, value)])
+
+
+@pytest.mark.parametrize("key, value", [("vpbias.metal3_track_y", 1.68), ("vbias.metal3_track_y", 2.1)])
+def test_bias_straps_on_one_track_fail(tmp_path, key, value):
+    print(f"{key} = {value}")
+    with pytest.raises(canvas.TemplateError, match=f"VBIAS and VPBIAS share the Metal3 track at {value}"):
+        load(tmp_path, changes=[(key, value)])
+
+
+@pytest.mark.parametrize("key, value", [("vpbias.metal3_track_y", 1.685), ("vbias.metal3_track_y", 2.095)])
+def test_bias_straps_on_near_tracks_read(tmp_path, key, value):
+    template = load(tmp_path, changes=[(key, value)])
+    assert template["vbias"]["metal3_track_y"] != template["vpbias"]["metal3_track_y"]
+
+
+def test_template_bias_straps():
+    template = canvas.load_template()
+    assert template["vpbias"]["y"] == template["vbias"]["y"]
+    assert template["vpbias"]["layer"] == template["vbias"]["layer"] == "Metal2"
+    assert (template["vbias"]["metal3_track_y"], template["vpbias"]["metal3_track_y"]) == (1.68, 2.1)
 
 
 # Width
@@ -284,6 +319,39 @@ def test_vbias_pin_at_mid_height_on_metal2():
     assert "VBIAS" not in [text for text, _ in labels(layout, 8, 25)]
 
 
+def vpbias_cell(tmp_path):
+    """The canvas test cell with a VPBIAS port on MP1's gate."""
+    text = (CASES / "canvas_cell.cdl").read_text()
+    text = text.replace("A Z VBIAS VDD VSS", "A Z VBIAS VPBIAS VDD VSS").replace("VBIAS:I", "VBIAS:I VPBIAS:I")
+    text = text.replace("MP1 Z A VDD", "MP1 Z VPBIAS VDD")
+    path = tmp_path / "canvas_cell.cdl"
+    path.write_text(text)
+    return cdl.read_cell(path)
+
+
+def test_vpbias_pin_beside_vbias_on_metal2(tmp_path):
+    layout = canvas.Canvas(vpbias_cell(tmp_path), 12)
+    layout.frame()
+    layout.string("n", 0.2, "Z", ["MN1"])
+    layout.drawn_elsewhere("MN2")
+    layout.string("p", 0.2, "Z", ["MP1"])
+    layout.drawn_elsewhere("MP2")
+    layout.string("n", 2.2, "VSS", ["MN3", "MN3"])
+    layout.vbias_pin(1.0, 2.0)
+    layout.vpbias_pin(2.5, 3.5)
+    y = layout.template["vpbias"]["y"]
+    pins = sorted(boxes(layout, 10, 2), key=lambda box: box.left)
+    assert [edge for box in pins for edge in (box.left, box.right)] == pytest.approx([1.0, 2.0, 2.5, 3.5])
+    assert all(box.center().y == pytest.approx(y) for box in pins)
+    assert sorted(text for text, _ in labels(layout, 10, 25)) == ["VBIAS", "VPBIAS"]
+
+
+def test_vpbias_pin_without_net_fails():
+    layout = placed_canvas()
+    with pytest.raises(canvas.LayoutError, match="canvas_cell has no net VPBIAS"):
+        layout.vpbias_pin(3.5, 4.5)
+
+
 def test_frame_has_rail_pins_and_boundary():
     layout = placed_canvas()
     boundary = boxes(layout, *layout.template["layers"]["prBoundary"])
@@ -325,3 +393,110 @@ def test_cell_vbias_pin_and_width(tmp_path, name):
     assert not top.shapes(exported.find_layer(8, 2)).is_empty()
     texts = {shape.dtext.string for shape in top.shapes(exported.find_layer(8, 25)).each() if shape.is_text()}
     assert "VBIAS" not in texts and {"VDD", "VSS"} <= texts
+
+
+# Buffer bias pins
+
+BUFFER = "zarcol_pfbuf_t3_1"
+LOAD_SIZES = [(None, None), (1.24, 0.2), (1.05, 0.3), (1.05, 0.45), (1.24, 0.45), (1.05, 0.2)]
+
+
+def build_buffer(tmp_path, width=None, length=None):
+    """The buffer's GDS from its CDL, with the loads MP3 and MP4 resized when width and length are given."""
+    module = load_cell_script(BUFFER)
+    schematic = Path(module.SCHEMATIC)
+    if width is not None:
+        text = schematic.read_text()
+        text, count = re.subn(r"^(MP[34] \S+ VPBIAS VDD VDD sg13_lv_pmos .*?)w=\S+ l=\S+",
+                              rf"\g<1>w={width}u l={length}u", text, flags=re.MULTILINE)
+        assert count == 2, "the CDL no longer has the two loads on VPBIAS"
+        schematic = tmp_path / f"{BUFFER}.cdl"
+        schematic.write_text(text)
+    print(f"building {BUFFER} from {schematic.name}, loads {width or 'as drawn'} x {length or 'as drawn'} um")
+    path = tmp_path / f"{BUFFER}.gds"
+    assert canvas.main(BUFFER, schematic, module.draw, [str(path), "--cdl", str(schematic)]) == 0
+    return path
+
+
+def metal2_pins(path):
+    """Metal2 pin boxes by label, and every other Metal2 and Via1 box, from a GDS."""
+    from klayout import db
+    exported = db.Layout()
+    exported.read(str(path))
+    top = exported.cell(BUFFER)
+
+    def layer(number, datatype):
+        index = exported.find_layer(number, datatype)
+        return [] if index is None else list(top.shapes(index).each())
+
+    texts = [(shape.dtext.string, shape.dtext.x, shape.dtext.y) for shape in layer(10, 25) if shape.is_text()]
+    pins = {}
+    for shape in layer(10, 2):
+        box = shape.dbbox()
+        names = [name for name, x, y in texts if box.contains(db.DPoint(x, y))]
+        assert len(names) == 1, f"Metal2 pin at {box} has labels {names}"
+        pins[names[0]] = box
+    region = db.Region(top.begin_shapes_rec(exported.find_layer(10, 0))).merged()
+    metal2 = [polygon.bbox().to_dtype(exported.dbu) for polygon in region.each()]
+    vias = [shape.dbbox() for shape in layer(19, 0)]
+    return pins, metal2, vias
+
+
+def via2_room(pin, metal2, vias, template):
+    """Widest stretch of a pin where a Via2 from either bias strap fits, with Metal2 clear of other shapes."""
+    from c4m.pdk import ihpsg13g2 as kit
+    prims = kit.tech.primitives
+    via2 = prims["Via2"]
+    side = via2.width / 2 + via2.min_bottom_enclosure[0].min()
+    reach = via2.width / 2 + via2.min_bottom_enclosure[0].max()
+    space = prims["Metal2"].min_space
+    straps = [template[name]["metal3_track_y"] for name in ("vbias", "vpbias")]
+    low, high = min(straps) - reach, max(straps) + reach
+    spans = [(pin.left + side, pin.right - side)]
+    blocked = [(box.left - space - side, box.right + space + side) for box in metal2
+               if not box.overlaps(pin) and box.bottom < high + space and box.top > low - space]
+    blocked += [(box.left - via2.width / 2, box.right + via2.width / 2) for box in vias if box.overlaps(pin)]
+    for left, right in blocked:
+        spans = [piece for start, end in spans for piece in ((start, min(end, left)), (max(start, right), end))
+                 if piece[1] > piece[0] - 1e-9]
+    return max((end - start for start, end in spans), default=None)
+
+
+@pytest.mark.parametrize("width, length", LOAD_SIZES)
+def test_buffer_bias_pins(tmp_path, width, length):
+    template = canvas.load_template()
+    pins, metal2, vias = metal2_pins(build_buffer(tmp_path, width, length))
+    assert set(pins) == {"VBIAS", "VPBIAS"}
+    vbias, vpbias = pins["VBIAS"], pins["VPBIAS"]
+    print(f"VPBIAS {vpbias.left:.3f} to {vpbias.right:.3f}, VBIAS {vbias.left:.3f} to {vbias.right:.3f} um")
+    for name, pin in pins.items():
+        assert pin.center().y == pytest.approx(template[name.lower()]["y"]), name
+        assert pin.height() == pytest.approx(template["tracks"]["Metal2"]["width"]), name
+    gap = max(vbias.left - vpbias.right, vpbias.left - vbias.right)
+    assert gap >= 0.21 - 1e-9, f"VBIAS and VPBIAS pins are {gap:.3f} um apart"
+    for name, pin in pins.items():
+        room = via2_room(pin, metal2, vias, template)
+        print(f"  {name}: Via2 centres over {room} um")
+        assert room is not None and room >= 0, f"no Via2 from either strap lands on the {name} pin"
+
+
+@pytest.mark.parametrize("width, length, message", [
+    (1.185, 0.2, "MP3 has a finger width of 1.185 um"),
+    (1.24, 0.325, "MP3 has a finger length of 0.325 um"),
+])
+def test_buffer_load_off_the_double_grid_fails(tmp_path, width, length, message):
+    with pytest.raises(canvas.LayoutError, match=message):
+        build_buffer(tmp_path, width, length)
+
+
+def test_via2_room_finds_blocked_pin():
+    from klayout import db
+    template = canvas.load_template()
+    pin = db.DBox(1.0, 1.79, 1.6, 1.99)
+    assert via2_room(pin, [pin], [], template) == pytest.approx(0.4)
+    # a wire 0.21 um over the upper strap's Via2 leaves the pin open, 0.205 um closes it
+    assert via2_room(pin, [pin, db.DBox(0.0, 2.455, 3.0, 2.655)], [], template) == pytest.approx(0.4)
+    assert via2_room(pin, [pin, db.DBox(0.0, 2.45, 3.0, 2.65)], [], template) is None
+    # a Via1 under the pin narrows it from either end
+    assert via2_room(pin, [pin], [db.DBox(1.005, 1.795, 1.195, 1.985)], template) == pytest.approx(0.21)
+    assert via2_room(pin, [pin], [db.DBox(1.305, 1.795, 1.495, 1.985)], template) == pytest.approx(0.11)

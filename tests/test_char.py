@@ -3,11 +3,12 @@
 import json
 import math
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from zarcol import liberty, verilog
+from zarcol import cdl, liberty, verilog
 from zarcol.libread import Liberty, LibertyError, grid_point
 from zarcol.char import arcs, cells, spice, waves
 from zarcol.char.cells import CELLS
@@ -16,7 +17,10 @@ from zarcol.char.spice import CharError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "char"
 CORNER = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
-LEVELS = {"high": 1.2, "low": 0.85, "swing": 0.35, "tail": 50e-6, "vbias": 0.54}
+LEVELS = {"high": 1.2, "low": 0.85, "swing": 0.35, "tail": 50e-6, "vbias": 0.54, "vpbias": 0.21}
+BUFFER = "zarcol_pfbuf_t3_1"
+BIAS = "zarcol_pfbias"
+AREAS = {BUFFER: 18.144, BIAS: 43.5456}
 
 
 def exponential_edge(start, end, begin, tau, stop, step=2e-12):
@@ -217,11 +221,15 @@ def test_greatest_refuses_empty_and_missing():
 
 # Liberty writer
 
-def record(corner="typ_1p20V_25C"):
-    path = CASES / "record.json"
+def record(corner="typ_1p20V_25C", name="record.json"):
+    path = CASES / name
     data = json.loads(path.read_text())
     data["corner"] = corner
     return data
+
+
+def both_records():
+    return {BIAS: record(name="record_bias.json"), BUFFER: record()}
 
 
 def test_liberty_from_a_record():
@@ -346,3 +354,110 @@ def test_light_load_points_get_the_finer_step():
     steps = [float(line.split()[1]) for line in deck.splitlines() if line.startswith("tran ")]
     assert len(steps) == len(buffer.slews_ns) * len(buffer.loads_pf)
     assert min(steps) < 20e-12 and max(steps) == pytest.approx(20e-12)
+
+
+# Bias pins: VBIAS and VPBIAS
+
+def test_cell_ports_follow_the_cdl():
+    for name, cell in CELLS.items():
+        circuit = cdl.read_cell(ROOT / "cells" / name / f"{name}.cdl", name)
+        print(f"{name}: {' '.join(cell.ports)} against the CDL's {' '.join(circuit.ports)}")
+        assert cell.ports == circuit.ports
+        for pin in cell.bias_pins:
+            assert circuit.directions[pin] == ("output" if cell.kind == "bias" else "input"), pin
+
+
+def test_fixture_drives_both_bias_nets():
+    print("the bias fixture of the buffer drives VBIAS and VPBIAS")
+    buffer = CELLS[BUFFER]
+    line = cells.fixture_instance(buffer, BIAS, "Xf", "vdd_f", "0", "_t")
+    assert line == "Xf vbias_t vpbias_t vdd_f 0 zarcol_pfbias"
+    lines = cells.dut(buffer)
+    assert "Xdut a enb z vbias vpbias vdd vss zarcol_pfbuf_t3_1" in lines
+    assert "Xfixture0 vbias vpbias vdd_fixture0 vss zarcol_pfbias" in lines
+
+
+def test_fixture_that_drives_other_pins_fails():
+    print("a fixture whose outputs are not the cell's bias pins, or an unknown one, must fail")
+    one_pin = replace(CELLS[BUFFER], bias_pins=("VBIAS",))
+    with pytest.raises(CharError, match="drives VBIAS VPBIAS, not the bias pins VBIAS of"):
+        cells.fixture_instance(one_pin, BIAS, "Xf", "vdd_f", "0")
+    with pytest.raises(CharError, match="unknown fixture"):
+        cells.fixture_instance(CELLS[BUFFER], "no_such_bias", "Xf", "vdd_f", "0")
+
+
+def test_levels_deck_biases_every_state():
+    print("each of the four states has its own fixture on both bias nets and prints both levels")
+    deck = arcs.levels_deck(CELLS[BUFFER], CORNER, Path("/nonexistent"))
+    for a, enb in arcs.STATES:
+        tag = f"_a{a}e{enb}"
+        assert f"Xdut{tag} a{tag} enb{tag} z{tag} vbias{tag} vpbias{tag} vdd{tag} 0 zarcol_pfbuf_t3_1" in deck
+        assert f"Xfixture{tag} vbias{tag} vpbias{tag} fixture{tag} 0 zarcol_pfbias" in deck
+        assert f'echo "vbias{tag} = ' in deck and f'echo "vpbias{tag} = ' in deck
+    print("the bias cell prints its power and both outputs")
+    deck = arcs.levels_deck(CELLS[BIAS], CORNER, Path("/nonexistent"))
+    assert "Xdut vbias vpbias vdd vss zarcol_pfbias" in deck
+    assert 'echo "vbias = ' in deck and 'echo "vpbias = ' in deck
+
+
+def test_capacitance_deck_drives_each_bias_pin():
+    print("the buffer's AC copies drive one bias pin each and hold the other at its level")
+    deck = arcs.capacitance_deck(CELLS[BUFFER], CORNER, Path("/nonexistent"), LEVELS).splitlines()
+    for line in ("Xac0 a_ac0 enb_ac0 z_ac0 vbias_ac0 vpbias_ac0 vdd vss zarcol_pfbuf_t3_1",
+                 "Vbiasac0 vbias_ac0 0 dc 0.54 ac 1", "Vholdac0vpbias vpbias_ac0 0 0.21",
+                 "Vbiasac1 vpbias_ac1 0 dc 0.21 ac 1", "Vholdac1vbias vbias_ac1 0 0.54"):
+        assert line in deck
+    print("the bias cell's AC copies drive one output each and leave the other to the cell")
+    deck = arcs.capacitance_deck(CELLS[BIAS], CORNER, Path("/nonexistent"), {"vbias": 0.54, "vpbias": 0.21})
+    assert "Xac0 vbias_ac0 vpbias_ac0 vdd vss zarcol_pfbias" in deck.splitlines()
+    assert "Vbiasac0 vbias_ac0 0 dc 0.54 ac 1" in deck and "Vbiasac1 vpbias_ac1 0 dc 0.21 ac 1" in deck
+    assert "Vhold" not in deck
+
+
+def test_capacitance_log_without_vpbias_fails(tmp_path):
+    bias = CELLS[BIAS]
+    log = "bias_capacitance_vbias = 1.5e-14\nbias_capacitance_vpbias = 9.2e-14\n"
+    print("both bias capacitances read from a log")
+    found = arcs.measure_capacitance(bias, CORNER, tmp_path, {}, log)
+    assert found == {"VBIAS": {"small_signal": [1.5e-14]}, "VPBIAS": {"small_signal": [9.2e-14]}}
+    print("a log without VPBIAS must fail")
+    with pytest.raises(CharError, match="printed no bias_capacitance_vpbias"):
+        arcs.measure_capacitance(bias, CORNER, tmp_path, {}, log.splitlines()[0])
+
+
+def test_plan_counts_both_bias_pins():
+    print("the bias cell has two AC points, the buffer 109 points after its levels' one")
+    assert [entry[3] for entry in arcs.plan(CELLS[BIAS])] == [2]
+    assert [entry[3] for entry in arcs.plan(CELLS[BUFFER])] == [25, 50, 25, 8]
+
+
+def test_liberty_lists_both_bias_pins():
+    text = liberty.library(CORNER, both_records(), AREAS)
+    read = Liberty("both.lib", text)
+    for name, direction in ((BUFFER, "input"), (BIAS, "output")):
+        for pin in ("VBIAS", "VPBIAS"):
+            group = read.group(read.cell(name), "pin", pin)
+            expected = both_records()[name]["capacitance"][pin]["small_signal"][0] * 1e12
+            print(f"{name} {pin}: {read.attribute(group, 'direction')}, {read.value(group, 'capacitance')} pF")
+            assert read.attribute(group, "direction") == direction
+            assert read.value(group, "capacitance") == pytest.approx(expected, rel=1e-5)
+
+
+@pytest.mark.parametrize("name", [BUFFER, BIAS])
+def test_liberty_refuses_a_record_without_vpbias(name):
+    print(f"a record of {name} without VPBIAS's capacitance must fail")
+    records = both_records()
+    del records[name]["capacitance"]["VPBIAS"]
+    with pytest.raises(CharError, match="no small-signal capacitance of VPBIAS"):
+        liberty.library(CORNER, records, AREAS)
+
+
+def test_models_list_vpbias_in_the_cdl_order():
+    read = Liberty("both.lib", liberty.library(CORNER, both_records(), AREAS))
+    buffer = verilog.model(CELLS[BUFFER], read, Path("both.lib"))
+    bias = verilog.model(CELLS[BIAS], read, Path("both.lib"))
+    print(buffer + bias)
+    assert "module zarcol_pfbuf_t3_1 (A, ENB, Z, VBIAS, VPBIAS);" in buffer
+    assert "  input VBIAS;\n  input VPBIAS;" in buffer
+    assert "module zarcol_pfbias (VBIAS, VPBIAS);" in bias
+    assert "  output VBIAS;\n  output VPBIAS;" in bias

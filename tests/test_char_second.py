@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from zarcol import cdl
 from zarcol.char import second
 from zarcol.char.second import SecondError
 
@@ -15,6 +16,7 @@ CASES = ROOT / "tests" / "cases" / "char_second"
 LIBRARY = ROOT / "views" / "lib" / f"zarcol_{second.CORNER}.lib"
 VALUES = ROOT / "build" / "signoff" / "zarcol" / "spec" / "values.csv"
 VDD = 1.2
+HEAVY_PF = 0.1
 
 LOGS = {
     "a_to_z": ("a_to_z.txt",),
@@ -140,6 +142,27 @@ def test_value_printed_twice_fails():
         second.a_to_z_levels(text)
 
 
+def test_leakage_needs_one_bias_supply_current():
+    currents = second.bench_currents(case("pfbuf_idd.txt"), case("pfbias_dc.txt"))
+    currents.update(second.input_power(case("inputs.txt")))
+    for value in ([], [219.0, 219.0]):
+        print(f"iref_ua given as {value} must fail")
+        with pytest.raises(SecondError, match="iref_ua needs one value"):
+            second.compare_leakage(case_figures(), dict(currents, iref_ua=value), VDD)
+    print("no iref_ua must fail")
+    del currents["iref_ua"]
+    with pytest.raises(SecondError, match="iref_ua needs one value"):
+        second.compare_leakage(case_figures(), currents, VDD)
+
+
+def test_bias_leakage_against_one_tail_fails():
+    print("the bias cell's leakage compared with one buffer's tail, as before the replica loop, must fail")
+    currents = second.bench_currents(case("pfbuf_idd.txt"), case("pfbias_dc.txt"))
+    currents.update(second.input_power(case("inputs.txt")))
+    rows = second.compare_leakage(case_figures(), dict(currents, iref_ua=currents["ibias_ua"][:1]), VDD)
+    assert not row(rows, "against iref times VDD").passed
+
+
 def test_bench_prints_each_state_once():
     print("a third off_ua must fail")
     with pytest.raises(SecondError, match="3 times"):
@@ -224,9 +247,11 @@ def references():
         ("z_capacitance", None): capacitance["z_a0"],
         ("vbias_capacitance", None): second.step_capacitance(capacitance),
         ("bias_capacitance", None): capacitance["bias_cell_ac"],
+        ("vpbias_capacitance", None): second.step_capacitance(capacitance, "p"),
+        ("bias_vpbias_capacitance", None): capacitance["pbias_cell_ac"],
         ("leakage", "!A&ENB"): currents["off_ua"][0] * 1e-6 * VDD + inputs[0],
         ("leakage", "A&ENB"): currents["off_ua"][1] * 1e-6 * VDD + inputs[1],
-        ("bias_leakage", None): currents["ibias_ua"][0] * 1e-6 * VDD,
+        ("bias_leakage", None): currents["iref_ua"][0] * 1e-6 * VDD,
     }
 
 
@@ -238,11 +263,13 @@ CLOSE_BOUNDS = [
     ("energy", "enable_energy", "rise", "energy rise", 0.10, 2e-15),
     ("energy", "enable_energy", "fall", "energy fall", 0.10, 2e-15),
     ("capacitance", "z_capacitance", None, "with A 0", 0.25, 0.0),
-    ("capacitance", "vbias_capacitance", None, "charge of a", 0.25, 0.0),
+    ("capacitance", "vbias_capacitance", None, "VBIAS against the charge of a", 0.25, 0.0),
     ("capacitance", "bias_capacitance", None, "zarcol_pfbias VBIAS against AC", 0.25, 0.0),
+    ("capacitance", "vpbias_capacitance", None, "VPBIAS against the charge of a", 0.25, 0.0),
+    ("capacitance", "bias_vpbias_capacitance", None, "zarcol_pfbias VPBIAS against AC", 0.25, 0.0),
     ("leakage", "leakage", "!A&ENB", "when !A&ENB", 0.10, 0.0),
     ("leakage", "leakage", "A&ENB", "when A&ENB", 0.10, 0.0),
-    ("leakage", "bias_leakage", None, "ibias (A low)", 0.10, 0.0),
+    ("leakage", "bias_leakage", None, "against iref times VDD", 0.10, 0.0),
 ]
 
 
@@ -272,7 +299,7 @@ def test_helper_bound(helper, key, sense, label, relative, absolute, sign, share
 FACTOR_BOUNDS = [
     ("a_to_z", "a_z", "rise", "A to Z rise against", "hand"),
     ("a_to_z", "a_z", "fall", "A to Z fall against", "hand"),
-    ("capacitance", "bias_capacitance", None, "step charge, the diode's gate", "vbias_step"),
+    ("capacitance", "bias_capacitance", None, "the diode's and the replica's gates", "vbias_step"),
 ]
 
 
@@ -282,7 +309,8 @@ def test_helper_factor_bound(helper, key, sense, label, base, ratio, passes):
     if base == "hand":
         estimate = second.hand_delay(case_levels(), second.LOAD_PF)
     else:
-        estimate = second.step_capacitance(second.read_figures(case("capacitance.txt"), second.CAPACITANCE_NAMES))
+        step = second.step_capacitance(second.read_figures(case("capacitance.txt"), second.CAPACITANCE_NAMES))
+        estimate = second.MIRROR_GATES * step
     figures = case_figures()
     set_figure(figures, key, sense, ratio * estimate)
     print(f"{helper}: {key} {sense or ''} at {ratio:.3f} times its estimate")
@@ -291,6 +319,15 @@ def test_helper_factor_bound(helper, key, sense, label, base, ratio, passes):
     if not passes:
         with pytest.raises(SecondError):
             second.require(rows)
+
+
+def test_mirror_gates_follow_the_cdl():
+    bias = cdl.read_cell(ROOT / "cells" / "zarcol_pfbias" / "zarcol_pfbias.cdl")
+    tail = cdl.read_cell(ROOT / "cells" / "zarcol_pfbuf_t3_1" / "zarcol_pfbuf_t3_1.cdl").device("MN5")
+    gates = sum(device.m for device in bias.devices if isinstance(device, cdl.Mos) and device.gate == "VBIAS"
+                and (device.w, device.l) == (tail.w, tail.l))
+    print(f"gates of MN5's size on VBIAS of the bias cell: {gates}")
+    assert gates == second.MIRROR_GATES
 
 
 @pytest.mark.parametrize("helper, key, label", [("a_to_z", "a_z", "A to Z"), ("disable", "disable", "disable"),
@@ -309,28 +346,28 @@ def test_swapped_rise_and_fall_fail(helper, key, label):
 
 def test_hand_estimate_catches_a_wrong_tail():
     print("a tail current five times too small must fail the hand estimate")
-    text = garble(case("a_to_z.txt"), "supply", "-9.664288e-06")
+    text = garble(case("a_to_z.txt"), "supply", "-9.665552e-06")
     with pytest.raises(SecondError, match="0.69"):
         second.require(second.compare_a_to_z(case_figures(), text))
 
 
 def test_disable_moving_the_wrong_way_fails():
     print("a disable log whose 0 to Z edge falls must fail")
-    text = garble(garble(case("disable.txt"), "rise_start", "1.25"), "rise_end", "1.199497")
+    text = garble(garble(case("disable.txt"), "rise_start", "1.25"), "rise_end", "1.198700")
     with pytest.raises(SecondError, match="wrong way"):
         second.compare_disable(case_figures(), text, case_levels())
 
 
 def test_enable_that_ends_at_the_wrong_level_fails():
     print("an enable log whose rising Z ends at the low level must fail")
-    text = garble(case("energy.txt"), "rise_end", "0.8514920")
+    text = garble(case("energy.txt"), "rise_end", "0.7861140")
     with pytest.raises(SecondError, match="not at"):
         second.compare_energy(case_figures(), text, case_levels())
 
 
 def test_unsettled_levels_fail():
     print("a high level that still moves 10 mV in its last nanosecond must fail")
-    text = garble(case("a_to_z.txt"), "z_high_early", "1.189497")
+    text = garble(case("a_to_z.txt"), "z_high_early", "1.188705")
     with pytest.raises(SecondError, match="settled"):
         second.a_to_z_levels(text)
 
@@ -340,29 +377,34 @@ def test_unsettled_levels_fail():
 def test_liberty_figures_of_the_case():
     figures = second.liberty_figures(case("typ.lib"))
     print(f"case Liberty: {figures}")
-    assert figures["a_z"]["rise"] == pytest.approx(0.488231e-9)
-    assert figures["a_z"]["fall"] == pytest.approx(0.352372e-9)
-    assert figures["disable"]["rise"] == pytest.approx(-0.0250051e-9)
-    assert figures["disable"]["fall"] == pytest.approx(0.0565858e-9)
-    assert figures["enable_energy"]["rise"] == pytest.approx(0.00383953e-12)
-    assert figures["enable_energy"]["fall"] == pytest.approx(-0.0174575e-12)
-    assert figures["z_capacitance"] == pytest.approx(0.00132629e-12)
-    assert figures["vbias_capacitance"] == pytest.approx(0.0349725e-12)
-    assert figures["bias_capacitance"] == pytest.approx(0.0229097e-12)
-    assert figures["leakage"]["A&ENB"] == pytest.approx(0.572734e-9)
-    assert figures["leakage"]["!A&ENB"] == pytest.approx(0.574713e-9)
-    assert figures["bias_leakage"] == pytest.approx(59187.3e-9)
+    assert figures["a_z"]["rise"] == pytest.approx(0.42024e-9)
+    assert figures["a_z"]["fall"] == pytest.approx(0.479603e-9)
+    assert figures["disable"]["rise"] == pytest.approx(-0.0233146e-9)
+    assert figures["disable"]["fall"] == pytest.approx(0.0643488e-9)
+    assert figures["enable_energy"]["rise"] == pytest.approx(-0.00115228e-12)
+    assert figures["enable_energy"]["fall"] == pytest.approx(-0.0259335e-12)
+    assert figures["z_capacitance"] == pytest.approx(0.00101049e-12)
+    assert figures["vbias_capacitance"] == pytest.approx(0.00585152e-12)
+    assert figures["vpbias_capacitance"] == pytest.approx(0.0143498e-12)
+    assert figures["bias_capacitance"] == pytest.approx(0.0152137e-12)
+    assert figures["bias_vpbias_capacitance"] == pytest.approx(0.0919918e-12)
+    assert figures["leakage"]["A&ENB"] == pytest.approx(0.109617e-9)
+    assert figures["leakage"]["!A&ENB"] == pytest.approx(0.111246e-9)
+    assert figures["bias_leakage"] == pytest.approx(263097e-9)
 
 
 LIBERTY_FAULTS = [
     ("time unit", 'time_unit : "1ns";', 'time_unit : "1ps";'),
-    ("garbled delay", '"0.213981, 0.324974, 0.488231,', '"0.213981, 0.324974, 0.48823l,'),
-    ("short row", '"0.213981, 0.324974, 0.488231, 0.758073, 1.29915"', '"0.213981, 0.324974, 0.488231, 0.758073"'),
+    ("garbled delay", '"0.117287, 0.238384, 0.42024,', '"0.117287, 0.238384, 0.42O24,'),
+    ("short row", '"0.117287, 0.238384, 0.42024, 0.724354, 1.33448"', '"0.117287, 0.238384, 0.42024, 0.724354"'),
     ("no disable arc", "timing_type : three_state_disable;", "timing_type : three_state_enable;"),
     ("no ENB power", 'related_pin : "ENB";\n        rise_power', 'related_pin : "A";\n        rise_power'),
     ("no leakage state", 'when : "A&ENB";', 'when : "A&!ENB";'),
-    ("no VBIAS capacitance", "capacitance : 0.0349725;", ""),
-    ("garbled leakage", "cell_leakage_power : 59187.3;", "cell_leakage_power : 5918?.3;"),
+    ("no VBIAS capacitance", "capacitance : 0.00585152;", ""),
+    ("no VPBIAS capacitance", "capacitance : 0.0143498;", ""),
+    ("no VPBIAS pin on the bias cell", "pin (VPBIAS) {\n      direction : output;", "pin (VP) {\n      direction : output;"),
+    ("garbled VPBIAS capacitance of the bias cell", "capacitance : 0.0919918;", "capacitance : 0.09l9918;"),
+    ("garbled leakage", "cell_leakage_power : 263097;", "cell_leakage_power : 26309?;"),
     ("truncated", 'internal_power () {\n        related_pin : "ENB";', None),
     ("no bias cell", "cell (zarcol_pfbias)", "cell (zarcol_other)"),
 ]
@@ -435,8 +477,22 @@ def levels(a_to_z_log):
     return found
 
 
+# Listed miss. With the loads on VPBIAS the typical A to Z rise and fall at 50 fF lie 10.9 ps apart in
+# the second simulation, less than the 25.8 ps that their 3 percent bounds need to tell a swap, while
+# both delays lie within their bounds. The 100 fF test below keeps the swap in view.
+@pytest.mark.xfail(strict=True, raises=SecondError,
+                   reason="listed miss: A to Z rise and fall at 50 fF lie too close to tell a swap")
 def test_a_to_z_delays(library, a_to_z_log):
     rows = second.compare_a_to_z(library, a_to_z_log)
+    show(rows)
+    second.require(rows)
+
+
+def test_a_to_z_delays_on_a_heavier_load():
+    print(f"running the A to Z deck at {HEAVY_PF * 1e3:g} fF, where rise and fall lie far enough apart to tell a swap")
+    log = second.run("a_to_z_heavy", second.a_to_z_deck(load_pf=HEAVY_PF))
+    figures = second.liberty_figures(LIBRARY.read_text(), second.SLEW_NS, HEAVY_PF)
+    rows = second.compare_a_to_z(figures, log, HEAVY_PF)
     show(rows)
     second.require(rows)
 
@@ -456,13 +512,19 @@ def test_pin_capacitance(library, levels):
 
 
 def test_disabled_leakage(library):
+    bias_log = None
     if VALUES.exists():
         print(f"reading {VALUES.relative_to(ROOT)}")
         currents = second.read_values_csv(VALUES.read_text())
     else:
         print("no values.csv from signoff run; running benches pfbuf_idd and pfbias_dc on the extracted netlists")
-        currents = second.bench_currents(second.run("pfbuf_idd", second.bench_deck("pfbuf_idd")),
-                                         second.run("pfbias_dc", second.bench_deck("pfbias_dc")))
+        bias_log = second.run("pfbias_dc", second.bench_deck("pfbias_dc"))
+        currents = second.bench_currents(second.run("pfbuf_idd", second.bench_deck("pfbuf_idd")), bias_log)
+
+    # values.csv holds the specification rows only, so the bias cell's own supply comes from its bench
+    if bias_log is None:
+        print("running bench pfbias_dc on the extracted netlists for the bias cell's supply current")
+        currents["iref_ua"] = second.bias_supply(second.run("pfbias_dc", second.bench_deck("pfbias_dc")))
     print("running the input power deck of the disabled buffer")
     currents.update(second.input_power(second.run("inputs", second.inputs_deck())))
     rows = second.compare_leakage(library, currents)

@@ -1,10 +1,9 @@
 # Datasheet generator tests
 
+import re
 import shutil
 
 import pytest
-
-import re
 
 from zarcol import datasheet
 from zarcol.char.cells import CELLS
@@ -15,13 +14,15 @@ from zarcol.libread import LibertyError
 CASES = ROOT / "tests" / "cases" / "datasheet"
 RUN = ROOT / "build" / "tests" / "datasheet"
 LIMITS = ROOT / "signoff" / "zarcol.limits.toml"
+CONFIG = ROOT / "signoff" / "zarcol.toml"
 TYPICAL_LIBERTY = ROOT / "views" / "lib" / "zarcol_typ_1p20V_25C.lib"
 CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]
-SPEC_ROWS = [name for name, _ in datasheet.BUFFER_ROWS + datasheet.BIAS_ROWS]
+SPEC_ROWS = [name for name, _ in datasheet.BUFFER_ROWS + datasheet.BIAS_ROWS + datasheet.LOOP_ROWS]
 
 
 def limits():
     corners, _, rows = datasheet.load_limits(LIMITS)
+    rows.update(datasheet.spec_rows(datasheet.read_toml(CONFIG)))
     return {name: datasheet.limit_row(rows, name, corners, LIMITS) for name in SPEC_ROWS}
 
 
@@ -129,13 +130,17 @@ def test_excerpt_figures():
     liberty = Liberty(CASES / "excerpt_typ.lib")
     figures = datasheet.buffer_figures(liberty, "zarcol_pfbuf_t3_1")
     print("A to Z slew and the capacitances of the excerpt")
-    assert figures["a_z.rise_transition"] == pytest.approx(665.592)
-    assert figures["a_z.fall_transition"] == pytest.approx(854.075)
-    assert figures["capacitance"]["Z"] == pytest.approx(1.32629)
-    assert figures["leakage"]["!A&ENB"] == pytest.approx(0.574713)
+    assert figures["a_z.rise_transition"] == pytest.approx(582.758)
+    assert figures["a_z.fall_transition"] == pytest.approx(1377.58)
+    assert figures["capacitance"]["Z"] == pytest.approx(1.01049)
+    assert figures["capacitance"]["VPBIAS"] == pytest.approx(14.3498)
+    assert figures["direction"]["VPBIAS"] == "input"
+    assert figures["leakage"]["!A&ENB"] == pytest.approx(0.111246)
     bias = datasheet.bias_figures(liberty, "zarcol_pfbias")
-    print(f"bias supply current {bias['supply_ua']:.4f} uA")
-    assert bias["supply_ua"] == pytest.approx(59187.3 / 1.2 / 1e3)
+    print(f"bias supply current {bias['supply_ua']:.4f} uA, VPBIAS {bias['capacitance']['VPBIAS']} fF")
+    assert bias["supply_ua"] == pytest.approx(263097 / 1.2 / 1e3)
+    assert bias["capacitance"] == pytest.approx({"VBIAS": 15.2137, "VPBIAS": 91.9918})
+    assert bias["direction"] == {"VBIAS": "output", "VPBIAS": "output"}
 
 
 def test_a_point_off_the_grid_fails():
@@ -150,7 +155,7 @@ def test_a_point_off_the_grid_fails():
 # missing and garbled inputs
 @pytest.mark.parametrize("name, message", [
     ("excerpt_unclosed.lib", "is not closed"),
-    ("excerpt_bad_number.lib", "is not a number: '0.48x231'"),
+    ("excerpt_bad_number.lib", "is not a number: '0.42x24'"),
 ])
 def test_garbled_liberty_fails(name, message):
     print(f"{name}: {message}")
@@ -224,3 +229,111 @@ def test_command_fails_and_writes_nothing(folder, extra, message, capsys):
     assert code == 1
     assert pages == []
     assert message in error
+
+
+# design notes against the CDLs
+BIAS_CDL = ROOT / "cells" / "zarcol_pfbias" / "zarcol_pfbias.cdl"
+BUFFER_CDL = ROOT / "cells" / "zarcol_pfbuf_t3_1" / "zarcol_pfbuf_t3_1.cdl"
+
+
+def page_inputs(name, schematic):
+    """Inputs of one page: the excerpt at every corner, the case values, and a LEF of the excerpt's area."""
+    liberty = Liberty(CASES / "excerpt_typ.lib")
+    reader = datasheet.buffer_figures if name == "zarcol_pfbuf_t3_1" else datasheet.bias_figures
+    figures = reader(liberty, name)
+    buffer = datasheet.read_circuit(BUFFER_CDL, "zarcol_pfbuf_t3_1")
+    return {
+        "liberty": {corner: figures for corner in CORNERS},
+        "spec": spec("values.csv"),
+        "limits": limits(),
+        "lef": (figures["area"] / 3.78, 3.78, dict(figures["direction"])),
+        "circuit": datasheet.read_circuit(schematic, name),
+        "header": datasheet.header_comment(schematic),
+        "mirror": buffer.device("MN5"),
+        "load": buffer.device("MP3"),
+        "share": datasheet.divider_tap(datasheet.read_circuit(BIAS_CDL, "zarcol_pfbias"))[0],
+        "commit": "0000000",
+        "values": "values.csv",
+    }
+
+
+def test_bias_page_gives_the_reasons_for_the_scheme():
+    text = datasheet.bias_page("zarcol_pfbias", ["case"], page_inputs("zarcol_pfbias", BIAS_CDL), CORNERS)
+    print(text)
+    for phrase in ("The tail stays on the plain rppd mirror", "outside the ibias and idd_on rows",
+                   "Loads of the resistor's own kind", "headroom ratio in too much area",
+                   "set vref 4/13 of VDD below VDD", "an OTA drives VPBIAS", "m = 2",
+                   "Thirteen equal rppd segments of 0.5 um by 2.95 um", "rather than at a third of VDD",
+                   "| VPBIAS | output | load gate bias for the VPBIAS pins of the buffers | 91.99 |",
+                   "| capacitance of VPBIAS | fF | 91.99 | 91.99 | 91.99 |"):
+        assert phrase in text, phrase
+
+
+def test_buffer_page_lists_vpbias():
+    text = datasheet.buffer_page("zarcol_pfbuf_t3_1", ["case"], page_inputs("zarcol_pfbuf_t3_1", BUFFER_CDL),
+                                 CORNERS)
+    print(text)
+    for phrase in ("| VPBIAS | input | load gate bias from zarcol_pfbias | 14.35 |", "on VPBIAS",
+                   "1.24 um wide and 350 nm long", "| capacitance of VPBIAS | fF | 14.35 | 14.35 | 14.35 |"):
+        assert phrase in text, phrase
+    assert "1.05 um" not in text and "gates on VSS" in text
+
+
+@pytest.mark.parametrize("name, schematic, message", [
+    ("zarcol_pfbias", "pfbias_replica_gate_vss.cdl", "MPR and MNR5 are not a copy"),
+    ("zarcol_pfbias", "pfbias_ota_off_divider.cdl", "the OTA's input MNA is on VDD, not on a tap of the divider"),
+    ("zarcol_pfbias", "pfbias_no_reason.cdl", "does not give the reason for vref at 4/13 of VDD"),
+    ("zarcol_pfbias", "pfbias_branch.cdl", "2 rppd segments continue the chain from VBIAS at join2"),
+    ("zarcol_pfbuf_t3_1", "pfbuf_loads_on_vss.cdl", "the loads' gates are not on VPBIAS"),
+])
+def test_design_notes_that_no_longer_hold_fail(name, schematic, message):
+    print(f"{schematic}: {message}")
+    page = datasheet.bias_page if name == "zarcol_pfbias" else datasheet.buffer_page
+    with pytest.raises(LibertyError, match=message):
+        page(name, ["case"], page_inputs(name, CASES / schematic), CORNERS)
+
+
+def test_a_third_of_vdd_needs_no_reason():
+    print("a divider of three segments with its tap one segment below VDD")
+    schematic = CASES / "pfbias_third.cdl"
+    assert datasheet.divider_tap(datasheet.read_circuit(schematic, "zarcol_pfbias"))[0] == "1/3"
+    text = datasheet.bias_page("zarcol_pfbias", ["case"], page_inputs("zarcol_pfbias", schematic), CORNERS)
+    assert "Three equal rppd segments of 0.5 um by 12.8 um from VDD to VSS set vref 1/3 of VDD below VDD" in text
+    assert "The tap sits" not in text
+
+
+def test_a_page_without_vpbias_in_the_lef_fails():
+    print("a LEF without VPBIAS must fail on either page")
+    for name, schematic in (("zarcol_pfbias", BIAS_CDL), ("zarcol_pfbuf_t3_1", BUFFER_CDL)):
+        inputs = page_inputs(name, schematic)
+        del inputs["lef"][2]["VPBIAS"]
+        page = datasheet.bias_page if name == "zarcol_pfbias" else datasheet.buffer_page
+        with pytest.raises(LibertyError, match="the LEF has no pin VPBIAS"):
+            page(name, ["case"], inputs, CORNERS)
+
+
+def test_resistor_chains_of_the_bias_cell():
+    circuit = datasheet.read_circuit(BIAS_CDL, "zarcol_pfbias")
+    reference = [resistor.name for resistor in datasheet.resistor_chain(circuit, "VBIAS", "VDD")]
+    divider = [resistor.name for resistor in datasheet.resistor_chain(circuit, "VSS", "VDD")]
+    print(f"reference {reference}, divider {divider}")
+    assert reference == ["XR3", "XR2", "XR1"]
+    assert divider == [f"XRD{index}" for index in range(13, 0, -1)]
+    print("a chain from VDD is ambiguous, because both chains start there")
+    with pytest.raises(LibertyError, match="2 rppd segments continue the chain from VDD"):
+        datasheet.resistor_chain(circuit, "VDD", "VBIAS")
+
+
+# the replica loop's own rows on the bias page
+def test_bias_page_shows_the_loop_rows():
+    text = datasheet.bias_page("zarcol_pfbias", ["case"], page_inputs("zarcol_pfbias", BIAS_CDL), CORNERS)
+    section = text[text.index("## Replica loop"):text.index("## Run")]
+    for name, _ in datasheet.LOOP_ROWS:
+        assert f"(`{name}`)" in section
+    assert "at least 45" in section and "at most 5" in section
+
+
+def test_a_missing_loop_row_fails(capsys):
+    code, pages = run("no_loop_row", "--values", CASES / "values_no_loop_row.csv")
+    assert code == 1 and pages == []
+    assert "pm_64" in capsys.readouterr().err

@@ -25,8 +25,9 @@ TYPICAL = "typ_1p20V_25C"
 LOAD = 50e-15
 INPUT_EDGE = 100e-12
 
-# signoff's pfbuf_idd bench on the extracted buffer at typ_1p20V_25C (on_ua 48.3725 and 48.4076)
-PFBUF_IDD_ON_UA = 48.37
+# signoff's pfbuf_idd bench on the extracted buffer with its loads on VPBIAS at typ_1p20V_25C
+# (on_ua 48.328 and 48.347)
+PFBUF_IDD_ON_UA = 48.34
 STATIC_TOLERANCE = 0.005
 
 # The single-pole estimate leaves out MP6, the input pair's switching point and the input edge, which
@@ -299,6 +300,31 @@ def test_deck_with_another_step_fails():
         kitcomp.deck(TYPICAL, kitcomp.corners()[TYPICAL], KIT, RUN / "extracted", CASES / "deck_no_tran.sp")
 
 
+# ports of the own cells
+def test_ports_come_from_the_cells():
+    print("zarcol_pfbuf_t3_1 and zarcol_pfbias with VPBIAS")
+    assert kitcomp.schematic_ports() == {kitcomp.BUFFER: 7, kitcomp.BIAS: 4}
+
+
+def test_decks_place_the_cells_with_every_port():
+    print("the comparison deck and the second deck connect every port of both own cells")
+    ports = kitcomp.schematic_ports()
+    kitcomp.check_instances(kitcomp.DECK.read_text(), ports, kitcomp.DECK.name)
+    kitcomp.check_instances(SECOND_DECK, ports, "the second deck")
+
+
+@pytest.mark.parametrize("case, message", [("deck_old_ports.sp", "connects 3 nodes"), ("deck_no_bias.sp", "places no")])
+def test_deck_with_old_ports_or_without_a_cell_fails(case, message):
+    print(f"writing the deck from {case}")
+    with pytest.raises(KitcompError, match=message):
+        kitcomp.deck(TYPICAL, kitcomp.corners()[TYPICAL], KIT, RUN / "extracted", CASES / case)
+
+
+def test_ports_of_a_missing_cell_fail():
+    with pytest.raises(KitcompError):
+        kitcomp.schematic_ports(("zarcol_nosuchcell_1",))
+
+
 def test_unknown_corner_fails(capsys):
     assert kitcomp.main(["--corner", "typ_1p2V_25C", "--out", str(RUN / "unknown")]) == 1
     assert "unknown corner" in capsys.readouterr().err
@@ -361,8 +387,8 @@ Vin in 0 pwl(0 0 40n 0 40.1n {{vdd}} 60n {{vdd}} 60.1n 0)
 Voe oe 0 pwl(0 {{vdd}} 20n {{vdd}} 20.1n 0)
 
 * place the buffers on 50 fF
-Xbias bias bias_supply 0 zarcol_pfbias
-Xzar in oe zout bias zd zs zarcol_pfbuf_t3_1
+Xbias bias pbias bias_supply 0 zarcol_pfbias
+Xzar in oe zout bias pbias zd zs zarcol_pfbuf_t3_1
 Xkit kout in oe kd ks sg13g2_ebufn_2
 Czl zout 0 50f
 Ckl kout 0 50f

@@ -186,6 +186,54 @@ def test_gds_without_cells(tmp_path):
     assert "no cell with a prBoundary 3.78 high" in stderr
 
 
+# Bias straps
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_vpbias_takes_the_other_near_track(tmp_path, reverse):
+    _, code, _, stderr, out = run_case("agree", tmp_path, reverse)
+    assert code == 0, stderr
+    template = tomllib.loads(out.read_text())
+    vbias, vpbias = template["vbias"], template["vpbias"]
+    assert vpbias == {"layer": "Metal2", "y": 1.89, "metal3_track_y": 2.1, "on_track": False}
+    assert vbias["metal3_track_y"] == 1.68 and vbias["y"] == vpbias["y"]
+    assert sorted([vbias["metal3_track_y"], vpbias["metal3_track_y"]]) == vbias["metal3_tracks_nearest"]
+
+
+def offset_tech_lef(tmp_path, offset):
+    """The cases' tech LEF with Metal3 moved off the row grid by offset um."""
+    text = (CASES / "tech.lef").read_text()
+    head, tail = text.split("LAYER Metal3", 1)
+    tail = tail.replace("OFFSET 0.0 ;", f"OFFSET {offset} ;", 1)
+    path = tmp_path / f"tech_offset_{offset}.lef"
+    path.write_text(head + "LAYER Metal3" + tail)
+    return path
+
+
+@pytest.mark.parametrize("offset", [0.21, 0.005])
+def test_one_near_track_fails(tmp_path, offset):
+    case = load(CASES / "agree.toml")
+    for reverse in (False, True):
+        folder = tmp_path / ("reversed" if reverse else "listed")
+        folder.mkdir()
+        gds = build_gds(case, folder / "cells.gds", reverse)
+        out = folder / "template.toml"
+        code, _, stderr = run(gds, CASES / "cells.lef", offset_tech_lef(folder, offset), out,
+                              f"Metal3 offset {offset}, cells {'reversed' if reverse else 'as listed'}: ")
+        assert code != 0
+        assert "only one Metal3 track lies nearest to mid-height 1.89" in stderr
+        assert not out.exists()
+
+
+def test_zero_offset_gives_two_straps(tmp_path):
+    case = load(CASES / "agree.toml")
+    gds = build_gds(case, tmp_path / "cells.gds")
+    out = tmp_path / "template.toml"
+    code, _, stderr = run(gds, CASES / "cells.lef", offset_tech_lef(tmp_path, 0.0), out, "Metal3 offset 0: ")
+    assert code == 0, stderr
+    template = tomllib.loads(out.read_text())
+    assert (template["vbias"]["metal3_track_y"], template["vpbias"]["metal3_track_y"]) == (1.68, 2.1)
+
+
 # Track choice
 
 @pytest.mark.parametrize("y, expected", [(1890, [1680, 2100]), (1885, [1680]), (1895, [2100]), (1680, [1680])])
@@ -224,6 +272,8 @@ def test_kit(tmp_path):
     assert template["row"]["site_width"] == 0.48
     assert template["rail"]["width"] == 0.44
     assert template["vbias"]["y"] == 1.89
+    assert template["vpbias"]["y"] == 1.89
+    assert template["vpbias"]["metal3_track_y"] != template["vbias"]["metal3_track_y"]
     schema = {
         "row": {"height", "site", "site_width"},
         "rail": {"layer", "width"},
@@ -232,6 +282,7 @@ def test_kit(tmp_path):
         "activ": {"vss_tie_bottom", "vss_tie_top", "vdd_tie_bottom", "vdd_tie_top"},
         "contact": {"size", "pitch", "first_x", "vss_y", "vdd_y"},
         "vbias": {"layer", "y", "metal3_track_y", "on_track"},
+        "vpbias": {"layer", "y", "metal3_track_y", "on_track"},
     }
     for table, keys in schema.items():
         assert keys <= set(template[table]), table

@@ -144,3 +144,71 @@ def test_pdk_root_unset_fails():
     result = run_without_kit({"PDK_ROOT": None})
     assert result.returncode != 0
     assert "PDK_ROOT is not set" in result.stderr
+
+
+# joins, implant, preview and moves
+
+def test_joins_listed_in_series_order():
+    cell = new_cell()
+    placed = rppd.place(cell, 0.5, 24.0, origin=(1.0, 2.0), segments=3)
+    assert len(placed.joins) == 2
+    top_join, bottom_join = placed.joins
+    print(f"joins at {top_join} and {bottom_join}")
+
+    # join 0 bridges segments 0 and 1 past the far end, join 1 segments 1 and 2 before the near end
+    assert top_join.bottom > placed.bodies[0].top
+    assert top_join.left < placed.bodies[0].right and top_join.right > placed.bodies[1].left
+    assert bottom_join.top < placed.bodies[1].bottom
+    assert bottom_join.left < placed.bodies[1].right and bottom_join.right > placed.bodies[2].left
+
+    # each join is drawn on Metal1
+    metal1 = db.Region(cell.begin_shapes_rec(cell.layout().find_layer(8, 0)))
+    for join in placed.joins:
+        assert metal1.interacting(db.Region(join.to_itype(0.001))).count() == 1
+
+
+def test_single_segment_has_no_join():
+    assert rppd.place(new_cell(), 0.5, 10.0).joins == []
+
+
+@pytest.mark.parametrize("segments", [1, 3])
+def test_implant_covers_every_segment(segments):
+    cell = new_cell()
+    placed = rppd.place(cell, 0.5, 12.0, origin=(0.5, 1.0), segments=segments)
+    implant = db.Region(cell.begin_shapes_rec(cell.layout().find_layer(*rppd.PSD))).merged()
+    assert implant.bbox().to_dtype(0.001) == placed.implant
+    for body in placed.bodies:
+        assert placed.implant.contains(body.p1) and placed.implant.contains(body.p2)
+    assert placed.bbox.contains(placed.implant.p1) and placed.bbox.contains(placed.implant.p2)
+
+
+def test_preview_matches_place_and_draws_nothing_kept():
+    cell = new_cell()
+    placed = rppd.place(cell, 0.5, 19.2, segments=3)
+    seen = rppd.preview(0.5, 19.2, segments=3)
+    assert seen.bbox == placed.bbox and seen.implant == placed.implant
+    assert seen.terminals == placed.terminals and seen.joins == placed.joins and seen.bodies == placed.bodies
+    assert shapes_on(new_cell(), rppd.POLYRES) == []
+
+
+@pytest.mark.parametrize("kwargs, message", [({"segments": 0}, "segments must be a positive integer"),
+                                             ({"gap": 0.181}, "off the 0.005 um grid")])
+def test_preview_bad_arguments_fail(kwargs, message):
+    with pytest.raises(rppd.RppdError, match=message):
+        rppd.preview(0.5, 10.0, **kwargs)
+
+
+def test_transformed_moves_every_box():
+    placed = rppd.preview(0.5, 12.0, segments=2)
+    trans = db.DTrans(3, False, 1.0, 5.0)
+    moved = placed.transformed(trans)
+    assert moved.bbox == placed.bbox.transformed(trans)
+    assert moved.implant == placed.implant.transformed(trans)
+    assert moved.terminals == tuple(box.transformed(trans) for box in placed.terminals)
+    assert moved.bodies == [box.transformed(trans) for box in placed.bodies]
+    assert moved.contacts == [box.transformed(trans) for box in placed.contacts]
+    assert moved.joins == [box.transformed(trans) for box in placed.joins]
+
+    # rotation 3 lays the upright segments along x, the first on top
+    assert moved.bodies[0].width() == pytest.approx(6.0) and moved.bodies[0].height() == pytest.approx(0.5)
+    assert moved.bodies[0].bottom > moved.bodies[1].top

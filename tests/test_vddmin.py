@@ -300,13 +300,18 @@ def test_frozen_copy_is_the_cell_at_its_commit(copy, original):
     assert rest == shown.stdout
 
 
-def test_study_reads_no_cell_under_cells():
-    print("every CDL the decks include lies in studies/vddmin")
+def test_frozen_runs_read_no_cell_under_cells():
+    print("every CDL of the topologies and candidates lies in studies/vddmin, only the drawn pair comes from cells/")
     paths = [decks.CELL, decks.BIAS, decks.REPLICA] + [topology.path for topology in decks.TOPOLOGIES]
     assert all(path.parent == decks.STUDY for path in paths)
     files = decks.subcircuit_files()
     assert files["zarcol_pfbuf_t3_1.sp"] == decks.spice_subcircuit(decks.CELL.read_text())
     assert files["zarcol_pfbias.sp"] == decks.spice_subcircuit(decks.BIAS.read_text())
+    assert sorted(path.relative_to(ROOT).parts[0] for path in decks.DRAWN_PATHS.values()) == ["cells", "cells"]
+    for cell, name in decks.DRAWN_NAMES.items():
+        text = files[f"{name}.sp"]
+        assert text.startswith(f"* {name}: {cell} as drawn in cells/")
+        assert f".SUBCKT {name} " in text and f".SUBCKT {cell} " not in text
 
 
 def test_reference_without_the_cell_fails():
@@ -350,9 +355,11 @@ def test_commit_of_a_clean_tree(monkeypatch):
     assert study.commit() == "abc1234"
 
 
-def test_commit_inputs_leave_out_the_cells():
-    print("the cells under cells/ are no input of the study, every named input exists")
-    assert not any(path == "cells" or path.startswith("cells/") for path in study.INPUTS)
+def test_commit_inputs_name_only_the_drawn_cells():
+    print("of cells/ only the two drawn CDLs are inputs of the study, every named input exists")
+    under_cells = sorted(path for path in study.INPUTS if path == "cells" or path.startswith("cells/"))
+    assert under_cells == sorted(str(path.relative_to(ROOT)) for path in decks.DRAWN_PATHS.values())
+    assert "signoff/window.limits.toml" in study.INPUTS
     assert all((ROOT / path).exists() for path in study.INPUTS)
 
 
@@ -363,3 +370,277 @@ def test_commit_when_git_fails_is_never_clean(monkeypatch, failing):
     answers[failing] = (128, "")
     monkeypatch.setattr(study.subprocess, "run", FakeGit(answers))
     assert "unknown" in study.commit()
+
+
+# crossed corners
+def test_crossed_corners_read():
+    print("33 crossed corners, typical first with the typical resistor")
+    corners = analysis.read_corners()
+    assert len(corners) == 33
+    assert list(corners)[0] == "typ_1p20V_25C" and corners["typ_1p20V_25C"] == ("tt", 25, 1.2, "typ")
+    assert corners["fs_1p08V_125C_rbcs"] == ("fs", 125, 1.08, "bcs")
+    assert {values[2] for name, values in corners.items() if name != "typ_1p20V_25C"} == {1.08, 1.32}
+
+
+@pytest.mark.parametrize("name", ["corners_garbled.toml", "corners_no_vdd.toml", "corners_twice.toml",
+                                  "corners_outside_sweep.toml", "corners_text_temperature.toml",
+                                  "corners_none.toml", "no_such_corners.toml"])
+def test_garbled_or_missing_corners_fail(name):
+    print(f"reading the corners of {name}")
+    with pytest.raises(analysis.StudyError):
+        analysis.read_corners(CASES / name)
+
+
+def test_study_corners_are_crossed_corners():
+    print("the study's three corners each match one crossed corner")
+    matched = analysis.match_corners(study.CORNERS, analysis.read_corners())
+    assert matched == {"typ_1p20V_25C": "typ_1p20V_25C", "slow_1p08V_125C": "ss_1p08V_125C_rwcs",
+                       "fast_1p32V_m40C": "ff_1p32V_m40C_rbcs"}
+
+
+def test_corner_without_a_match_or_with_two_fails():
+    crossed = {"ss_a": ("ss", 125, 1.08, "wcs"), "ss_b": ("ss", 125, 1.08, "wcs"), "ff": ("ff", -40, 1.32, "bcs")}
+    with pytest.raises(analysis.StudyError, match="2 corners"):
+        analysis.match_corners({"slow": ("ss", 125, 1.08, "wcs")}, crossed)
+    with pytest.raises(analysis.StudyError, match="0 corners"):
+        analysis.match_corners({"typ": ("tt", 25, 1.2, "typ")}, crossed)
+
+
+def test_crossed_limits_read_with_their_suffix():
+    print("the crossed rows give the same window as the library's own rows")
+    assert analysis.read_limits(analysis.CROSSED, "_crossed") == LIMITS
+    with pytest.raises(analysis.StudyError):
+        analysis.read_limits(analysis.LIMITS, "_crossed")
+    with pytest.raises(analysis.StudyError):
+        analysis.read_limits(CASES / "corners_garbled.toml", "_crossed")
+
+
+# load headroom
+def load(rp, **changes):
+    values = {"vdd": 1.2, "vpbias": 0.2, "vtp": 0.4, "ibias": 50e-6, "rp": rp, "vdss": 0.45} | changes
+    return analysis.load_headroom(values)
+
+
+def test_load_headroom_just_inside_and_past_triode():
+    print("|V_GS| - |V_TP| = 0.6 V: a drop of 599.5 mV keeps the load in triode, 600.5 mV does not")
+    inside, past = load(11990), load(12010)
+    assert inside["overdrive"] == pytest.approx(0.6) and inside["gate_source"] == pytest.approx(1.0)
+    assert inside["drop"] == pytest.approx(0.5995) and past["drop"] == pytest.approx(0.6005)
+    assert inside["margin"] == pytest.approx(0.0005) and past["margin"] == pytest.approx(-0.0005)
+    assert analysis.in_triode(inside["overdrive"], inside["drop"])
+    assert not analysis.in_triode(past["overdrive"], past["drop"])
+    assert not analysis.in_triode(0.6, 0.6)
+
+
+def test_load_minimum_supply_just_past_and_inside_the_line():
+    print("V_PBIAS + |V_TP| + I_BIAS R_P at 1.2005 V does not fit 1.2 V, at 1.1995 V fits")
+    assert load(12010)["minimum"] == pytest.approx(1.2005)
+    assert not analysis.fits(load(12010)["minimum"], 1.2)
+    assert analysis.fits(load(11990)["minimum"], 1.2)
+
+
+def test_load_margin_to_vdss_just_inside_and_past():
+    assert load(8990)["vdss_margin"] == pytest.approx(0.0005)
+    assert load(9010)["vdss_margin"] == pytest.approx(-0.0005)
+
+
+@pytest.mark.parametrize("changes", [{"vtp": math.nan}, {"ibias": -50e-6}, {"rp": 0.0}, {"vtp": -0.4},
+                                     {"vdss": -0.45}, {"vpbias": 1.2}, {"vpbias": -0.01}, {"vdd": math.inf}])
+def test_load_headroom_of_garbled_values_fails(changes):
+    print(f"load headroom with {changes}")
+    with pytest.raises(analysis.StudyError):
+        load(**({"rp": 10000} | changes))
+
+
+def test_load_headroom_without_a_term_fails():
+    with pytest.raises(analysis.StudyError, match="vdss"):
+        analysis.load_headroom({"vdd": 1.2, "vpbias": 0.2, "vtp": 0.4, "ibias": 50e-6, "rp": 1e4})
+
+
+def test_triode_of_nan_fails():
+    with pytest.raises(analysis.StudyError):
+        analysis.in_triode(math.nan, 0.3)
+
+
+# sweeps that pass to the bottom
+def test_lowest_passing_or_bottom():
+    print("a sweep that passes down to 0.70 V gives 0.70 V and says so; the plain search refuses it")
+    supplies = analysis.sweep_supplies()
+    assert analysis.lowest_passing_or_bottom(sweep(supplies), 1.08) == (pytest.approx(0.7), True)
+    assert analysis.lowest_passing_or_bottom(sweep(supplies, {0.89}), 1.08) == (pytest.approx(0.9), False)
+    assert analysis.lowest_passing_or_bottom(sweep(supplies, {1.08}), 1.08) == (None, False)
+    with pytest.raises(analysis.StudyError):
+        analysis.lowest_passing_supply(sweep(supplies), 1.08)
+
+
+# least and greatest over corners
+def test_least_and_greatest_either_order():
+    print("least and greatest corner, whichever comes first, and the first of equals")
+    assert analysis.least_and_greatest({"ss": 0.07, "ff": 0.38, "tt": 0.2}) == ("ss", "ff")
+    assert analysis.least_and_greatest({"ff": 0.38, "tt": 0.2, "ss": 0.07}) == ("ss", "ff")
+    assert analysis.least_and_greatest({"a": 0.2, "b": 0.2}) == ("a", "a")
+
+
+@pytest.mark.parametrize("values", [{}, {"ss": math.nan, "ff": 0.1}, {"ss": None, "ff": 0.1}])
+def test_least_and_greatest_of_nothing_or_garbage_fails(values):
+    with pytest.raises(analysis.StudyError):
+        analysis.least_and_greatest(values)
+
+
+# drawn netlists
+def test_drawn_cells_check_and_nets():
+    print("the drawn cells have VPBIAS on the loads and the replica; the decks probe q, rload and vref")
+    nets = decks.check_drawn()
+    assert nets == decks.DrawnNets("q", "rload", "vref")
+
+
+@pytest.mark.parametrize("buffer, bias, message", [
+    (CASES / "drawn_loads_on_vss.cdl", None, "MP4"),
+    (None, CASES / "drawn_bias_no_replica.cdl", "no MPR"),
+    (None, CASES / "drawn_bias_wrong_sense.cdl", "MNB"),
+    (decks.CELL, None, "ports"),
+    (None, decks.BIAS, "ports"),
+])
+def test_drawn_cells_that_differ_fail(buffer, bias, message):
+    print(f"checking {buffer or bias}")
+    paths = dict(decks.DRAWN_PATHS)
+    if buffer:
+        paths[decks.BUFFER] = buffer
+    if bias:
+        paths[decks.BIAS_CELL] = bias
+    with pytest.raises(analysis.StudyError, match=message):
+        decks.check_drawn(paths)
+
+
+def test_missing_drawn_cell_fails():
+    paths = dict(decks.DRAWN_PATHS, zarcol_pfbias=CASES / "no_such_bias.cdl")
+    with pytest.raises(study.cdl.CdlError, match="no such file"):
+        decks.check_drawn(paths)
+
+
+def test_renamed_cell_and_its_failures():
+    text = decks.DRAWN_PATHS[decks.BUFFER].read_text()
+    renamed = decks.renamed(text, decks.BUFFER, "drawn_test", "cells/x.cdl")
+    first = "* drawn_test: zarcol_pfbuf_t3_1 as drawn in cells/x.cdl, renamed by studies/vddmin"
+    assert renamed.splitlines()[0] == first
+    assert renamed.count(".SUBCKT drawn_test A ENB Z VBIAS VPBIAS VDD VSS") == 1
+    assert renamed.split("\n", 1)[1].replace("drawn_test", decks.BUFFER) == text
+    with pytest.raises(analysis.StudyError, match="found 0"):
+        decks.renamed(text, "zarcol_pfbias", "drawn_test", "cells/x.cdl")
+    with pytest.raises(analysis.StudyError, match="found 2"):
+        decks.renamed(text + text, decks.BUFFER, "drawn_test", "cells/x.cdl")
+
+
+def test_blob_is_git_hash_object():
+    path = decks.DRAWN_PATHS[decks.BIAS_CELL]
+    shown = subprocess.run(["git", "hash-object", str(path)], cwd=ROOT, capture_output=True, text=True)
+    if shown.returncode != 0:
+        pytest.fail(f"git hash-object failed: {shown.stderr.strip()}")
+    assert decks.blob(path) == shown.stdout.strip()[:7]
+
+
+def test_drawn_deck_wires_vpbias_and_writes_its_columns():
+    deck = decks.drawn_sweep_deck("typ_1p20V_25C", study.CORNERS["typ_1p20V_25C"], decks.check_drawn())
+    lines = deck.splitlines()
+    assert "xbias vbias vpbias vdd_bias 0 drawn_pfbias" in lines
+    assert "xlow 0 enb z_low vbias vpbias vdd_low 0 drawn_pfbuf_t3_1" in lines
+    assert f"wrdata drawn_typ_1p20V_25C.dat {' '.join(decks.DRAWN_COLUMNS)}" in lines
+    assert lines.index("save all @n.xlow.xmp4.nsg13_lv_pmos[vth]") < lines.index("dc vdd 1.5 0.7 -0.01")
+    assert "let load_drop = v(vdd) - v(xlow.q)" in lines
+
+
+# drawn minimum supply
+def drawn_values(**changes):
+    values = {"mn5_vgs_v": 0.45, "mn5_vth_v": 0.35, "ibias_ua": 50.0, "switch_vds_v": 0.05, "switch_ids_a": 50e-6,
+              "vpbias_v": 0.2, "load_vth_v": 0.4, "load_vds_v": 0.4, "load_ids_a": 50e-6, "load_vdss_v": 0.45,
+              "high_drop_mv": 1.0, "low_drop_mv": 400.0}
+    return values | changes
+
+
+def drawn_columns(level_edge, triode_edge, supply_fails=None):
+    """Sweep columns whose levels fail below level_edge and whose load leaves triode below triode_edge."""
+    columns = {name: [] for name in ["scale", *decks.DRAWN_COLUMNS]}
+    for voltage in analysis.sweep_supplies():
+        low = 400.0 if voltage >= level_edge - 1e-9 and voltage != supply_fails else 250.0
+        columns["scale"].append(voltage)
+        columns["high_drop"].append(1.0)
+        columns["low_drop"].append(low)
+        columns["load_gate"].append(0.2)
+        columns["load_overdrive"].append(0.5 if voltage >= triode_edge - 1e-9 else 0.3)
+        columns["load_drop"].append(0.4)
+    return columns
+
+
+@pytest.mark.parametrize("level_edge, triode_edge, both", [(0.85, 0.9, 0.9), (0.9, 0.85, 0.9)])
+def test_drawn_minimum_takes_the_higher_edge_either_order(level_edge, triode_edge, both):
+    print(f"levels pass from {level_edge} V, the load stays in triode from {triode_edge} V")
+    entry = study.drawn_minimum(drawn_values(), drawn_columns(level_edge, triode_edge), 1.08, LIMITS)
+    assert entry["levels"] == (pytest.approx(level_edge), False)
+    assert entry["triode"] == (pytest.approx(triode_edge), False)
+    assert entry["both"] == (pytest.approx(both), False)
+    assert entry["failing"] == ["swing < 300", "low_drop < 300"]
+    assert entry["stack"] == pytest.approx(2 * 0.45 - 0.35 + 0.05)
+    assert entry["load"]["minimum"] == pytest.approx(0.2 + 0.4 + 0.4)
+
+
+def test_drawn_minimum_at_the_bottom_and_failing_at_the_own_supply():
+    entry = study.drawn_minimum(drawn_values(), drawn_columns(0.0, 0.0), 1.08, LIMITS)
+    assert entry["levels"] == (pytest.approx(0.7), True) and entry["failing"] == []
+    assert study.lowest_text(*entry["triode"], 1.08) == "0.70 or below"
+    entry = study.drawn_minimum(drawn_values(), drawn_columns(0.8, 0.8, supply_fails=1.08), 1.08, LIMITS)
+    assert entry["levels"] == (None, False) and entry["both"] == (None, False)
+    assert study.sweep_text(None, entry["failing"], 1.08) == "does not fit, swing < 300, low_drop < 300 at 1.08"
+
+
+@pytest.mark.parametrize("changes", [{"switch_ids_a": 0.0}, {"load_ids_a": -1e-6}, {"load_ids_a": math.nan},
+                                     {"load_vth_v": -0.4}])
+def test_drawn_minimum_of_garbled_operating_point_fails(changes):
+    print(f"drawn operating point with {changes}")
+    with pytest.raises(analysis.StudyError):
+        study.drawn_minimum(drawn_values(**changes), drawn_columns(0.85, 0.9), 1.08, LIMITS)
+
+
+def test_drawn_minimum_of_a_short_sweep_fails():
+    columns = drawn_columns(0.85, 0.9)
+    columns["load_drop"].pop()
+    with pytest.raises(analysis.StudyError, match="80 points"):
+        study.drawn_minimum(drawn_values(), columns, 1.08, LIMITS)
+
+
+def test_drawn_tables_have_one_value_per_column():
+    print("rendering the drawn tables for two made-up corners")
+    corners = {"ss_x": ("ss", -40, 1.08, "wcs"), "ff_x": ("ff", 125, 1.32, "bcs")}
+    results = {("drawn", "ss_x"): (drawn_values(replica_drop_v=0.36, loop_error_mv=-20.0), drawn_columns(0.85, 0.9)),
+               ("drawn", "ff_x"): (drawn_values(vpbias_v=0.35, replica_drop_v=0.44, loop_error_mv=1.5,
+                                                load_vds_v=0.46, low_drop_mv=460.0), drawn_columns(0.8, 0.7))}
+    drawn = study.drawn_supply(results, corners, LIMITS)
+    for text in (study.headroom_table(results, corners, drawn), study.drawn_supply_table(results, corners, drawn)):
+        rows = [line for line in text.splitlines() if line.startswith("|")]
+        counts = {row.replace("\\|", "").count("|") for row in rows}
+        assert len(rows) == 4 and len(counts) == 1
+    summary, notes = study.drawn_summary(results, corners, drawn)
+    assert "| V_PBIAS (V) | 0.200 | ss_x | 0.350 | ff_x |" in summary
+    assert "| sweep, levels and triode (V) | 0.80 | ff_x | 0.90 | ss_x |" in summary
+    assert notes[1] == "Load out of triode by |V_GS| - |V_TP|: none."
+    assert notes[2] == "Load drop at or above PSP vdss: ff_x."
+
+
+@pytest.mark.parametrize("value, text", [(-0.0001, "0.000"), (0.0004, "0.000"), (-0.0006, "-0.001"), (None, "n/a")])
+def test_number_prints_no_negative_zero(value, text):
+    assert study.number(value, 3) == text
+
+
+def test_drawn_deck_runs_at_typical(tmp_path):
+    print("one ngspice run of the drawn deck at typ_1p20V_25C")
+    nets = decks.check_drawn()
+    runner = study.Runner(tmp_path, 1)
+    deck = decks.drawn_sweep_deck("typ_1p20V_25C", study.CORNERS["typ_1p20V_25C"], nets)
+    values, columns = runner.run("drawn_typ_1p20V_25C", deck, list(decks.drawn_operating_names(nets)),
+                                 ("drawn_typ_1p20V_25C.dat", decks.DRAWN_COLUMNS))
+    print(f"  VPBIAS {values['vpbias_v']:.3f} V, loop error {values['loop_error_mv']:+.1f} mV")
+    assert len(columns["scale"]) == len(analysis.sweep_supplies())
+    assert values["load_drop_v"] == pytest.approx(values["load_vds_v"], abs=1e-4)
+    assert values["load_gate_source_v"] == pytest.approx(values["load_vgs_v"], abs=1e-4)
+    assert values["low_drop_mv"] == pytest.approx(values["load_drop_v"] * 1000, abs=0.1)
+    entry = study.drawn_minimum(values, columns, 1.2, LIMITS)
+    assert entry["load"]["drop"] == pytest.approx(values["load_vds_v"], rel=0.01)

@@ -682,6 +682,13 @@ class Template:
         table("vbias", [("layer", "Metal2"), ("y", middle), ("metal3_track_y", nearest[0]),
                         ("on_track", nearest[0] == middle), ("metal3_tracks_nearest", nearest)])
 
+        # VPBIAS shares the mid-height, the only height that MX keeps, and takes the other near track
+        if len(nearest) < 2:
+            raise TemplateError(f"only one Metal3 track lies nearest to mid-height {format_um(middle)}, "
+                                "so VBIAS and VPBIAS cannot have straps of their own")
+        table("vpbias", [("layer", "Metal2"), ("y", middle), ("metal3_track_y", nearest[1]),
+                         ("on_track", nearest[1] == middle)])
+
         # name the pin layers only when the kit's rails carry pin shapes
         rail_pin = self.value("pins.rail_pin")
         entries = [("layer", "Metal1")]

@@ -19,6 +19,7 @@ TEMPLATE_KEYS = {
               "side": float},
     "contact": {"size": float, "pitch": float, "first_x": float, "vss_y": float, "vdd_y": float},
     "vbias": {"layer": str, "y": float, "metal3_track_y": float, "on_track": bool},
+    "vpbias": {"layer": str, "y": float, "metal3_track_y": float, "on_track": bool},
     "layers": {"prBoundary": list},
 }
 TRACK_KEYS = {"direction": str, "pitch": float, "offset": float}
@@ -79,8 +80,11 @@ def load_template(path=TEMPLATE):
         raise TemplateError(f"{path}: Activ tie edges are out of order")
     if data["rail"]["layer"] != "Metal1":
         raise TemplateError(f"{path}: rails on {data['rail']['layer']}, the canvas draws them on Metal1")
-    if data["vbias"]["layer"] != "Metal2":
-        raise TemplateError(f"{path}: VBIAS on {data['vbias']['layer']}, the canvas draws it on Metal2")
+    for name in ("vbias", "vpbias"):
+        if data[name]["layer"] != "Metal2":
+            raise TemplateError(f"{path}: {name.upper()} on {data[name]['layer']}, the canvas draws it on Metal2")
+    if data["vbias"]["metal3_track_y"] == data["vpbias"]["metal3_track_y"]:
+        raise TemplateError(f"{path}: VBIAS and VPBIAS share the Metal3 track at {data['vbias']['metal3_track_y']}")
     boundary = data["layers"]["prBoundary"]
     if len(boundary) != 2 or not all(isinstance(number, int) for number in boundary):
         raise TemplateError(f"{path}: layers.prBoundary = {boundary!r} is not [layer, datatype]")
@@ -543,6 +547,115 @@ class Canvas:
                     shape=self.rect(left, finger.bottom, right, finger.top), **extra,
                 )
 
+    # Strings with fingers too narrow for a contact
+
+    def contact_band(self):
+        """Least Activ height that holds a diffusion contact."""
+        return snap(self.rules.contact + 2 * self.rules.contact_activ_enclosure)
+
+    def plan_string(self, row, start, devices):
+        """Fingers and columns of a padded string with its left Activ edge at x = 0, nothing drawn.
+
+        A column next to a finger lower than a contact's Activ is padded to that height and kept
+        Gat.d clear of the low finger's gate, so it is wider than in string(). Where every finger
+        holds a contact, the columns are those of string(). Fingers carry no instance name yet.
+        """
+        rules = self.rules
+        if row not in ("n", "p"):
+            raise LayoutError(f"row must be 'n' or 'p', got {row!r}")
+        if not devices:
+            raise LayoutError("a string needs at least one finger")
+        band = self.contact_band()
+        bare = rules.contact_gate_space
+        padded = snap(rules.poly_activ_space + rules.contact_activ_enclosure)
+        half = rules.contact / 2
+
+        # fingers with their heights, nets followed as string() does
+        fingers, net = [], start
+        for name in devices:
+            device = self.cell.device(name)
+            if not isinstance(device, cdl.Mos):
+                raise LayoutError(f"{name} is not a transistor")
+            kind = "pmos" if device.model.endswith("pmos") else "nmos"
+            if (kind == "pmos") != (row == "p"):
+                raise LayoutError(f"{name} is an {kind} and cannot sit in the {row} row")
+            if net == device.drain:
+                other = device.source
+            elif net == device.source:
+                other = device.drain
+            else:
+                raise LayoutError(f"{name} does not connect to {net}, the diffusion left of it")
+            width = snap(device.finger_w)
+            if abs(width - device.finger_w) > 1e-6:
+                raise LayoutError(f"{name} finger width {device.finger_w} um is off the {GRID} um grid")
+            if row == "n":
+                bottom = self.nmos_bottom()
+                top = snap(bottom + width)
+            else:
+                top = self.pmos_top()
+                bottom = snap(top - width)
+                if bottom < self.pmos_bottom_limit() - 1e-6:
+                    raise LayoutError(
+                        f"{name} finger of {width} um does not fit the PMOS row "
+                        f"({self.pmos_bottom_limit()} to {top})")
+            fingers.append(Finger(instance=None, device=device, left_net=net, right_net=other,
+                                  left=0.0, right=0.0, bottom=bottom, top=top))
+            net = other
+
+        # columns and gates from left to right
+        columns, position = [], 0.0
+        for index in range(len(fingers) + 1):
+            before = fingers[index - 1] if index > 0 else None
+            after = fingers[index] if index < len(fingers) else None
+            beside = [finger for finger in (before, after) if finger is not None]
+            height = max(band, min(snap(finger.top - finger.bottom) for finger in beside))
+            before_low, after_low = (finger is not None and snap(finger.top - finger.bottom) < height - 1e-6
+                                     for finger in (before, after))
+            left_side = rules.contact_activ_enclosure if before is None else (padded if before_low else bare)
+            right_side = rules.contact_activ_enclosure if after is None else (padded if after_low else bare)
+            width = snap(left_side + rules.contact + right_side)
+            if row == "n":
+                bottom = max(finger.bottom for finger in beside)
+                top = snap(bottom + height)
+            else:
+                top = min(finger.top for finger in beside)
+                bottom = snap(top - height)
+            left = snap(position + (rules.poly_activ_space if before_low else 0.0))
+            right = snap(position + width - (rules.poly_activ_space if after_low else 0.0))
+            columns.append(Column(net=before.right_net if before is not None else after.left_net,
+                                  left=left, right=right, bottom=bottom, top=top,
+                                  x=snap(position + left_side + half)))
+            position = snap(position + width)
+            if after is not None:
+                after.left = position
+                after.right = snap(position + after.device.l)
+                position = after.right
+        return fingers, columns
+
+    def padded_width(self, row, start, devices):
+        """Width of a string as padded_string() would place it."""
+        _, columns = self.plan_string(row, start, devices)
+        return columns[-1].right
+
+    def padded_string(self, row, x, start, devices):
+        """Place a string like string(), padding the diffusions beside fingers too narrow for a contact."""
+        fingers, columns = self.plan_string(row, start, devices)
+        shift = snap(x)
+        result = String(row=row)
+        for finger in fingers:
+            finger.left, finger.right = snap(finger.left + shift), snap(finger.right + shift)
+            finger.instance = self.take_finger(finger.device)
+            result.fingers.append(finger)
+        for column in columns:
+            column.left, column.right, column.x = (snap(value + shift) for value in (column.left, column.right, column.x))
+            result.columns.append(column)
+
+        for finger in result.fingers:
+            self.draw_finger(row, finger)
+        for index, column in enumerate(result.columns):
+            self.draw_column(row, column, result.fingers[max(index - 1, 0):index + 1])
+        return result
+
     # Wiring helpers
 
     def to_rail(self, column):
@@ -577,9 +690,16 @@ class Canvas:
 
     def vbias_pin(self, left, right):
         """VBIAS on its own Metal2 pin at the template's height."""
-        y = self.template["vbias"]["y"]
+        return self.bias_pin("VBIAS", left, right)
+
+    def vpbias_pin(self, left, right):
+        """VPBIAS on its own Metal2 pin at the template's height."""
+        return self.bias_pin("VPBIAS", left, right)
+
+    def bias_pin(self, net, left, right):
+        y = self.template[net.lower()]["y"]
         half = self.rules.metal2_width / 2
-        return self.pin("VBIAS", left, y - half, right, y + half, layer="Metal2")
+        return self.pin(net, left, y - half, right, y + half, layer="Metal2")
 
     # Output
 

@@ -34,7 +34,16 @@ BIAS_ROWS = (
     ("ibias", "tail current in one buffer"),
     ("ibias_typ", "tail current in one buffer, typical"),
 )
+LOOP_ROWS = (
+    ("pm_1", "phase margin, one buffer on the bias nets"),
+    ("pm_64", "phase margin, 64 buffers on the bias nets"),
+    ("start_1us", "start-up after a 1 us supply ramp"),
+    ("start_100us", "start-up after a 100 us supply ramp"),
+    ("recover", "recovery of both bias nets after a bus hand-over"),
+)
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+BUFFER_PINS = ("A", "ENB", "Z", "VBIAS", "VPBIAS")
+BIAS_PINS = ("VBIAS", "VPBIAS")
 
 
 class DatasheetError(LibertyError):
@@ -81,7 +90,7 @@ def buffer_figures(liberty, name):
     # Pin capacitance, Z's with the driver off
     figures["capacitance"] = {}
     figures["direction"] = {}
-    for pin in ("A", "ENB", "Z", "VBIAS"):
+    for pin in BUFFER_PINS:
         group = output if pin == "Z" else liberty.group(cell, "pin", pin)
         figures["capacitance"][pin] = 1e3 * liberty.value(group, "capacitance")
         figures["direction"][pin] = liberty.attribute(group, "direction")
@@ -89,14 +98,14 @@ def buffer_figures(liberty, name):
 
 
 def bias_figures(liberty, name):
-    """Static supply current in uA, VBIAS capacitance in fF."""
+    """Static supply current in uA, VBIAS and VPBIAS capacitance in fF."""
     cell = liberty.cell(name)
-    pin = liberty.group(cell, "pin", "VBIAS")
+    pins = {pin: liberty.group(cell, "pin", pin) for pin in BIAS_PINS}
     leakage = liberty.value(cell, "cell_leakage_power")
     return {"area": liberty.value(cell, "area"), "vdd": liberty.vdd,
             "supply_ua": leakage / liberty.vdd / 1e3, "dont_use": cell.simple.get("dont_use") == ["true"],
-            "capacitance": {"VBIAS": 1e3 * liberty.value(pin, "capacitance")},
-            "direction": {"VBIAS": liberty.attribute(pin, "direction")}}
+            "capacitance": {pin: 1e3 * liberty.value(group, "capacitance") for pin, group in pins.items()},
+            "direction": {pin: liberty.attribute(group, "direction") for pin, group in pins.items()}}
 
 
 # LEF, CDL, limits and the specification table
@@ -131,6 +140,55 @@ def read_circuit(path, name):
         raise DatasheetError(str(error)) from None
 
 
+def device(circuit, name):
+    try:
+        return circuit.device(name)
+    except cdl.CdlError as error:
+        raise DatasheetError(f"{error}, so the design notes no longer hold") from None
+
+
+def resistor_chain(circuit, start, end):
+    """rppd segments in series from net start to net end, in order; every net on the way joins two."""
+    left = [device for device in circuit.devices if isinstance(device, cdl.Resistor)]
+    found, net = [], start
+    while net != end:
+        steps = [resistor for resistor in left if net in (resistor.plus, resistor.minus)]
+        if len(steps) != 1:
+            raise DatasheetError(f"{circuit.name}: {len(steps)} rppd segments continue the chain from {start} "
+                                 f"at {net}, not one, so the design notes no longer hold")
+        step = steps[0]
+        left.remove(step)
+        found.append(step)
+        net = step.minus if step.plus == net else step.plus
+    return found
+
+
+def divider_tap(circuit):
+    """Share of VDD below VDD at the OTA's reference input, as text, and the divider from VSS to VDD."""
+    chain = resistor_chain(circuit, "VSS", "VDD")
+    nets = ["VSS"]
+    for resistor in chain:
+        nets.append(resistor.minus if resistor.plus == nets[-1] else resistor.plus)
+    gate = device(circuit, "MNA").gate
+    if gate not in nets[1:-1]:
+        raise DatasheetError(f"{circuit.name}: the OTA's input MNA is on {gate}, not on a tap of the divider from "
+                             "VDD to VSS, so the design notes no longer hold")
+    above = len(chain) - nets.index(gate)
+    common = math.gcd(above, len(chain))
+    return f"{above // common}/{len(chain) // common}", chain
+
+
+def same_size(first, second):
+    return math.isclose(first.w, second.w, rel_tol=1e-9) and math.isclose(first.l, second.l, rel_tol=1e-9)
+
+
+def segment_size(chain, circuit, label):
+    sizes = {(resistor.w, resistor.l) for resistor in chain}
+    if len(sizes) != 1:
+        raise DatasheetError(f"{circuit.name}: the rppd segments of the {label} differ in size")
+    return sizes.pop()
+
+
 def header_comment(path):
     """Comment lines of a CDL file before its .SUBCKT, joined."""
     lines = []
@@ -142,22 +200,27 @@ def header_comment(path):
     return " ".join(lines)
 
 
-def load_limits(path):
+def read_toml(path):
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"no limits file {path}")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{path} is not TOML: {error}") from None
+
+
+def spec_rows(data):
+    return {spec.get("name"): spec for spec in data.get("spec", [])}
+
+
+def load_limits(path):
+    data = read_toml(path)
     corners = [corner.get("name") for corner in data.get("corner", [])]
     vdd = {corner.get("name"): corner.get("vdd") for corner in data.get("corner", [])}
     if not corners or None in corners or None in vdd.values():
         raise DatasheetError(f"{path} names no corners with their supplies")
-    rows = {}
-    for spec in data.get("spec", []):
-        rows[spec.get("name")] = spec
-    return corners, vdd, rows
+    return corners, vdd, spec_rows(data)
 
 
 def limit_row(rows, name, corners, path):
@@ -316,13 +379,15 @@ def buffer_page(name, sources, inputs, corners):
     width, height, directions = inputs["lef"]
     circuit = inputs["circuit"]
     typical = liberty[TYPICAL]
-    check_pins(name, directions, typical["direction"], ("A", "ENB", "Z", "VBIAS"))
+    check_pins(name, directions, typical["direction"], BUFFER_PINS)
     check_area(name, width * height, liberty)
 
     # Devices named in the design notes
-    load, switch, source = circuit.device("MP3"), circuit.device("MN7"), circuit.device("MN5")
-    if circuit.device("MP4").w != load.w or circuit.device("MP4").l != load.l:
+    load, switch, source = device(circuit, "MP3"), device(circuit, "MN7"), device(circuit, "MN5")
+    if not same_size(device(circuit, "MP4"), load):
         raise DatasheetError(f"{name}: the loads MP3 and MP4 differ in size")
+    if any(device(circuit, load_name).gate != "VPBIAS" for load_name in ("MP3", "MP4")):
+        raise DatasheetError(f"{name}: the loads' gates are not on VPBIAS, so the design notes no longer hold")
     if "nmos" not in switch.model or switch.gate != "en":
         raise DatasheetError(f"{name}: the tail switch MN7 is not an NMOS on en, so the design notes no longer hold")
     if "VSS" not in (switch.drain, switch.source) or "VSS" in (source.drain, source.source):
@@ -332,15 +397,17 @@ def buffer_page(name, sources, inputs, corners):
 
     pins = (("A", "data input, CMOS levels"), ("ENB", "output enable, active low, CMOS levels"),
             ("Z", "bus output, three-state; capacitance with the driver off"),
-            ("VBIAS", "tail bias from zarcol_pfbias"))
+            ("VBIAS", "tail bias from zarcol_pfbias"), ("VPBIAS", "load gate bias from zarcol_pfbias"))
     text = f"# {name}\n\n"
     text += (
         f"{name} is a PFSCL tristate buffer for the column bus. It follows topology 3 of \"Bus Implementation "
         "Using New Low Power PFSCL Tristate Buffers\" (Pandey et al., 2016, section 4.2.2), with the enable "
         "switch in the current-source leg. Z = A while ENB is low, and Z floats while ENB is high. A and ENB are "
-        "CMOS inputs. Z is driven between VDD and a low level one swing below it, and the tail current that sets "
-        "the swing is mirrored from zarcol_pfbias through VBIAS. A disabled buffer draws no tail current. You "
-        "must connect VBIAS to the VBIAS pin of a zarcol_pfbias, because the buffer has no bias of its own.\n\n")
+        "CMOS inputs. Z is driven between VDD and a low level one swing below it. The tail current is mirrored "
+        "from zarcol_pfbias through VBIAS, and the gates of the PMOS loads sit on VPBIAS, which zarcol_pfbias "
+        f"sets so that the swing is about {inputs['share']} of VDD. A disabled buffer draws no tail current. You "
+        "must connect VBIAS and VPBIAS to the pins of the same names of one zarcol_pfbias, because the buffer has "
+        "no bias of its own.\n\n")
 
     text += "## Design\n\n"
     text += (
@@ -350,14 +417,17 @@ def buffer_page(name, sources, inputs, corners):
         "mirror sees the same drop. The paper's PMOS switch does not fit 1.2 V. In the minimum-supply study a "
         "3.6 um sg13_lv_pmos switch with its body at VDD left a swing of 89.4 mV at typ_1p20V_25C, and a 14.4 um "
         "one with its body on its own source still fell to 238 mV at slow_1p08V_125C.\n\n"
-        "The cell takes the ten sites of sg13g2_ebufn_2. MN5 keeps W/L = 4 at a short length, so the tail "
-        "current that the plain rppd mirror sets spreads over the corners about as far as the load resistance "
-        "does, and the swing stays nearly flat from the slow to the fast corner. A bias from a replica of the "
-        "load would hold the swing only by moving the tail current as far as the load resistance spreads, and "
-        "that took the current below the 30 uA ibias limit at the slow corner. "
-        f"The PMOS loads MP3 and MP4 are {load.w:.2f} um wide and {load.l * 1e3:g} nm long. Of the widths tried on "
-        "the extracted two-buffer bus with this bias, this one left the larger least margin to the 300 and 500 mV "
-        "edges over 30 mismatch samples at the three corners.\n\n")
+        "The cell takes the ten sites of sg13g2_ebufn_2. MN5 keeps W/L = 4 at a short length, and the tail "
+        "current follows the rppd mirror of zarcol_pfbias. The swing is the tail current times the resistance "
+        "of a load, and both spread over process, supply, temperature and the resistor's corner. A replica of "
+        f"this cell's low side in zarcol_pfbias holds its own drop at {inputs['share']} of VDD by moving VPBIAS, "
+        "so every buffer on the same VPBIAS swings by about that much. "
+        f"The PMOS loads MP3 and MP4 are {load.w:.2f} um wide and {load.l * 1e3:g} nm long. A load can only be "
+        "weakened by raising its gate above VSS, so the loads are sized strong enough that the loop needs VPBIAS "
+        "above VSS at every corner. They are no shorter, because a shorter load needs a higher VPBIAS, which "
+        "leaves it nearer saturation. Near saturation a small mismatch of current or threshold moves the low "
+        "level further than it did with the gates on VSS, so mismatch weighs more on the bus window than "
+        "before.\n\n")
 
     text += "## Pins\n\n" + pins_table(pins, directions, typical)
     text += ("\nVDD and VSS are the supply pins. "
@@ -400,43 +470,81 @@ def bias_page(name, sources, inputs, corners):
     width, height, directions = inputs["lef"]
     circuit = inputs["circuit"]
     typical = liberty[TYPICAL]
-    check_pins(name, directions, typical["direction"], ("VBIAS",))
+    check_pins(name, directions, typical["direction"], BIAS_PINS)
     check_area(name, width * height, liberty)
 
-    resistors = [device for device in circuit.devices if isinstance(device, cdl.Resistor)]
-    diode = circuit.device("MN1")
-    if not resistors or diode.gate != "VBIAS" or diode.drain != "VBIAS":
-        raise DatasheetError(f"{name}: the CDL is not an rppd chain into a diode on VBIAS")
-    sizes = {(resistor.w, resistor.l) for resistor in resistors}
-    if len(sizes) != 1:
-        raise DatasheetError(f"{name}: the rppd segments differ in size")
-    segment_w, segment_l = sizes.pop()
+    # Reference: an rppd chain from VDD into the diode on VBIAS, with a copy of the tail switch below it
+    diode = device(circuit, "MN1")
+    if diode.gate != "VBIAS" or diode.drain != "VBIAS":
+        raise DatasheetError(f"{name}: MN1 is not a diode on VBIAS, so the design notes no longer hold")
+    reference = resistor_chain(circuit, "VBIAS", "VDD")
+    segment_w, segment_l = segment_size(reference, circuit, "reference")
     mirror = inputs["mirror"]
-    if (mirror.w, mirror.l) != (diode.w, diode.l):
+    if not same_size(mirror, diode):
         raise DatasheetError(f"{name}: the buffer's MN5 is not the size of the diode MN1, so the mirror is not 1:1")
-    copy = {device.name: device for device in circuit.devices}.get("MN2")
-    if copy is None or copy.gate != "VDD" or diode.source not in (copy.drain, copy.source):
+    copy = device(circuit, "MN2")
+    if copy.gate != "VDD" or diode.source not in (copy.drain, copy.source):
         raise DatasheetError(f"{name}: MN2 is not a switch on VDD under the diode, so the design notes no longer hold")
+
+    # Replica, divider, OTA and capacitor
+    replica, tail = device(circuit, "MPR"), device(circuit, "MNR5")
+    if replica.gate != "VPBIAS" or not same_size(replica, inputs["load"]) or not same_size(tail, mirror):
+        raise DatasheetError(f"{name}: MPR and MNR5 are not a copy of the buffer's load and tail on VPBIAS and "
+                             "VBIAS, so the design notes no longer hold")
+    copies = {device(circuit, part).m for part in ("MPR", "MNR2", "MNR5", "MNR7")}
+    if len(copies) != 1:
+        raise DatasheetError(f"{name}: MPR, MNR2, MNR5 and MNR7 have different multipliers, so the replica is not "
+                             "a whole number of copies of the buffer's low side")
+    copies = copies.pop()
+    share, divider = divider_tap(circuit)
+    tap = device(circuit, "MNA").gate
+    divider_w, divider_l = segment_size(divider, circuit, "divider")
+    if device(circuit, "MNB").gate != replica.drain:
+        raise DatasheetError(f"{name}: the OTA's input MNB is not on the replica's drain, so the design notes no "
+                             "longer hold")
+    if share != "1/3" and share not in inputs["header"]:
+        raise DatasheetError(f"{name}: the CDL header does not give the reason for vref at {share} of VDD")
+    capacitor = device(circuit, "MPC")
+    if capacitor.gate != "VPBIAS" or {capacitor.drain, capacitor.source, capacitor.bulk} != {"VDD"}:
+        raise DatasheetError(f"{name}: MPC is not a PMOS gate from VPBIAS to VDD, so the design notes no longer hold")
 
     text = f"# {name}\n\n"
     text += (
-        f"{name} sets the tail current of the PFSCL buffers and has no logic. {count_word(len(resistors))} rppd segments of "
-        f"{segment_w:g} um by {segment_l:g} um in series from VDD feed the diode-connected NMOS MN1 "
-        f"({diode.w:g} um / {diode.l:g} um), whose gate and drain are VBIAS. Each zarcol_pfbuf_t3_1 mirrors the "
-        "reference current 1:1, because its current source MN5 has the diode's size. You connect VBIAS to the "
-        "VBIAS pins of the buffers that it biases. The reference current flows for as long as the cell is "
+        f"{name} sets the tail current and the load bias of the PFSCL buffers and has no logic. "
+        f"{count_word(len(reference))} rppd segments of {segment_w:g} um by {segment_l:g} um in series from VDD "
+        f"feed the diode-connected NMOS MN1 ({diode.w:g} um / {diode.l:g} um), whose gate and drain are VBIAS. "
+        "Each zarcol_pfbuf_t3_1 mirrors the reference current 1:1, because its current source MN5 has the "
+        "diode's size. VPBIAS drives the gates of the buffers' PMOS loads, and a loop in this cell moves it so "
+        f"that each buffer swings by about {share} of VDD. You connect VBIAS and VPBIAS to the pins of the same "
+        "names of the buffers that it biases. The cell draws its supply current for as long as it is "
         "supplied.\n\n")
 
     text += "## Design\n\n"
     text += (
+        "The swing of a buffer is its tail current times the resistance of its loads, and both spread over "
+        "process, supply, temperature and the resistor's corner. The tail stays on the plain rppd mirror, "
+        "because a loop that moved VBIAS to hold the swing would push the tail current outside the ibias and "
+        "idd_on rows. Loads of the resistor's own kind would track the reference, but they left too small a "
+        "headroom ratio in too much area. So the swing is held through the load gates instead. "
+        "MPR, MNR2, MNR5 and MNR7 copy one buffer's low side with its tail switch closed, MPR with its gate on "
+        f"VPBIAS like the buffer's loads.{replica_text(copies)} {count_word(len(divider))} equal rppd segments of "
+        f"{divider_w:g} um by {divider_l:g} um from VDD to VSS set {tap} {share} of VDD below VDD, and an OTA "
+        f"drives VPBIAS until the replica's drain, {replica.drain}, sits on {tap}. The replica's drop, and with it "
+        "the swing of every buffer, then follows the supply rather than the sheet resistance."
+        f"{share_text(share)}\n\n"
+        f"The OTA's NMOS pair (MNA on {tap}, MNB on {replica.drain}) takes its tail current from VBIAS through "
+        "MNT. Its PMOS diode loads are mirrored to two output branches, MPMB to VPBIAS directly and MPMA "
+        "through the NMOS mirror MNDD and MNMO, so that VPBIAS can be pulled close to VSS. A plain "
+        "five-transistor OTA stops at its own tail node, above the lowest VPBIAS that the loop needs over the "
+        "crossed corners. MPC, a PMOS gate from VPBIAS to VDD, holds a load's gate-source voltage steady on "
+        "supply noise and sets the loop's dominant pole.\n\n"
         "The CDL lists every drawn rppd segment, because each one adds its own contact resistance of about "
         "140 ohm. MN2 copies the tail switch of zarcol_pfbuf_t3_1, which sits below MN5 there, so the diode's "
-        "source sits where MN5's does. The bias is a plain rppd mirror, not a replica of the buffer's load. A "
-        "replica-load bias holds the swing only by moving the tail current as far as the load resistance "
-        "spreads over the corners, and that took the current below the 30 uA ibias limit at the slow "
-        "corner.\n\n")
+        "source sits where MN5's does.\n\n")
 
-    text += "## Pins\n\n" + pins_table((("VBIAS", "bias voltage for the VBIAS pins of the buffers"),), directions, typical)
+    pins = (("VBIAS", "tail bias for the VBIAS pins of the buffers"),
+            ("VPBIAS", "load gate bias for the VPBIAS pins of the buffers"))
+    text += "## Pins\n\n" + pins_table(pins, directions, typical)
     text += ("\nVDD and VSS are the supply pins. "
              f"The cell is {width:g} um wide and {height:g} um high, an area of {width * height:.6g} um2.")
     if all(figures["dont_use"] for figures in liberty.values()):
@@ -444,9 +552,11 @@ def bias_page(name, sources, inputs, corners):
     text += "\n\n"
 
     text += "## Supply current and capacitance\n\n"
-    text += "The static supply current is the Liberty leakage divided by the corner's supply.\n\n"
-    rows = [corner_row("static supply current", "uA", "supply_ua", liberty, corners),
-            ["capacitance of VBIAS", "fF"] + [figure(liberty[corner]["capacitance"]["VBIAS"]) for corner in corners]]
+    text += ("The static supply current is the Liberty leakage divided by the corner's supply. It carries the "
+             "reference, the replica, the divider and the OTA.\n\n")
+    rows = [corner_row("static supply current", "uA", "supply_ua", liberty, corners)]
+    rows += [[f"capacitance of {pin}", "fF"] + [figure(liberty[corner]["capacitance"][pin]) for corner in corners]
+             for pin, _ in pins]
     text += table(["figure", "unit"] + corners, rows)
 
     text += "\n## Tail current\n\n"
@@ -454,12 +564,38 @@ def bias_page(name, sources, inputs, corners):
              "measured on the extracted netlists with either level of A.\n\n")
     text += spec_table(BIAS_ROWS, limits, spec, corners)
 
+    text += "\n## Replica loop\n\n"
+    text += ("The project's own benches judge the loop on the extracted netlists. benches/loop_pm.py opens it at "
+             "the replica load's gate and runs an AC analysis with one buffer and with 64 buffers on the bias "
+             "nets. benches/loop_start.sp ramps the supply from 0 V and takes the time from the ramp's end until "
+             "VPBIAS and one buffer's low level stay within 5 mV of their final values, with one 1 ns step as "
+             "the least figure. benches/loop_kick.sp hands a four-bit bus from one pixel to another among 32 "
+             "buffers and takes the time until VPBIAS and VBIAS stay within 2 mV.\n\n")
+    text += spec_table(LOOP_ROWS, limits, spec, corners)
+
     text += "\n## Run\n\n" + run_text(inputs["commit"], inputs["values"])
     return page_header(sources) + text
 
 
+def replica_text(copies):
+    if copies == 1:
+        return ""
+    return (f" Each of them is {count_word(copies).lower()} devices in parallel (m = {copies}), so the replica "
+            f"carries {count_word(copies).lower()} tail currents and adds less mismatch of its own.")
+
+
+def share_text(share):
+    if share == "1/3":
+        return ""
+    return (f" The tap sits at {share} rather than at a third of VDD, because with a third the loads sat so near "
+            "saturation that mismatch samples of the low level passed the window's 500 mV edge, and "
+            f"{share} shares the margin between the 300 mV edge at the lowest supply and the 500 mV edge at the "
+            "highest.")
+
+
 def count_word(count):
-    words = ("No", "One", "Two", "Three", "Four", "Five", "Six", "Seven", "Eight", "Nine")
+    words = ("No", "One", "Two", "Three", "Four", "Five", "Six", "Seven", "Eight", "Nine", "Ten", "Eleven",
+             "Twelve", "Thirteen", "Fourteen", "Fifteen", "Sixteen", "Seventeen", "Eighteen", "Nineteen", "Twenty")
     return words[count] if count < len(words) else str(count)
 
 
@@ -506,12 +642,16 @@ def pages(arguments):
     if TYPICAL not in corners:
         raise DatasheetError(f"{arguments.limits} has no corner {TYPICAL}")
     limits = {name: limit_row(rows, name, corners, arguments.limits) for name, _ in BUFFER_ROWS + BIAS_ROWS}
+    own = spec_rows(read_toml(arguments.config))
+    limits.update({name: limit_row(own, name, corners, arguments.config) for name, _ in LOOP_ROWS})
     values = read_values(arguments.values)
     libraries = {corner: Liberty(arguments.liberty / f"zarcol_{corner}.lib") for corner in corners}
     for corner, liberty in libraries.items():
         if abs(liberty.vdd - vdd[corner]) > 1e-9:
             raise DatasheetError(f"{liberty.path} is at {liberty.vdd} V, not the {vdd[corner]} V of {corner}")
-    mirror = read_circuit(arguments.cdl / "zarcol_pfbuf_t3_1" / "zarcol_pfbuf_t3_1.cdl", "zarcol_pfbuf_t3_1").device("MN5")
+    buffer = read_circuit(arguments.cdl / "zarcol_pfbuf_t3_1" / "zarcol_pfbuf_t3_1.cdl", "zarcol_pfbuf_t3_1")
+    mirror, load = device(buffer, "MN5"), device(buffer, "MP3")
+    share, _ = divider_tap(read_circuit(arguments.cdl / "zarcol_pfbias" / "zarcol_pfbias.cdl", "zarcol_pfbias"))
 
     made = {}
     for name in arguments.cells:
@@ -524,7 +664,7 @@ def pages(arguments):
         if name == "zarcol_pfbuf_t3_1":
             reader, rows_used, page = buffer_figures, BUFFER_ROWS, buffer_page
         else:
-            reader, rows_used, page = bias_figures, BIAS_ROWS, bias_page
+            reader, rows_used, page = bias_figures, BIAS_ROWS + LOOP_ROWS, bias_page
         inputs = {
             "liberty": {corner: reader(library, name) for corner, library in libraries.items()},
             "spec": spec_figures(values, limits, [row for row, _ in rows_used], corners, arguments.values),
@@ -533,6 +673,8 @@ def pages(arguments):
             "circuit": read_circuit(schematic, name),
             "header": header_comment(schematic),
             "mirror": mirror,
+            "load": load,
+            "share": share,
             "commit": arguments.run_commit,
             "values": shown(arguments.values),
         }
@@ -548,6 +690,8 @@ def main(argv=None):
     parser.add_argument("--cdl", type=Path, default=ROOT / "cells")
     parser.add_argument("--values", type=Path, default=ROOT / "build" / "signoff" / "zarcol" / "spec" / "values.csv")
     parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "zarcol.limits.toml")
+    parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "zarcol.toml",
+                        help="configuration whose own rows (the replica loop's) the bias cell's page shows")
     parser.add_argument("--out", type=Path, default=ROOT / "views" / "datasheets")
     parser.add_argument("--run-commit", default=None)
     arguments = parser.parse_args(argv)

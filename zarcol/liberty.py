@@ -80,6 +80,20 @@ def greatest(values):
     return max(values)
 
 
+def small_signal(record, pin):
+    """Mean AC capacitance of a bias pin from a record."""
+    found = record["capacitance"].get(pin, {}).get("small_signal")
+    if not found:
+        raise CharError(f"{record['cell']} at {record['corner']} has no small-signal capacitance of {pin}")
+    return mean(found)
+
+
+def bias_pins(cell, record, direction):
+    return "".join(f"    pin ({pin}) {{\n      direction : {direction};\n"
+                   f"      capacitance : {number(small_signal(record, pin), 1e12)};\n    }}\n"
+                   for pin in cell.bias_pins)
+
+
 def input_pin(name, capacitance, slews):
     rise, fall = greatest(capacitance["rise"]), greatest(capacitance["fall"])
     return (f"    pin ({name}) {{\n      direction : input;\n"
@@ -101,8 +115,7 @@ def buffer_cell(cell, record, area):
         text += f"    leakage_power () {{\n      value : {number(value, 1e9)};\n      when : \"{when}\";\n    }}\n"
     for pin in cell.inputs:
         text += input_pin(pin, capacitance[pin], record["slews_ns"])
-    bias = mean(capacitance[cell.bias_pin]["small_signal"])
-    text += f"    pin ({cell.bias_pin}) {{\n      direction : input;\n      capacitance : {number(bias, 1e12)};\n    }}\n"
+    text += bias_pins(cell, record, "input")
     output = greatest(capacitance[cell.output]["rise"] + capacitance[cell.output]["fall"])
     text += (f"    pin ({cell.output}) {{\n      direction : output;\n      function : \"{cell.function}\";\n"
              f"      three_state : \"{cell.three_state}\";\n"
@@ -117,10 +130,8 @@ def buffer_cell(cell, record, area):
 
 def bias_cell(cell, record, area):
     leakage = record["levels"]["leakage"][""]
-    capacitance = mean(record["capacitance"][cell.bias_pin]["small_signal"])
     return (f"  cell ({cell.name}) {{\n    area : {area:.6g};\n    dont_use : true;\n"
-            f"    cell_leakage_power : {number(leakage, 1e9)};\n"
-            f"    pin ({cell.bias_pin}) {{\n      direction : output;\n      capacitance : {number(capacitance, 1e12)};\n    }}\n  }}\n")
+            f"    cell_leakage_power : {number(leakage, 1e9)};\n" + bias_pins(cell, record, "output") + "  }\n")
 
 
 def library(corner, records, areas):

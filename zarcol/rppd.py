@@ -3,7 +3,7 @@
 import os
 import sys
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import klayout.db as db
 
@@ -24,6 +24,7 @@ KEPT_LAYERS = {
 }
 CONT = (6, 0)
 METAL1 = (8, 0)
+PSD = (14, 0)
 NWELL = (31, 0)
 POLYRES = (128, 0)
 
@@ -38,6 +39,17 @@ class Rppd:
     bbox: db.DBox
     bodies: list          # PolyRes db.DBox of each segment
     contacts: list        # Cont db.DBox of each terminal, same order as terminals
+    joins: list = field(default_factory=list)   # Metal1 db.DBox joining segment i to i + 1
+    implant: db.DBox = None                     # pSD around every segment
+
+    def transformed(self, trans):
+        """The same resistor moved by a db.DTrans."""
+        def move(box):
+            return box.transformed(trans)
+        return Rppd(terminals=tuple(move(box) for box in self.terminals), bbox=move(self.bbox),
+                    bodies=[move(box) for box in self.bodies], contacts=[move(box) for box in self.contacts],
+                    joins=[move(box) for box in self.joins],
+                    implant=None if self.implant is None else move(self.implant))
 
 
 _library = None
@@ -199,18 +211,33 @@ def place(cell, w, l, origin=(0.0, 0.0), segments=1, gap=0.18):
                      (heads[1].transformed(shift), cuts[1].transformed(shift))])
 
     # join the segments on Metal1
+    joins = []
     for index in range(segments - 1):
         side = 1 if index % 2 == 0 else 0
         left = ends[index][side][0]
         right = ends[index + 1][side][0]
-        cell.shapes(metal1).insert(db.DBox(left.left, left.bottom, right.right, right.top))
+        joins.append(db.DBox(left.left, left.bottom, right.right, right.top))
+        cell.shapes(metal1).insert(joins[-1])
+
+    implant = db.DBox()
+    for polygon in shapes.get(PSD, []):
+        implant += polygon.bbox()
+    implant = db.DBox(implant.left + x0, implant.bottom + y0, implant.right + x0 + (segments - 1) * pitch,
+                      implant.top + y0)
 
     first = ends[0][0]
     last = ends[-1][1 if segments % 2 == 1 else 0]
     placed = Rppd(terminals=(first[0], last[0]), bbox=bbox, bodies=bodies,
-                  contacts=[first[1], last[1]])
+                  contacts=[first[1], last[1]], joins=joins, implant=implant)
     check_outside_nwell(cell, placed)
     return placed
+
+
+def preview(w, l, segments=1, gap=0.18):
+    """Where place() would draw a resistor at the origin, without drawing it anywhere kept."""
+    scratch = db.Layout()
+    scratch.dbu = 0.001
+    return place(scratch.create_cell("preview"), w, l, segments=segments, gap=gap)
 
 
 def check_outside_nwell(cell, placed):

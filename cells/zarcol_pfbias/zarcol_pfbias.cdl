@@ -1,7 +1,22 @@
-* zarcol_pfbias rppd current reference for the buffer tails
+* zarcol_pfbias tail bias and replica load bias for the buffers
+*
+* VBIAS is the diode of an rppd mirror and sets every buffer's tail current. VPBIAS drives the load
+* gates of every buffer. Two copies of one buffer's low side (MPR, MNR2, MNR5, MNR7) carry twice the
+* mirrored tail current, and the OTA moves VPBIAS until their drain, rload, sits on vref. vref lies 4/13
+* of VDD below VDD (369 mV at 1.2 V), taken from thirteen equal rppd segments, so the swing follows
+* the supply and not the sheet resistance. With a third of VDD the loads sat so near saturation that
+* mismatch samples of the low level passed 500 mV at typical and at the corner of the greatest swing
+* (the bias-loop study), and 4/13 shares the margin between the 300 mV edge at 1.08 V and the 500 mV
+* edge at 1.32 V. Holding the drop with the loads instead of the tail current keeps the tail on the
+* mirror, which meets the ibias and idd_on rows at every corner.
+*
+* The OTA has its NMOS pair at vref and drives VPBIAS from two mirrored branches, because a plain
+* five-transistor OTA stops at its tail node, 0.2 to 0.44 V, above the 0.07 V that the loop needs at
+* fs_1p08V_125C with the low resistor. MPC holds VPBIAS to VDD, so a load's gate-source voltage
+* stays put on supply noise, and sets the loop's dominant pole with a single buffer on the net.
 
-.SUBCKT zarcol_pfbias VBIAS VDD VSS
-*.PININFO VBIAS:O VDD:B VSS:B
+.SUBCKT zarcol_pfbias VBIAS VPBIAS VDD VSS
+*.PININFO VBIAS:O VPBIAS:O VDD:B VSS:B
 * List every drawn rppd segment, because each one adds its own contact resistance (about 140 ohm).
 XR1 VDD join1 VSS rppd w=500n l=6.4u b=0 ps=180n
 XR2 join1 join2 VSS rppd w=500n l=6.4u b=0 ps=180n
@@ -9,4 +24,34 @@ XR3 join2 VBIAS VSS rppd w=500n l=6.4u b=0 ps=180n
 * MN2 copies the buffer's tail switch MN7, so the diode's source sits where MN5's does.
 MN1 VBIAS VBIAS rep VSS sg13_lv_nmos m=1 w=1.6u l=400n ng=2
 MN2 rep VDD VSS VSS sg13_lv_nmos m=1 w=600n l=130n ng=1
+* two copies of one buffer's low side, enabled, which halve the variance that the replica adds
+MPR rload VPBIAS VDD VDD sg13_lv_pmos m=2 w=1.24u l=350n ng=1
+MNR2 rload VDD rtail VSS sg13_lv_nmos m=2 w=800n l=130n ng=1
+MNR5 rtail VBIAS rsrc VSS sg13_lv_nmos m=2 w=1.6u l=400n ng=2
+MNR7 rsrc VDD VSS VSS sg13_lv_nmos m=2 w=600n l=130n ng=1
+* vref 4/13 of VDD below VDD, from thirteen equal segments
+XRD1 VDD vtop1 VSS rppd w=500n l=2.95u b=0 ps=180n
+XRD2 vtop1 vtop2 VSS rppd w=500n l=2.95u b=0 ps=180n
+XRD3 vtop2 vtop3 VSS rppd w=500n l=2.95u b=0 ps=180n
+XRD4 vtop3 vref VSS rppd w=500n l=2.95u b=0 ps=180n
+XRD5 vref vbot1 VSS rppd w=500n l=2.95u b=0 ps=180n
+XRD6 vbot1 vbot2 VSS rppd w=500n l=2.95u b=0 ps=180n
+XRD7 vbot2 vbot3 VSS rppd w=500n l=2.95u b=0 ps=180n
+XRD8 vbot3 vbot4 VSS rppd w=500n l=2.95u b=0 ps=180n
+XRD9 vbot4 vbot5 VSS rppd w=500n l=2.95u b=0 ps=180n
+XRD10 vbot5 vbot6 VSS rppd w=500n l=2.95u b=0 ps=180n
+XRD11 vbot6 vbot7 VSS rppd w=500n l=2.95u b=0 ps=180n
+XRD12 vbot7 vbot8 VSS rppd w=500n l=2.95u b=0 ps=180n
+XRD13 vbot8 VSS VSS rppd w=500n l=2.95u b=0 ps=180n
+* OTA
+MNA da vref otail VSS sg13_lv_nmos m=1 w=1u l=500n ng=1
+MNB db rload otail VSS sg13_lv_nmos m=1 w=1u l=500n ng=1
+MNT otail VBIAS VSS VSS sg13_lv_nmos m=1 w=150n l=800n ng=1
+MPDA da da VDD VDD sg13_lv_pmos m=1 w=500n l=500n ng=1
+MPDB db db VDD VDD sg13_lv_pmos m=1 w=500n l=500n ng=1
+MPMA nd da VDD VDD sg13_lv_pmos m=1 w=500n l=500n ng=1
+MPMB VPBIAS db VDD VDD sg13_lv_pmos m=1 w=500n l=500n ng=1
+MNDD nd nd VSS VSS sg13_lv_nmos m=1 w=1u l=300n ng=1
+MNMO VPBIAS nd VSS VSS sg13_lv_nmos m=1 w=1u l=300n ng=1
+MPC VDD VPBIAS VDD VDD sg13_lv_pmos m=1 w=4.96u l=2u ng=4
 .ENDS

@@ -5,19 +5,21 @@
 * 0.6 um finger drops about 63 mV at the typical corner, and zarcol_pfbias carries the same switch
 * under its diode so that the mirror sees it too.
 *
-* The cell is sized to the ten sites of sg13g2_ebufn_2. MN5 keeps W/L = 4 at a short length, so its
-* gate-source voltage, and with it the tail current set by the rppd mirror, spreads over the corners
-* about as far as the load resistance does, which holds the swing nearly flat from slow to fast and
-* leaves room for the larger mismatch of the smaller devices. The loads are 1.05 um wide, because of
-* the widths tried on the extracted two-buffer bus with this bias (1.00 and 1.05 um) it left the
-* larger least margin to the window edges over 30 samples at the three corners.
+* The load gates sit on VPBIAS, which the replica loop in zarcol_pfbias moves so that a copy of this
+* cell's low side drops 4/13 of VDD. A load can only be weakened by raising its gate above VSS, so
+* the loads are 1.24 um wide and 0.35 um long: the loop then needs VPBIAS between 0.07 and 0.38 V over
+* the 33 crossed corners (the bias-loop study). Shorter loads need a higher VPBIAS, which leaves them
+* nearer saturation, where a small mismatch of current moves the low level far.
+*
+* The cell is sized to the ten sites of sg13g2_ebufn_2. MN5 keeps W/L = 4 at a short length, and the
+* pair keeps one 0.8 um finger each.
 
-.SUBCKT zarcol_pfbuf_t3_1 A ENB Z VBIAS VDD VSS
-*.PININFO A:I ENB:I Z:O VBIAS:I VDD:B VSS:B
+.SUBCKT zarcol_pfbuf_t3_1 A ENB Z VBIAS VPBIAS VDD VSS
+*.PININFO A:I ENB:I Z:O VBIAS:I VPBIAS:I VDD:B VSS:B
 MN1 nx A tail VSS sg13_lv_nmos m=1 w=800n l=130n ng=1
 MN2 q nx tail VSS sg13_lv_nmos m=1 w=800n l=130n ng=1
-MP3 nx VSS VDD VDD sg13_lv_pmos m=1 w=1.05u l=450n ng=1
-MP4 q VSS VDD VDD sg13_lv_pmos m=1 w=1.05u l=450n ng=1
+MP3 nx VPBIAS VDD VDD sg13_lv_pmos m=1 w=1.24u l=350n ng=1
+MP4 q VPBIAS VDD VDD sg13_lv_pmos m=1 w=1.24u l=350n ng=1
 MN5 tail VBIAS src VSS sg13_lv_nmos m=1 w=1.6u l=400n ng=2
 MN7 src en VSS VSS sg13_lv_nmos m=1 w=600n l=130n ng=1
 MP6 Z ENB q VDD sg13_lv_pmos m=1 w=1.24u l=130n ng=1

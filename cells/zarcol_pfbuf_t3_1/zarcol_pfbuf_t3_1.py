@@ -20,6 +20,13 @@ INVERTER_NETS = ["VDD", "en"]
 
 def fingers(cell, name):
     device = cell.device(name)
+
+    # A finger is centred on the grid, so an odd number of grid steps puts its edges between grid lines.
+    for size, value in (("length", device.l), ("width", device.finger_w)):
+        steps = value / (2 * canvas.GRID)
+        if abs(steps - round(steps)) > 1e-6:
+            raise LayoutError(f"{CELL}: {name} has a finger {size} of {value:g} um; the layout needs finger sizes "
+                              f"in steps of {2 * canvas.GRID:g} um")
     return [name] * (device.ng * device.m)
 
 
@@ -35,6 +42,33 @@ def require(condition, message):
         raise LayoutError(f"{CELL}: {message}")
 
 
+def via2_landings(layout, net, pin, metal2):
+    """Centres where a Via2 from either bias strap can land on a bias pin, as (left, right) spans.
+
+    An MX flip swaps the two straps over the pin, so a landing needs Metal2 free of other nets from the
+    lower strap's Via2 to the upper one's. Own Via1 pads are kept clear too, so no Via2 sits on a Via1.
+    """
+    rules = layout.rules
+    via2 = layout.prims["Via2"]
+    enclosure = via2.min_bottom_enclosure[0]
+    side = via2.width / 2 + enclosure.min()
+    reach = via2.width / 2 + enclosure.max()
+    straps = [layout.template[name]["metal3_track_y"] for name in ("vbias", "vpbias")]
+    low, high = min(straps) - reach, max(straps) + reach
+    spans = [(pin[0] + side, pin[2] - side)]
+    for other, shape in metal2:
+        if other == net and shape == pin:
+            continue
+        space = rules.metal2_space if other != net else 0.0
+        if shape[1] >= high + space - 1e-6 or shape[3] <= low - space + 1e-6:
+            continue
+        blocked = (shape[0] - space - side, shape[2] + space + side)
+        spans = [piece for left, right in spans
+                 for piece in ((left, min(right, blocked[0])), (max(left, blocked[1]), right))
+                 if piece[1] - piece[0] >= -1e-6]
+    return [(snap(left), snap(right)) for left, right in spans]
+
+
 def build(cell, template=None):
     layout = canvas.Canvas(cell, template=template)
     rules = layout.rules
@@ -44,6 +78,8 @@ def build(cell, template=None):
     via_side = rules.via1 / 2 + rules.via1_metal1_enclosure.min()
     tall_reach = half_contact + rules.metal1_contact_enclosure.max()
     space = rules.metal1_space
+    pad_side = rules.via1 / 2 + rules.via1_metal2_enclosure.min()
+    metal2 = []
 
     # NMOS row: the pair around both MN5 fingers, then the tail switch and the ENB inverter
     pair = layout.string("n", rules.activ_space / 2, "nx",
@@ -77,15 +113,23 @@ def build(cell, template=None):
     # heights between the rows
     pair_top = max(finger.top for finger in pair.fingers)
     load_bottom = min(finger.bottom for finger in loads.fingers)
+    load_strip_bottom = min(column.strip[1] for column in loads.columns)
     metal2_pitch = rules.metal2_width + rules.metal2_space
+    metal2_area = layout.prims["Metal2"].min_area
+    metal2_length = snap(math.ceil(metal2_area / rules.metal2_width / canvas.GRID - 1e-6) * canvas.GRID)
     low_track = snap(layout.template["rail"]["width"] / 2 + space + via_reach)
     high_track = snap(low_track + metal2_pitch)
-    vbias_y = layout.template["vbias"]["y"]
+    bias_y = layout.template["vbias"]["y"]
+    require(layout.template["vpbias"]["y"] == bias_y, "VBIAS and VPBIAS pins are at different heights")
+
+    # Both bias vias sit lower than the pins when the loads' strips come down near them.
+    bias_via_y = snap(min(bias_y, load_strip_bottom - space - via_side))
 
     # tail and src on the NMOS tracks
-    layout.track("tail", low_track, [layout.via_on(column, low_track) for column in pair.columns_of("tail")])
-    layout.track("src", high_track, [layout.via_on(column, high_track)
-                                     for column in pair.columns_of("src") + switch.columns_of("src")])
+    for net, y, columns in (("tail", low_track, pair.columns_of("tail")),
+                            ("src", high_track, pair.columns_of("src") + switch.columns_of("src"))):
+        pads = [layout.via_on(column, y) for column in columns]
+        metal2 += [(net, pad) for pad in pads] + [(net, layout.track(net, y, pads))]
 
     # lengthen the short src strip under MN7 to the Metal1 area rule
     strip = switch.columns[0].strip
@@ -100,61 +144,103 @@ def build(cell, template=None):
     q_y = snap(min(load_q.strip[3], output_q.strip[3]) - rules.metal1_contact_enclosure.min() - half_contact)
     layout.metal1("q", load_q.strip[0], q_y - half_contact, output_q.strip[2], q_y + half_contact)
 
-    # VBIAS on both MN5 gates through one poly bar, contacted over the right finger and raised to the pin
+    # MN2 gate contact on nx, left of the q riser and under the PMOS row
+    nx_gate = pair.fingers_of("MN2")[0]
+    nx_x = snap(q_low.strip[0] - space - via_side)
+    nx_y = snap(min(load_bottom, output.fingers[0].bottom) - rules.poly_contact_activ_space - half_contact)
+
+    # VBIAS on both MN5 gates through one poly bar, contacted as far right as the nx contact allows
     source_fingers = pair.fingers_of("MN5")
     bar_bottom = snap(pair_top + rules.poly_activ_space)
     layout.poly("VBIAS", source_fingers[0].left, bar_bottom, source_fingers[-1].right, bar_bottom + rules.poly_width)
-    vbias_x = source_fingers[-1].centre
+    vbias_x = snap(min(source_fingers[-1].right - pad, nx_x - 2 * pad - rules.poly_space,
+                       nx_x - via_side - space - via_reach))
+    require(vbias_x - pad >= source_fingers[-1].left - 1e-6, "the VBIAS contact leaves the MN5 finger")
     vbias_contact_y = snap(pair_top + rules.poly_contact_activ_space + half_contact)
     vbias_metal = layout.poly_contact("VBIAS", vbias_x, vbias_contact_y, metal="tall")
-    metal1, metal2 = layout.via1("VBIAS", vbias_x, vbias_y, bottom="tall", top="wide")
-    layout.metal1("VBIAS", vbias_metal[0], vbias_metal[1], vbias_metal[2], metal1[3])
-    require(load_q.strip[1] - metal1[3] >= space - 1e-6, "the VBIAS via is too close to the loads' q diffusion")
-    layout.vbias_pin(snap(metal2[0] - 2 * metal2_pitch), snap(metal2[2] + metal2_pitch))
+    vbias_metal1, vbias_pad = layout.via1("VBIAS", vbias_x, bias_via_y, bottom="wide", top="tall")
+    layout.metal1("VBIAS", vbias_metal[0], vbias_metal[1], vbias_metal[2], vbias_metal1[3])
+    require(load_q.strip[1] - vbias_metal1[3] >= space - 1e-6, "the VBIAS via is too close to the loads' q diffusion")
+    metal2.append(("VBIAS", vbias_pad))
 
-    # A on MN1, contacted right of the nx riser, with its pin up over the load gate
+    # A on MN1, contacted right of the nx riser, with its pin up over the load gate where the loads leave room
     a_gate = pair.fingers_of("MN1")[0]
     a_x = snap(pair.columns[0].x + via_side + space + half_contact)
     tail_left = pair.columns[1].strip
     a_y = snap(max(pair_top + rules.poly_contact_activ_space + half_contact,
                    tail_left[3] + space + tall_reach))
-    layout.poly("A", a_gate.left, a_gate.top, a_gate.right, a_y)
+    a_poly = layout.poly("A", a_gate.left, a_gate.top, a_gate.right, a_y)
     a_metal = layout.poly_contact("A", a_x, a_y, metal="tall")
-    pin_top = snap(layout.height - layout.template["rail"]["width"] / 2 - space)
-    load_vdd = loads.columns[1].strip
-    require(load_vdd[0] - (a_metal[2]) >= space - 1e-6, "the A pin runs into the loads' VDD diffusion")
-    layout.pin("A", a_metal[0], a_metal[1], a_metal[2], pin_top)
+    a_top = snap(layout.height - layout.template["rail"]["width"] / 2 - space)
+    for column in loads.columns:
+        if column.strip[0] - a_metal[2] < space - 1e-6 and a_metal[0] - column.strip[2] < space - 1e-6:
+            a_top = min(a_top, snap(column.strip[1] - space))
+    require((a_top - a_metal[1]) * (a_metal[2] - a_metal[0]) >= rules.metal1_area - 1e-6,
+            "the A pin is under the Metal1 area rule, the loads come down too far")
+    layout.pin("A", a_metal[0], a_metal[1], a_metal[2], a_top)
 
-    # MN2 gate on nx: a contact above the VBIAS bar, a riser beside the q wire, a Metal2 track to the loads
-    nx_gate = pair.fingers_of("MN2")[0]
-    nx_x = snap(q_low.strip[0] - space - via_side)
-    nx_y = snap(min(load_bottom, output.fingers[0].bottom) - rules.poly_contact_activ_space - half_contact)
+    # MN2 gate on nx: a riser beside the q wire to a Metal2 track over the bias pins' Via2 landings
     require(nx_y - pad - (bar_bottom + rules.poly_width) >= rules.poly_space - 1e-6,
             "the nx gate contact is too close to the VBIAS bar")
+    require(nx_x - pad - (vbias_x + pad) >= rules.poly_space - 1e-6, "the nx gate contact is too close to VBIAS")
     layout.poly("nx", nx_gate.left, nx_gate.top, nx_gate.right, nx_y)
     layout.poly("nx", nx_x - pad, nx_y - pad, nx_gate.right, nx_y + pad)
     nx_metal = layout.poly_contact("nx", nx_x, nx_y, metal="tall")
-    nx_track = snap(load_bottom + rules.contact_activ_enclosure + via_reach)
+    via2 = layout.prims["Via2"]
+    strap_top = max(layout.template[name]["metal3_track_y"] for name in ("vbias", "vpbias"))
+    landing_top = strap_top + via2.width / 2 + via2.min_bottom_enclosure[0].max()
+    nx_track = snap(max(load_bottom + rules.contact_activ_enclosure + via_reach,
+                        landing_top + rules.metal2_space + rules.metal2_width / 2))
     riser_metal, riser_pad = layout.via1("nx", nx_x, nx_track, bottom="tall", top="wide")
     layout.metal1("nx", nx_metal[0], nx_metal[1], nx_metal[2], riser_metal[3])
     require(q_y - half_contact - riser_metal[3] >= space - 1e-6, "the nx riser runs into the q wire")
-    layout.track("nx", nx_track, [riser_pad, layout.via_on(loads.columns[0], nx_track)])
+    load_pad = layout.via_on(loads.columns[0], nx_track)
+    metal2 += [("nx", riser_pad), ("nx", load_pad), ("nx", layout.track("nx", nx_track, [riser_pad, load_pad]))]
 
-    # VSS on the load gates through a bar under the loads, dropped over the left MN5 finger to the rail
+    # VPBIAS on the load gates through a bar under the loads, contacted right of A and raised to its pin
     load_fingers = loads.fingers
     load_bar_top = snap(load_bottom - rules.poly_activ_space)
-    layout.poly("VSS", load_fingers[0].left, load_bar_top - rules.poly_width, load_fingers[-1].right, load_bar_top)
+    layout.poly("VPBIAS", load_fingers[0].left, load_bar_top - rules.poly_width, load_fingers[-1].right, load_bar_top)
     for finger in load_fingers:
-        layout.poly("VSS", finger.left, load_bar_top, finger.right, finger.bottom)
-    drop_x = source_fingers[0].centre
-    vss_y = snap(min(load_vdd[1] - space - half_contact,
-                     load_bottom - rules.poly_contact_activ_space - half_contact))
-    layout.poly("VSS", drop_x - pad, vss_y - pad, drop_x + pad, load_bar_top)
-    vss_metal = layout.poly_contact("VSS", drop_x, vss_y, metal="wide")
-    drop_half = half_contact
-    layout.metal1("VSS", drop_x - drop_half, 0.0, drop_x + drop_half, vss_metal[3])
-    require(vss_y - pad - (bar_bottom + rules.poly_width) >= rules.poly_space - 1e-6,
-            "the VSS gate contact is too close to the VBIAS bar")
+        layout.poly("VPBIAS", finger.left, load_bar_top, finger.right, finger.bottom)
+    vpbias_y = snap(load_bottom - rules.poly_contact_activ_space - half_contact)
+    vpbias_x = snap(max(a_poly[2] + rules.poly_space + pad, a_x + pad + rules.poly_space + pad,
+                        a_metal[2] + space + via_reach))
+    require(vpbias_x - pad < load_fingers[-1].right and vpbias_x + pad > load_fingers[0].left,
+            "the VPBIAS contact misses the load gate bar")
+    require(vpbias_y - pad - (bar_bottom + rules.poly_width) >= rules.poly_space - 1e-6,
+            "the VPBIAS gate contact is too close to the VBIAS bar")
+    require(load_bar_top - rules.poly_width - (a_y + pad) >= rules.poly_space - 1e-6,
+            "the load gate bar is too close to the A contact")
+    if vpbias_y - pad - vbias_contact_y - pad < rules.poly_space - 1e-6:
+        require(vbias_x - pad - (vpbias_x + pad) >= rules.poly_space - 1e-6,
+                "the VPBIAS gate contact is too close to the VBIAS contact")
+    layout.poly("VPBIAS", vpbias_x - pad, vpbias_y - pad, vpbias_x + pad, load_bar_top)
+    vpbias_metal = layout.poly_contact("VPBIAS", vpbias_x, vpbias_y, metal="wide")
+    vpbias_metal1, vpbias_pad = layout.via1("VPBIAS", vpbias_x, bias_via_y, bottom="wide", top="tall")
+    vpbias_top = max(vpbias_metal[3], vpbias_metal1[3])
+    vpbias_width = vpbias_metal1[2] - vpbias_metal1[0]
+    vpbias_bottom = min(vpbias_metal[1], vpbias_metal1[1], vpbias_top - rules.metal1_area / vpbias_width)
+    vpbias_bottom = snap(math.floor(vpbias_bottom / canvas.GRID + 1e-6) * canvas.GRID)
+    layout.metal1("VPBIAS", vpbias_metal1[0], vpbias_bottom, vpbias_metal1[2], vpbias_top)
+    require(load_strip_bottom - vpbias_top >= space - 1e-6, "the VPBIAS contact is too close to the loads' strips")
+    require(vpbias_bottom - max(column.strip[3] for column in pair.columns) >= space - 1e-6,
+            "the VPBIAS contact runs into the pair's strips")
+    require(vbias_metal1[0] - vpbias_metal1[2] >= space - 1e-6, "the VPBIAS via is too close to the VBIAS riser")
+    metal2.append(("VPBIAS", vpbias_pad))
+
+    # Bias pins side by side: VPBIAS from where a router's Via1 on A leaves room, VBIAS from its own via
+    vpbias_left = snap(a_x + pad_side + rules.metal2_space)
+    vpbias_right = snap(vbias_pad[0] - rules.metal2_space)
+    require(vpbias_left <= vpbias_pad[0] + 1e-6 and vpbias_pad[2] <= vpbias_right + 1e-6,
+            "the VPBIAS via does not fit between A and the VBIAS via")
+    require(vpbias_right - vpbias_left >= metal2_length - 1e-6, "the VPBIAS pin is under the Metal2 area rule")
+    vbias_left = vbias_pad[0]
+    vbias_right = snap(max(vbias_pad[2] + metal2_pitch, vbias_left + metal2_length))
+    metal2.append(("VPBIAS", layout.vpbias_pin(vpbias_left, vpbias_right)))
+    metal2.append(("VBIAS", layout.vbias_pin(vbias_left, vbias_right)))
+    for net, pin in (("VPBIAS", metal2[-2][1]), ("VBIAS", metal2[-1][1])):
+        require(via2_landings(layout, net, pin, metal2), f"no Via2 can land on the {net} pin")
 
     # en on the MN7 gate, along the gap to the en riser
     en_gate = switch.fingers_of("MN7")[0]

@@ -17,6 +17,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from studies.review import probes  # noqa: E402
+from zarcol import cdl  # noqa: E402
 
 DECK = ROOT / "studies" / "kitcomp" / "kitcomp.sp"
 LIMITS = ROOT / "signoff" / "zarcol.limits.toml"
@@ -102,10 +103,39 @@ def header(corner, kit):
     ]) + "\n"
 
 
+def schematic_ports(cells=(BUFFER, BIAS)):
+    """Port count of each own cell, from its CDL under cells/."""
+    counts = {}
+    for cell in cells:
+        try:
+            counts[cell] = len(cdl.read_cell(ROOT / "cells" / cell / f"{cell}.cdl", cell).ports)
+        except cdl.CdlError as error:
+            raise KitcompError(str(error)) from None
+    return counts
+
+
+def check_instances(body, ports, source):
+    """Every instance of an own cell in the deck must connect as many nodes as the cell has ports."""
+    seen = set()
+    for number, line in enumerate(body.splitlines(), 1):
+        words = line.split()
+        if not words or words[0][0].upper() != "X" or words[-1] not in ports:
+            continue
+        nodes = len(words) - 2
+        if nodes != ports[words[-1]]:
+            raise KitcompError(f"{source} line {number}: {words[0]} connects {nodes} nodes to {words[-1]}, "
+                               f"which has {ports[words[-1]]} ports")
+        seen.add(words[-1])
+    missing = sorted(set(ports) - seen)
+    if missing:
+        raise KitcompError(f"{source} places no {' '.join(missing)}")
+
+
 def deck(name, corner, kit, netlists, source=DECK):
     body = Path(source).read_text()
     if TRAN not in body.splitlines():
         raise KitcompError(f"{source} does not run '{TRAN}'")
+    check_instances(body, schematic_ports(), source)
     includes = "".join(f".include {Path(netlists) / (cell + '.spice')}\n" for cell in CELLS)
     title = f"* Kit comparison at {name}, written by studies/kitcomp/kitcomp.py from studies/kitcomp/kitcomp.sp\n"
     return title + header(corner, kit) + includes + body.split("\n", 1)[1]

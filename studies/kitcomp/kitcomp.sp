@@ -16,8 +16,8 @@ Va a 0 pwl(0 0 {trise} 0 {trise+tedge} {vdd} {tfall} {vdd} {tfall+tedge} 0)
 Venb enb 0 pwl(0 {vdd} {tenable} {vdd} {tenable+tedge} 0)
 
 * place the buffers with 50 fF each to ground
-Xbias vbias vdd_bias 0 zarcol_pfbias
-Xzar a enb z_zar vbias vdd_zar vss_zar zarcol_pfbuf_t3_1
+Xbias vbias vpbias vdd_bias 0 zarcol_pfbias
+Xzar a enb z_zar vbias vpbias vdd_zar vss_zar zarcol_pfbuf_t3_1
 Xkit z_kit a enb vdd_kit vss_kit sg13g2_ebufn_2
 Czar z_zar 0 50f
 Ckit z_kit 0 50f
@@ -31,9 +31,10 @@ Bkithold vdd_hold z_kit i=v(hold)*(v(vdd_hold)-v(z_kit))*1m
 * Copy each buffer for every A and ENB state, each on its own supply, for the static currents.
 * The copies have a bias cell of their own, because their gates on VBIAS slowed the enable edge
 * of the switching buffer, by 35 ps at typ_1p20V_25C on the 26-site buffer and by 4.6 ps on the
-* 10-site one.
+* 10-site one. Their loads take VPBIAS from that cell too, so that the copies load neither bias
+* net of the switching buffer.
 Vbiasstaticdd vdd_bias_static 0 {vdd}
-Xbiasstatic vbias_static vdd_bias_static 0 zarcol_pfbias
+Xbiasstatic vbias_static vpbias_static vdd_bias_static 0 zarcol_pfbias
 Venbon enb_on 0 0
 Venboff enb_off 0 {vdd}
 Valow a_low 0 0
@@ -46,10 +47,10 @@ Vkitonlow vdd_kit_on_low 0 {vdd}
 Vkitonhigh vdd_kit_on_high 0 {vdd}
 Vkitofflow vdd_kit_off_low 0 {vdd}
 Vkitoffhigh vdd_kit_off_high 0 {vdd}
-Xzaronlow a_low enb_on z_zar_on_low vbias_static vdd_zar_on_low 0 zarcol_pfbuf_t3_1
-Xzaronhigh a_high enb_on z_zar_on_high vbias_static vdd_zar_on_high 0 zarcol_pfbuf_t3_1
-Xzarofflow a_low enb_off z_zar_off_low vbias_static vdd_zar_off_low 0 zarcol_pfbuf_t3_1
-Xzaroffhigh a_high enb_off z_zar_off_high vbias_static vdd_zar_off_high 0 zarcol_pfbuf_t3_1
+Xzaronlow a_low enb_on z_zar_on_low vbias_static vpbias_static vdd_zar_on_low 0 zarcol_pfbuf_t3_1
+Xzaronhigh a_high enb_on z_zar_on_high vbias_static vpbias_static vdd_zar_on_high 0 zarcol_pfbuf_t3_1
+Xzarofflow a_low enb_off z_zar_off_low vbias_static vpbias_static vdd_zar_off_low 0 zarcol_pfbuf_t3_1
+Xzaroffhigh a_high enb_off z_zar_off_high vbias_static vpbias_static vdd_zar_off_high 0 zarcol_pfbuf_t3_1
 Xkitonlow z_kit_on_low a_low enb_on vdd_kit_on_low 0 sg13g2_ebufn_2
 Xkitonhigh z_kit_on_high a_high enb_on vdd_kit_on_high 0 sg13g2_ebufn_2
 Xkitofflow z_kit_off_low a_low enb_off vdd_kit_off_low 0 sg13g2_ebufn_2

@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "zarcol.limits.toml"
+CROSSED = ROOT / "signoff" / "window.limits.toml"
 
 # Supply sweep grid, counted in 10 mV steps
 SWEEP_TOP = 1.50
@@ -27,20 +28,58 @@ def sweep_supplies():
     return [round(SWEEP_TOP - index * SWEEP_STEP, 2) for index in range(count + 1)]
 
 
-def read_limits(path=LIMITS):
-    """Swing and bus level windows in mV from the specification's rows swing, bus2_high and bus2_low."""
+def read_limits(path=LIMITS, suffix=""):
+    """Swing and bus level windows in mV from the rows swing, bus2_high and bus2_low, each name with suffix."""
     try:
         rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text())["spec"]}
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise StudyError(f"cannot read the limits in {path}: {error}") from None
     try:
         return {
-            "swing": (rows["swing"]["min"], rows["swing"]["max"]),
-            "high_drop": (None, rows["bus2_high"]["max"]),
-            "low_drop": (rows["bus2_low"]["min"], rows["bus2_low"]["max"]),
+            "swing": (rows[f"swing{suffix}"]["min"], rows[f"swing{suffix}"]["max"]),
+            "high_drop": (None, rows[f"bus2_high{suffix}"]["max"]),
+            "low_drop": (rows[f"bus2_low{suffix}"]["min"], rows[f"bus2_low{suffix}"]["max"]),
         }
     except KeyError as error:
         raise StudyError(f"{path} lacks {error}") from None
+
+
+def read_corners(path=CROSSED):
+    """Corners by name as (process, temperature, supply, resistor), in the file's order; resistor typ if unset."""
+    try:
+        entries = tomllib.loads(Path(path).read_text())["corner"]
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise StudyError(f"cannot read the corners in {path}: {error}") from None
+    corners = {}
+    for number, entry in enumerate(entries, 1):
+        try:
+            name, process, resistor = entry["name"], entry["process"], entry.get("res", "typ")
+            temperature, supply = entry["temp"], float(entry["vdd"])
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
+            raise StudyError(f"corner {number} in {path} has no usable {error}") from None
+        if not all(isinstance(word, str) and word.isidentifier() for word in (name, process, resistor)):
+            raise StudyError(f"corner {number} in {path} has a name, process or resistor that is not a word")
+        if isinstance(temperature, bool) or not isinstance(temperature, (int, float)):
+            raise StudyError(f"corner {name} in {path} has temperature {temperature!r}")
+        if not (math.isfinite(supply) and SWEEP_BOTTOM < supply <= SWEEP_TOP):
+            raise StudyError(f"corner {name} in {path} has supply {supply}, outside the sweep")
+        if name in corners:
+            raise StudyError(f"corner {name} appears twice in {path}")
+        corners[name] = (process, temperature, supply, resistor)
+    if not corners:
+        raise StudyError(f"{path} names no corner")
+    return corners
+
+
+def match_corners(wanted, corners):
+    """For each wanted corner, the name of the corner with the same settings among corners."""
+    found = {}
+    for name, settings in wanted.items():
+        same = [other for other, values in corners.items() if values == settings]
+        if len(same) != 1:
+            raise StudyError(f"{len(same)} corners have the settings of {name} {settings}, not 1")
+        found[name] = same[0]
+    return found
 
 
 def level_failures(high_drop_mv, low_drop_mv, limits):
@@ -62,6 +101,14 @@ def lowest_passing_supply(points, supply):
     """Lowest supply from which every point up to supply passes; None if supply itself fails.
 
     points holds (supply, passed) pairs in any order and must contain supply itself."""
+    lowest, at_bottom = lowest_passing_or_bottom(points, supply)
+    if at_bottom:
+        raise StudyError(f"every point down to {lowest} V passes, so the sweep does not reach the edge")
+    return lowest
+
+
+def lowest_passing_or_bottom(points, supply):
+    """As lowest_passing_supply, with a second value that is True when every point down to the bottom passes."""
     ordered = sorted(points, key=lambda point: point[0], reverse=True)
     below = [point for point in ordered if point[0] <= supply + 1e-9]
     if not below or abs(below[0][0] - supply) > 1e-9:
@@ -73,9 +120,7 @@ def lowest_passing_supply(points, supply):
         if not passed:
             break
         lowest = voltage
-    if lowest is not None and lowest == below[-1][0]:
-        raise StudyError(f"every point down to {lowest} V passes, so the sweep does not reach the edge")
-    return lowest
+    return lowest, lowest is not None and lowest == below[-1][0]
 
 
 def fits(minimum_supply, supply):
@@ -103,6 +148,21 @@ def worst_corner(margins):
         elif margins[worst] is not None and margin < margins[worst]:
             worst = corner
     return worst
+
+
+def least_and_greatest(values):
+    """Keys of the least and the greatest value; the first of equal values wins."""
+    if not values:
+        raise StudyError("no value to pick from")
+    least = greatest = None
+    for key, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise StudyError(f"value at {key} is {value}")
+        if least is None or value < values[least]:
+            least = key
+        if greatest is None or value > values[greatest]:
+            greatest = key
+    return least, greatest
 
 
 def window_margins(smallest, largest, window):
@@ -178,6 +238,43 @@ def check_threshold(model_vt, sweep_vt):
         raise StudyError(f"the model's threshold {model_vt:.4f} V is {ratio:.2f} times the constant-current "
                          f"{sweep_vt:.4f} V, outside {VT_RATIO_LOW:.3f} to {VT_RATIO_HIGH:.3f}")
     return ratio
+
+
+def load_headroom(values):
+    """Headroom of a PMOS load whose gate sits on VPBIAS, from its operating point (volts, amperes, ohms).
+
+    values holds vdd, vpbias, vtp (the load's |V_TP|), ibias, rp (the load's |V_DS| / I_D) and vdss (the
+    model's saturation voltage). The load stays in triode while I_BIAS R_P lies below |V_GS| - |V_TP|."""
+    names = ("vdd", "vpbias", "vtp", "ibias", "rp", "vdss")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise StudyError(f"the load headroom lacks {' '.join(missing)}")
+    for name in names:
+        if not math.isfinite(values[name]):
+            raise StudyError(f"the load's {name} is {values[name]}")
+    for name in ("ibias", "rp", "vtp", "vdss"):
+        if values[name] <= 0:
+            raise StudyError(f"the load's {name} is {values[name]}, not positive")
+    if not 0 <= values["vpbias"] < values["vdd"]:
+        raise StudyError(f"VPBIAS {values['vpbias']} V lies outside VSS to VDD {values['vdd']} V")
+    gate_source = values["vdd"] - values["vpbias"]
+    overdrive = gate_source - values["vtp"]
+    drop = values["ibias"] * values["rp"]
+    return {
+        "gate_source": gate_source,
+        "overdrive": overdrive,
+        "drop": drop,
+        "margin": overdrive - drop,
+        "vdss_margin": values["vdss"] - drop,
+        "minimum": values["vpbias"] + values["vtp"] + drop,
+    }
+
+
+def in_triode(overdrive, drop):
+    """True when a load's drop lies below its |V_GS| - |V_TP|; the edge itself counts as saturated."""
+    if not (math.isfinite(overdrive) and math.isfinite(drop)):
+        raise StudyError(f"overdrive {overdrive} and drop {drop} cannot be compared")
+    return drop < overdrive
 
 
 def expression(topology, values):

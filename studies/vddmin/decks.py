@@ -1,5 +1,6 @@
 """Minimum-supply study decks"""
 
+import hashlib
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,6 +17,16 @@ BIAS = STUDY / f"zarcol_pfbias_{FROZEN_AT}.cdl"
 REPLICA = STUDY / "vddmin_replica_bias.cdl"
 CORE = ("MN1", "MN2", "MP3", "MP4", "MN5", "MP6")
 LOAD_CAPACITANCE = "50f"
+
+# The cells as drawn, renamed in the run folders so that they sit beside the frozen copies
+BUFFER = "zarcol_pfbuf_t3_1"
+BIAS_CELL = "zarcol_pfbias"
+DRAWN_PATHS = {cell: ROOT / "cells" / cell / f"{cell}.cdl" for cell in (BUFFER, BIAS_CELL)}
+DRAWN_NAMES = {BUFFER: "drawn_pfbuf_t3_1", BIAS_CELL: "drawn_pfbias"}
+DRAWN_PORTS = {BUFFER: ("A", "ENB", "Z", "VBIAS", "VPBIAS", "VDD", "VSS"),
+               BIAS_CELL: ("VBIAS", "VPBIAS", "VDD", "VSS")}
+DRAWN_TITLE = "topology 3, NMOS switch below MN5, loads on VPBIAS (cells as drawn)"
+DRAWN_COLUMNS = ["high_drop", "low_drop", "load_gate", "load_overdrive", "load_drop"]
 
 
 @dataclass(frozen=True)
@@ -119,6 +130,72 @@ def check_cell_loads(candidates=CANDIDATES, reference_path=CELL):
                                  f"zarcol_pfbuf_t3_1 in {reference_path.name} is {reference.device(name).w:g} um wide")
 
 
+@dataclass(frozen=True)
+class DrawnNets:
+    load: str
+    replica: str
+    reference: str
+
+
+def check_drawn(paths=None):
+    """Ports and probed devices of the drawn cells; returns the nets that the drawn decks read."""
+    paths = paths or DRAWN_PATHS
+    cells = {name: cdl.read_cell(paths[name], name) for name in (BUFFER, BIAS_CELL)}
+    for name, cell in cells.items():
+        if tuple(cell.ports) != DRAWN_PORTS[name]:
+            raise StudyError(f"{name} in {paths[name]} has ports {' '.join(cell.ports)}, "
+                             f"not {' '.join(DRAWN_PORTS[name])}")
+
+    def device(name, instance, polarity):
+        try:
+            found = cells[name].device(instance)
+        except cdl.CdlError:
+            raise StudyError(f"{name} in {paths[name]} has no {instance}") from None
+        if not isinstance(found, cdl.Mos) or not found.model.endswith(polarity):
+            raise StudyError(f"{instance} of {name} in {paths[name]} is not an {polarity.upper()} device")
+        return found
+
+    # loads and their replica on VPBIAS
+    for instance in ("MP3", "MP4"):
+        if device(BUFFER, instance, "pmos").gate.upper() != "VPBIAS":
+            raise StudyError(f"the load {instance} of {BUFFER} in {paths[BUFFER]} has its gate off VPBIAS")
+    replica = device(BIAS_CELL, "MPR", "pmos")
+    if replica.gate.upper() != "VPBIAS":
+        raise StudyError(f"the replica load MPR of {BIAS_CELL} in {paths[BIAS_CELL]} has its gate off VPBIAS")
+
+    # devices whose operating point the decks print
+    device(BUFFER, "MN5", "nmos")
+    device(BUFFER, "MN7", "nmos")
+    sensing = device(BIAS_CELL, "MNB", "nmos")
+    if sensing.gate != replica.drain:
+        raise StudyError(f"the OTA input MNB of {BIAS_CELL} senses {sensing.gate}, not the replica's {replica.drain}")
+    reference = device(BIAS_CELL, "MNA", "nmos")
+    return DrawnNets(device(BUFFER, "MP4", "pmos").drain, replica.drain, reference.gate)
+
+
+def renamed(text, cell, name, source):
+    """A drawn cell's CDL under another subcircuit name, with a first line that says so."""
+    text, count = re.subn(rf"(?mi)^(\.SUBCKT\s+){cell}(?=\s)", rf"\g<1>{name}", text)
+    if count != 1:
+        raise StudyError(f"found {count} .SUBCKT lines for {cell} in {source}")
+    return f"* {name}: {cell} as drawn in {source}, renamed by studies/vddmin\n" + text
+
+
+def blob(path):
+    """Short git blob name of a file, as git hash-object gives it, so that a run names the CDL it read."""
+    data = Path(path).read_bytes()
+    return hashlib.sha1(b"blob %d\0" % len(data) + data).hexdigest()[:7]
+
+
+def drawn_files(paths=None):
+    paths = paths or DRAWN_PATHS
+    files = {}
+    for cell, name in DRAWN_NAMES.items():
+        source = paths[cell].relative_to(ROOT) if paths[cell].is_relative_to(ROOT) else paths[cell]
+        files[f"{name}.sp"] = spice_subcircuit(renamed(paths[cell].read_text(), cell, name, source))
+    return files
+
+
 def subcircuit_files():
     """File name and text of every subcircuit the decks include."""
     files = {f"{topology.cell}.sp": spice_subcircuit(topology.path.read_text()) for topology in TOPOLOGIES}
@@ -129,6 +206,7 @@ def subcircuit_files():
         if candidate.cell != "zarcol_pfbuf_t3_1":
             files[f"{candidate.cell}.sp"] = spice_subcircuit(load_variant(cell_text, candidate.cell,
                                                                           candidate.load_width))
+    files.update(drawn_files())
     return files
 
 
@@ -200,6 +278,67 @@ dc vdd {SWEEP_TOP} {SWEEP_BOTTOM} -{SWEEP_STEP}
 let high_drop = (v(vdd) - v(z_high)) * 1000
 let low_drop = (v(vdd) - v(z_low)) * 1000
 wrdata sweep_{topology.key}_{corner_name}.dat high_drop low_drop
+.endc
+.end
+"""
+
+
+def drawn_operating_names(nets):
+    """Operating-point values that a drawn deck prints, with their expressions."""
+    names = {
+        "vbias_v": "v(vbias)",
+        "vpbias_v": "v(vpbias)",
+        "ibias_ua": "i(vilow) * 1e6",
+        "bias_cell_ua": "i(vibias) * 1e6",
+        "high_drop_mv": "(v(vdd) - v(z_high)) * 1000",
+        "low_drop_mv": "(v(vdd) - v(z_low)) * 1000",
+        "load_gate_source_v": "v(vdd) - v(vpbias)",
+        "load_drop_v": f"v(vdd) - v(xlow.{nets.load})",
+        "replica_drop_v": f"v(vdd) - v(xbias.{nets.replica})",
+        "loop_error_mv": f"(v(xbias.{nets.replica}) - v(xbias.{nets.reference})) * 1000",
+    }
+    for variable in ("vth", "vgs", "vds", "vsb"):
+        names[f"mn5_{variable}_v"] = operating("xlow", "MN5", variable)
+    names["switch_vds_v"] = operating("xlow", "MN7", "vds")
+    names["switch_ids_a"] = operating("xlow", "MN7", "ids")
+    for variable in ("vth", "vgs", "vds", "vsb", "vdss"):
+        names[f"load_{variable}_v"] = operating("xlow", "MP4", variable)
+    names["load_ids_a"] = operating("xlow", "MP4", "ids")
+    return names
+
+
+def drawn_sweep_deck(corner_name, corner, nets):
+    """Operating point at the corner's supply, then the supply sweep, of the drawn buffers with the drawn bias."""
+    _, _, vdd, _ = corner
+    buffer, bias = DRAWN_NAMES[BUFFER], DRAWN_NAMES[BIAS_CELL]
+    threshold = operating("xlow", "MP4", "vth")
+    return f"""{header(f"supply sweep of the drawn {BUFFER} and {BIAS_CELL} at {corner_name}", corner)}
+.include {buffer}.sp
+.include {bias}.sp
+vdd vdd 0 {vdd}
+vibias vdd vdd_bias 0
+vihigh vdd vdd_high 0
+vilow vdd vdd_low 0
+venb enb 0 0
+xbias vbias vpbias vdd_bias 0 {bias}
+xhigh vdd enb z_high vbias vpbias vdd_high 0 {buffer}
+xlow 0 enb z_low vbias vpbias vdd_low 0 {buffer}
+chigh z_high 0 {LOAD_CAPACITANCE}
+clow z_low 0 {LOAD_CAPACITANCE}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+{echo(drawn_operating_names(nets))}
+save all {threshold}
+dc vdd {SWEEP_TOP} {SWEEP_BOTTOM} -{SWEEP_STEP}
+let high_drop = (v(vdd) - v(z_high)) * 1000
+let low_drop = (v(vdd) - v(z_low)) * 1000
+let load_gate = v(vpbias)
+let load_overdrive = v(vdd) - v(vpbias) - {threshold}
+let load_drop = v(vdd) - v(xlow.{nets.load})
+wrdata drawn_{corner_name}.dat {' '.join(DRAWN_COLUMNS)}
 .endc
 .end
 """

@@ -1,6 +1,7 @@
 """Minimum-supply study"""
 
 import argparse
+import math
 import os
 import queue
 import re
@@ -34,8 +35,10 @@ WINDOW_MARGIN_MV = 20.0
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 
 # Paths the study reads, for the uncommitted-change note
-# cells/ is left out, because the study reads its own frozen copies of the two cells.
-INPUTS = ("studies/vddmin", "studies/review", "zarcol/cdl.py", "signoff/zarcol.limits.toml")
+# Of cells/ only the two drawn CDLs count, because the topology and candidate runs read frozen copies.
+INPUTS = ("studies/vddmin", "studies/review", "zarcol/cdl.py", "signoff/zarcol.limits.toml",
+          "signoff/window.limits.toml", "cells/zarcol_pfbuf_t3_1/zarcol_pfbuf_t3_1.cdl",
+          "cells/zarcol_pfbias/zarcol_pfbias.cdl")
 
 
 class Runner:
@@ -43,6 +46,7 @@ class Runner:
 
     def __init__(self, folder, jobs):
         self.count = 0
+        self.busy = 0.0
         self.lock = threading.Lock()
         self.folders = queue.Queue()
         kit = Path(os.environ.setdefault("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -63,10 +67,14 @@ class Runner:
         try:
             with self.lock:
                 self.count += 1
+            began = time.monotonic()
             try:
                 output = probes.ngspice(run, name, deck)
             except probes.ProbeError as error:
                 raise StudyError(str(error)) from None
+            finally:
+                with self.lock:
+                    self.busy += time.monotonic() - began
             # refuse any error line, even when the values were printed
             log = (run / f"{name}.out").read_text()
             errors = [line.strip() for line in log.splitlines() if ERROR_LINE.match(line)]
@@ -114,6 +122,12 @@ def commit():
     return head + (f" with uncommitted changes in {', '.join(changed)}" if changed else "")
 
 
+def read_blobs():
+    """Blob names of the files that the drawn runs read, which may differ from the commit."""
+    paths = [*decks.DRAWN_PATHS.values(), analysis.CROSSED]
+    return {path: decks.blob(path) for path in paths}
+
+
 def table(headings, rows):
     """Markdown table; a pipe inside a cell (as in |V_TP|) is escaped."""
     def line(cells):
@@ -122,13 +136,32 @@ def table(headings, rows):
 
 
 def number(value, digits):
-    return "n/a" if value is None else f"{value:.{digits}f}"
+    if value is None:
+        return "n/a"
+    text = f"{value:.{digits}f}"
+    # a value that rounds to zero prints without a sign
+    return text.lstrip("-") if float(text) == 0 else text
 
 
-def simulate(runner, jobs):
+def simulate(runner, jobs, crossed, nets):
     """Every independent run of the study, in parallel; returns their results by kind."""
     started = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
+        # paper claims at the typical corner, first because their transients take longest
+        paper_names = ["on_high_ua", "on_low_ua", "off_high_ua", "off_low_ua", "high_v", "low_v", "mid_v",
+                       "ten_s", "tpd_rise_s", "tpd_fall_s", "z_at_enable_v",
+                       "z_least_v", "z_high_at_enable_v", "z_dip_v", "q_disabled_v"]
+        for topology in decks.TOPOLOGIES:
+            started[("paper", topology.key)] = pool.submit(
+                runner.run, f"paper_{topology.key}", decks.paper_deck(topology, CORNERS[TYPICAL]), paper_names)
+
+        # drawn cells at every crossed corner
+        for corner, values in crossed.items():
+            name = f"drawn_{corner}"
+            started[("drawn", corner)] = pool.submit(
+                runner.run, name, decks.drawn_sweep_deck(corner, values, nets),
+                list(decks.drawn_operating_names(nets)), (f"{name}.dat", decks.DRAWN_COLUMNS))
+
         # supply sweeps
         for topology in decks.TOPOLOGIES:
             for corner, values in CORNERS.items():
@@ -144,13 +177,6 @@ def simulate(runner, jobs):
                 started[("sample", corner, seed)] = pool.submit(
                     runner.run, f"candidates_{corner}_seed{seed}", decks.candidate_deck(corner, values, seed),
                     list(decks.candidate_names()))
-        # paper claims at the typical corner
-        paper_names = ["on_high_ua", "on_low_ua", "off_high_ua", "off_low_ua", "high_v", "low_v", "mid_v",
-                       "ten_s", "tpd_rise_s", "tpd_fall_s", "z_at_enable_v",
-                       "z_least_v", "z_high_at_enable_v", "z_dip_v", "q_disabled_v"]
-        for topology in decks.TOPOLOGIES:
-            started[("paper", topology.key)] = pool.submit(
-                runner.run, f"paper_{topology.key}", decks.paper_deck(topology, CORNERS[TYPICAL]), paper_names)
 
         # collect in submission order
         results = {}
@@ -167,15 +193,18 @@ def simulate(runner, jobs):
     return results
 
 
-def threshold_checks(runner, results):
-    """Constant-current threshold of the cell's MN5 and of topology 2's MP7 at the typical corner."""
+def threshold_checks(runner, results, matched):
+    """Constant-current threshold of the cell's MN5, of topology 2's MP7 and of the drawn load MP4 at typical."""
     checks = []
     topologies = {topology.key: topology for topology in decks.TOPOLOGIES}
-    for key, device, prefix in (("t3_nmos", "MN5", "mn5"), ("t2", "MP7", "switch")):
-        topology = topologies[key]
-        sizes = cdl.read_cell(topology.path, topology.cell).device(device)
+    probed = [(key, topologies[key].path, topologies[key].cell, device, prefix, ("sweep", key, TYPICAL))
+              for key, device, prefix in (("t3_nmos", "MN5", "mn5"), ("t2", "MP7", "switch"))]
+    probed.append(("drawn", decks.DRAWN_PATHS[decks.BUFFER], decks.BUFFER, "MP4", "load",
+                   ("drawn", matched[TYPICAL])))
+    for key, path, cell, device, prefix, result in probed:
+        sizes = cdl.read_cell(path, cell).device(device)
         model, width, length, fingers = sizes.model, sizes.w, sizes.l, sizes.ng
-        values, _ = results[("sweep", key, TYPICAL)]
+        values, _ = results[result]
         bias = {name: values[f"{prefix}_{name}_v"] for name in ("vds", "vsb", "vgs")}
         model_vt = values[f"{prefix}_vth_v"]
         name = f"threshold_{key}_{device.lower()}"
@@ -220,7 +249,7 @@ def bias_table(results):
 def threshold_table(checks):
     rows = []
     for key, device, bias, model_vt, criterion, sweep_vt, ratio in checks:
-        rows.append([f"{key} {device}", f"{bias['vds']:.3f}", f"{bias['vsb']:.3f}", f"{model_vt:.4f}",
+        rows.append([f"{key} {device}", f"{bias['vds']:.3f}", number(bias["vsb"], 3), f"{model_vt:.4f}",
                      f"{criterion * 1e9:.0f} nA", f"{sweep_vt:.4f}", f"{ratio:.3f}"])
     return table(["device at typ_1p20V_25C", "|Vds| (V)", "Vsb, reverse (V)", "PSP vth (V)",
                   "criterion current", "constant-current V_T (V)", "ratio"], rows)
@@ -239,6 +268,59 @@ def switch_table(results):
                          f"{resistance / 1e3:.2f}"])
     return table(["topology", "corner", "I_BIAS (uA)", "switch |Vgs| (V)", "switch |V_T| (V)",
                   "I_BIAS R, switch |Vds| (mV)", "R (kohm)"], rows)
+
+
+def drawn_minimum(values, columns, supply, limits):
+    """Expression and sweep minimum supply of the drawn cells at one corner, by levels and by the load's triode.
+
+    Returns the stack expression, the load expression with the load's terms, for the levels, the triode and
+    both together the lowest passing supply (None if the corner's own supply fails) and whether the sweep
+    passed down to its bottom, and the level limits that fail at the own supply or at the point below."""
+    # V_BIAS is MN5's own gate-source voltage, because MN7 sits below MN5
+    terms = {"vbias": values["mn5_vgs_v"], "vt": values["mn5_vth_v"], "vtp": 0.0,
+             "ibias": values["ibias_ua"] * 1e-6, "rp": switch_resistance(values)}
+    stack = analysis.expression("t3", terms)
+    load = analysis.load_headroom({"vdd": supply, "vpbias": values["vpbias_v"], "vtp": values["load_vth_v"],
+                                   "ibias": values["ibias_ua"] * 1e-6, "rp": load_resistance(values),
+                                   "vdss": values["load_vdss_v"]})
+
+    count = len(analysis.sweep_supplies())
+    for name in decks.DRAWN_COLUMNS:
+        if len(columns[name]) != count:
+            raise StudyError(f"the drawn sweep at {supply} V has {len(columns[name])} points of {name}, not {count}")
+    level_points, triode_points, both_points, failures = [], [], [], {}
+    for index, voltage in enumerate(columns["scale"]):
+        voltage = round(voltage, 6)
+        missed = analysis.level_failures(columns["high_drop"][index], columns["low_drop"][index], limits)
+        triode = analysis.in_triode(columns["load_overdrive"][index], columns["load_drop"][index])
+        failures[voltage] = missed
+        level_points.append((voltage, not missed))
+        triode_points.append((voltage, triode))
+        both_points.append((voltage, triode and not missed))
+    by_levels = analysis.lowest_passing_or_bottom(level_points, supply)
+    by_triode = analysis.lowest_passing_or_bottom(triode_points, supply)
+    by_both = analysis.lowest_passing_or_bottom(both_points, supply)
+    if by_levels[0] is None:
+        failing = failures[round(supply, 6)]
+    elif by_levels[1]:
+        failing = []
+    else:
+        failing = failures[max(voltage for voltage in failures if voltage < by_levels[0])]
+    return {"stack": stack, "load": load, "levels": by_levels, "triode": by_triode, "both": by_both,
+            "failing": failing}
+
+
+def switch_resistance(values):
+    if values["switch_ids_a"] <= 0 or not math.isfinite(values["switch_ids_a"]):
+        raise StudyError(f"the tail switch carries {values['switch_ids_a']} A")
+    return values["switch_vds_v"] / values["switch_ids_a"]
+
+
+def load_resistance(values):
+    """R_P of the load MP4, its |V_DS| over its drain current."""
+    if values["load_ids_a"] <= 0 or not math.isfinite(values["load_ids_a"]):
+        raise StudyError(f"the load MP4 carries {values['load_ids_a']} A")
+    return values["load_vds_v"] / values["load_ids_a"]
 
 
 def minimum_supply(results, limits):
@@ -272,18 +354,50 @@ def minimum_supply(results, limits):
     return found
 
 
+def drawn_supply(results, corners, limits):
+    """drawn_minimum of the drawn cells at each of the given corners."""
+    found = {}
+    for corner, (_, _, supply, _) in corners.items():
+        values, columns = results[("drawn", corner)]
+        try:
+            found[corner] = drawn_minimum(values, columns, supply, limits)
+        except StudyError as error:
+            raise StudyError(f"drawn cells at {corner}: {error}") from None
+    return found
+
+
+def add_drawn(found, results, matched, limits):
+    """The drawn cells' entries in the frozen topologies' table, at the study's corners and limits."""
+    for corner, crossed in matched.items():
+        values, columns = results[("drawn", crossed)]
+        try:
+            entry = drawn_minimum(values, columns, CORNERS[corner][2], limits)
+        except StudyError as error:
+            raise StudyError(f"drawn cells at {corner}: {error}") from None
+        found[("drawn", corner)] = (entry["stack"], entry["levels"][0], entry["failing"], values)
+    return found
+
+
+def table_rows():
+    return [(topology.key, topology.title) for topology in decks.TOPOLOGIES] + [("drawn", decks.DRAWN_TITLE)]
+
+
+def sweep_text(by_sweep, failing, supply):
+    if by_sweep is None:
+        return f"does not fit, {', '.join(failing)} at {supply:.2f}"
+    if not failing:
+        return f"{by_sweep:.2f} fits, down to the sweep's bottom"
+    return f"{by_sweep:.2f} fits, below it {', '.join(failing)}"
+
+
 def supply_tables(found):
     rows = []
-    for topology in decks.TOPOLOGIES:
-        row = [topology.title]
+    for key, title in table_rows():
+        row = [title]
         for corner, (_, _, supply, _) in CORNERS.items():
-            by_expression, by_sweep, failing, _ = found[(topology.key, corner)]
+            by_expression, by_sweep, failing, _ = found[(key, corner)]
             expression_text = f"{by_expression:.3f} " + ("fits" if analysis.fits(by_expression, supply) else "does not fit")
-            if by_sweep is None:
-                sweep_text = f"does not fit, {', '.join(failing)} at {supply:.2f}"
-            else:
-                sweep_text = f"{by_sweep:.2f} fits, below it {', '.join(failing)}"
-            row += [expression_text, sweep_text]
+            row += [expression_text, sweep_text(by_sweep, failing, supply)]
         rows.append(row)
     headings = ["topology"]
     for corner in CORNERS:
@@ -291,10 +405,10 @@ def supply_tables(found):
     minimum = table(headings, rows)
 
     rows = []
-    for topology in decks.TOPOLOGIES:
-        row = [topology.title]
+    for key, title in table_rows():
+        row = [title]
         for corner in CORNERS:
-            values = found[(topology.key, corner)][3]
+            values = found[(key, corner)][3]
             row.append(f"{values['low_drop_mv'] - values['high_drop_mv']:.1f} / {values['high_drop_mv']:.1f} / "
                        f"{values['low_drop_mv']:.1f} / {values['ibias_ua']:.1f}")
         rows.append(row)
@@ -306,12 +420,80 @@ def not_fitting(found):
     """Per corner, the topologies that miss by the sweep and by the expression."""
     lines = []
     for corner, (_, _, supply, _) in CORNERS.items():
-        by_sweep = [topology.key for topology in decks.TOPOLOGIES if found[(topology.key, corner)][1] is None]
-        by_expression = [topology.key for topology in decks.TOPOLOGIES
-                         if not analysis.fits(found[(topology.key, corner)][0], supply)]
+        by_sweep = [key for key, _ in table_rows() if found[(key, corner)][1] is None]
+        by_expression = [key for key, _ in table_rows() if not analysis.fits(found[(key, corner)][0], supply)]
         lines.append(f"- {corner} ({supply:.2f} V): sweep {', '.join(by_sweep) or 'none'}; "
                      f"expression {', '.join(by_expression) or 'none'}")
     return "\n".join(lines)
+
+
+def headroom_table(results, corners, drawn):
+    """The drawn load's own headroom at each crossed corner."""
+    rows = []
+    for corner, (_, _, supply, _) in corners.items():
+        values = results[("drawn", corner)][0]
+        load = drawn[corner]["load"]
+        rows.append([corner, f"{supply:.2f}", f"{values['vpbias_v']:.3f}", f"{values['ibias_ua']:.2f}",
+                     f"{load_resistance(values) / 1e3:.2f}", f"{load['drop'] * 1e3:.1f}",
+                     f"{load['gate_source']:.3f}", f"{values['load_vth_v']:.3f}", f"{load['overdrive']:.3f}",
+                     f"{load['margin'] * 1e3:+.1f}", f"{values['load_vdss_v']:.3f}",
+                     f"{load['vdss_margin'] * 1e3:+.1f}", f"{values['replica_drop_v'] * 1e3:.1f}",
+                     f"{values['loop_error_mv']:+.1f}"])
+    return table(["corner", "VDD (V)", "V_PBIAS (V)", "I_BIAS (uA)", "R_P of MP4 (kohm)", "I_BIAS R_P (mV)",
+                  "load |V_GS| (V)", "load |V_TP| (V)", "|V_GS| - |V_TP| (V)", "triode margin (mV)",
+                  "PSP vdss (V)", "margin to vdss (mV)", "replica drop (mV)", "loop error (mV)"], rows)
+
+
+def drawn_supply_table(results, corners, drawn):
+    rows = []
+    for corner, (_, _, supply, _) in corners.items():
+        values = results[("drawn", corner)][0]
+        entry = drawn[corner]
+        cells = [corner, f"{supply:.2f}"]
+        for value in (entry["load"]["minimum"], entry["stack"]):
+            cells.append(f"{value:.3f} " + ("fits" if analysis.fits(value, supply) else "does not fit"))
+        cells.append(sweep_text(entry["levels"][0], entry["failing"], supply))
+        for key in ("triode", "both"):
+            cells.append(lowest_text(*entry[key], supply))
+        cells.append(f"{values['low_drop_mv'] - values['high_drop_mv']:.1f}")
+        rows.append(cells)
+    return table(["corner", "VDD (V)", "load: V_PBIAS + |V_TP| + I_BIAS R_P (V)",
+                  "stack: 2 V_GS5 - V_T + I_BIAS R_N (V)", "sweep, levels (V)", "sweep, load in triode (V)",
+                  "sweep, levels and triode (V)", "swing at VDD (mV)"], rows)
+
+
+def lowest_text(lowest, at_bottom, supply):
+    if lowest is None:
+        return f"does not fit at {supply:.2f}"
+    return f"{lowest:.2f} or below" if at_bottom else f"{lowest:.2f}"
+
+
+def drawn_summary(results, corners, drawn):
+    """Least and greatest of the drawn cells' figures over the crossed corners."""
+    quantities = [
+        ("V_PBIAS (V)", lambda corner: results[("drawn", corner)][0]["vpbias_v"], "{:.3f}"),
+        ("swing (mV)", lambda corner: (results[("drawn", corner)][0]["low_drop_mv"]
+                                       - results[("drawn", corner)][0]["high_drop_mv"]), "{:.1f}"),
+        ("triode margin (mV)", lambda corner: drawn[corner]["load"]["margin"] * 1e3, "{:+.1f}"),
+        ("margin to vdss (mV)", lambda corner: drawn[corner]["load"]["vdss_margin"] * 1e3, "{:+.1f}"),
+        ("loop error (mV)", lambda corner: results[("drawn", corner)][0]["loop_error_mv"], "{:+.1f}"),
+        ("tail current (uA)", lambda corner: results[("drawn", corner)][0]["ibias_ua"], "{:.2f}"),
+    ]
+    misfits = [corner for corner in corners if drawn[corner]["both"][0] is None]
+    if not misfits:
+        quantities.append(("sweep, levels and triode (V)", lambda corner: drawn[corner]["both"][0], "{:.2f}"))
+    rows = []
+    for title, read, form in quantities:
+        values = {corner: read(corner) for corner in corners}
+        least, greatest = analysis.least_and_greatest(values)
+        rows.append([title, form.format(values[least]), least, form.format(values[greatest]), greatest])
+    short = [corner for corner in corners if drawn[corner]["load"]["margin"] <= 0]
+    saturated = [corner for corner in corners if drawn[corner]["load"]["vdss_margin"] <= 0]
+    lines = [f"Corners whose own supply misses the levels or leaves the load out of triode: "
+             f"{', '.join(misfits) or 'none'}.",
+             f"Load out of triode by |V_GS| - |V_TP|: {', '.join(short) or 'none'}.",
+             f"Load drop at or above PSP vdss: {', '.join(saturated) or 'none'}."]
+    return table(["over the crossed corners", "least", "at", "greatest", "at"], rows), lines
 
 
 def candidate_table(results, limits):
@@ -391,19 +573,30 @@ def main(argv=None):
     start = time.monotonic()
     runner = None
     try:
-        # check the netlists and read the limits
+        # check the netlists and read the limits and corners
         decks.check_core_sizes()
         decks.check_cell_loads()
+        nets = decks.check_drawn()
         limits = analysis.read_limits()
+        crossed = analysis.read_corners()
+        crossed_limits = analysis.read_limits(analysis.CROSSED, "_crossed")
+        matched = analysis.match_corners(CORNERS, crossed)
 
         # run every deck, then the threshold cross-check
+        blobs = read_blobs()
         runner = Runner(arguments.folder, arguments.jobs)
-        results = simulate(runner, arguments.jobs)
-        checks = threshold_checks(runner, results)
+        results = simulate(runner, arguments.jobs, crossed, nets)
+        checks = threshold_checks(runner, results, matched)
+        if read_blobs() != blobs:
+            raise StudyError("a drawn CDL or the crossed corners changed during the run")
 
         # judge and tabulate
-        found = minimum_supply(results, limits)
+        drawn = drawn_supply(results, crossed, crossed_limits)
+        found = add_drawn(minimum_supply(results, limits), results, matched, limits)
         minimum, levels = supply_tables(found)
+        headroom = headroom_table(results, crossed, drawn)
+        drawn_minimum_table = drawn_supply_table(results, crossed, drawn)
+        summary, notes = drawn_summary(results, crossed, drawn)
         detail, verdict = candidate_table(results, limits)
         paper = paper_table(results, limits)
     except (StudyError, probes.ProbeError, cdl.CdlError, OSError) as error:
@@ -431,7 +624,16 @@ def main(argv=None):
     print(verdict + "\n")
     print("## Paper claims\n")
     print(paper + "\n")
-    print(f"ngspice runs: {runner.count}, wall time {time.monotonic() - start:.1f} s\n")
+    print("## Drawn cells at the crossed corners\n")
+    read = ", ".join(f"{path.relative_to(ROOT)} (blob {name})" for path, name in blobs.items())
+    print(f"The drawn runs read {read}. Each row is the buffer with A low, enabled.\n")
+    print(headroom + "\n")
+    print(drawn_minimum_table + "\n")
+    print(summary + "\n")
+    for line in notes:
+        print(line + "\n")
+    print(f"ngspice runs: {runner.count}, wall time {time.monotonic() - start:.1f} s, "
+          f"summed run time {runner.busy:.1f} s\n")
     print("## Topologies that do not fit 1.2 V\n")
     print(not_fitting(found))
     return 0

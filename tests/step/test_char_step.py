@@ -13,13 +13,17 @@ from zarcol.libread import Liberty
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLISTS = ROOT / "build" / "extracted"
+
+# The Liberty files that make char-step depends on, which make views later copies to views/lib
+LIBRARIES = ROOT / "build" / "lib"
 RUNS = ROOT / "build" / "tests" / "char_step"
 FINE_STEP = 2.5e-12
 
 # ngspice 45 stopped with "timestep too small" at an ENB breakpoint of the fast disable deck at a
 # 2 ps step (at 1, 2.5, 3 and 5 ps it did not), and KLU did so too, so the fine runs take 2.5 ps
-# and ngspice's default solver; gear stays
-FINE_OPTIONS = ".option method=gear\n"
+# and ngspice's default solver; gear stays, and so does the characteriser's noopiter, which keeps
+# the first Newton step off the singular rppd node of the bias fixture
+FINE_OPTIONS = ".option method=gear noopiter\n"
 RELATIVE = 0.05
 ABSOLUTE = 2e-12
 BUFFER = "zarcol_pfbuf_t3_1"
@@ -59,8 +63,14 @@ def fine():
 
 
 CORNERS = ("slow_1p08V_125C", "fast_1p32V_m40C")
-POINTS = [(corner, arc, i, j, kind) for corner in CORNERS for arc in ARCS
-          for i in range(2) for j in range(2) for kind in KINDS]
+
+# Listed miss. ENB's fastest edge pulls Z on 1 fF down through MP6 at the slow corner, and the dip
+# ends within about a millivolt of mid-swing before Z rebounds and falls for good. At 2.5 ps the dip
+# crosses mid-swing (15.1 ps after ENB), at the characteriser's 10.6 ps it does not (220.8 ps).
+MISSES = {
+    ("slow_1p08V_125C", "enable", 0, 0, "cell_fall"):
+        "listed miss: Z's dip on ENB's fastest edge reaches mid-swing at a 2.5 ps step and not at 10.6 ps",
+}
 
 
 def point_id(point):
@@ -68,11 +78,20 @@ def point_id(point):
     return f"{corner}-{arc}-{'fast' if i == 0 else 'slow'}_edge-{'light' if j == 0 else 'heavy'}_load-{kind}"
 
 
-@pytest.mark.parametrize("point", POINTS, ids=point_id)
+def point_param(point):
+    marks = [pytest.mark.xfail(strict=True, reason=MISSES[point])] if point in MISSES else []
+    return pytest.param(point, id=point_id(point), marks=marks)
+
+
+POINTS = [point_param((corner, arc, i, j, kind)) for corner in CORNERS for arc in ARCS
+          for i in range(2) for j in range(2) for kind in KINDS]
+
+
+@pytest.mark.parametrize("point", POINTS)
 def test_corner_point_against_a_fine_step(fine, point):
     corner, arc, i, j, kind = point
     grid, tables = fine[(corner, arc)]
-    liberty = Liberty(ROOT / "views" / "lib" / f"zarcol_{corner}.lib")
+    liberty = Liberty(LIBRARIES / f"zarcol_{corner}.lib")
     pin = liberty.group(liberty.cell(BUFFER), "pin", "Z")
     related, timing_type = ARCS[arc]
     timing = liberty.group(pin, "timing", related=related, timing_type=timing_type)

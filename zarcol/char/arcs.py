@@ -1,8 +1,8 @@
 """Characterisation arcs, one ngspice process each"""
 
 from zarcol.char import waves
-from zarcol.char.cells import (LEAD, control, dut, netlists, options, pulse_points, pwl, ramp,
-                               point_step, settle_time)
+from zarcol.char.cells import (LEAD, control, dut, fixture_instance, netlists, options, pulse_points, pwl,
+                               ramp, point_step, settle_time)
 from zarcol.char.spice import CharError, header, read_table, read_values, run
 
 STATES = ((1, 0), (0, 0), (1, 1), (0, 1))
@@ -27,38 +27,45 @@ def levels_deck(cell, corner, folder):
     if cell.kind == "bias":
         lines += dut(cell)
         body += "let power = -({vdd} * i(vvdd))\n".format(vdd=vdd)
-        body += 'echo "power = $&power"\nlet level = v(vbias)\necho "vbias = $&level"\n'
+        body += 'echo "power = $&power"\n'
+        for pin in cell.bias_pins:
+            body += f'let level_{pin.lower()} = v({pin.lower()})\necho "{pin.lower()} = $&level_{pin.lower()}"\n'
         return "\n".join(lines) + "\n" + options() + control(body)
     for a, enb in STATES:
         tag = f"_a{a}e{enb}"
+        bias = " ".join(f"{pin.lower()}{tag}" for pin in cell.bias_pins)
         lines += [
-            f"Xdut{tag} a{tag} enb{tag} z{tag} vbias{tag} vdd{tag} 0 {cell.name}",
+            f"Xdut{tag} a{tag} enb{tag} z{tag} {bias} vdd{tag} 0 {cell.name}",
             f"Vvdd{tag} vdd{tag} 0 {{vdd}}",
             f"Va{tag} a{tag} 0 {a * vdd}",
             f"Venb{tag} enb{tag} 0 {enb * vdd}",
             f"Vfixture{tag} fixture{tag} 0 {{vdd}}",
-            f"Xfixture{tag} vbias{tag} fixture{tag} 0 {cell.fixture[0]}",
+            fixture_instance(cell, cell.fixture[0], f"Xfixture{tag}", f"fixture{tag}", "0", tag),
         ]
         body += (f"let power{tag} = -({vdd} * i(vvdd{tag}) + {a * vdd} * i(va{tag}) + {enb * vdd} * i(venb{tag}))\n"
                  f'echo "power{tag} = $&power{tag}"\n'
                  f"let supply{tag} = -i(vvdd{tag})\n"
                  f'echo "supply{tag} = $&supply{tag}"\n'
                  f"let level{tag} = v(z{tag})\n"
-                 f'echo "z{tag} = $&level{tag}"\n'
-                 f"let bias{tag} = v(vbias{tag})\n"
-                 f'echo "vbias{tag} = $&bias{tag}"\n')
+                 f'echo "z{tag} = $&level{tag}"\n')
+        for pin in cell.bias_pins:
+            node = f"{pin.lower()}{tag}"
+            body += f'let bias_{node} = v({node})\necho "{node} = $&bias_{node}"\n'
     return "\n".join(lines) + "\n" + options() + control(body)
 
 
 def levels(cell, corner, folder, netlist_folder):
+    """Static levels and leakage; the level of each bias net is kept under its pin's name."""
     log = run(folder, levels_deck(cell, corner, netlist_folder), "levels")
     if cell.kind == "bias":
-        values = read_values(log, ["power", "vbias"])
-        return {"leakage": {"": values["power"]}, "vbias": values["vbias"], "points": 1}
+        values = read_values(log, ["power"] + [pin.lower() for pin in cell.bias_pins])
+        found = {"leakage": {"": values["power"]}, "points": 1}
+        found.update({pin.lower(): values[pin.lower()] for pin in cell.bias_pins})
+        return found
     names = []
     for a, enb in STATES:
         tag = f"_a{a}e{enb}"
-        names += [f"power{tag}", f"supply{tag}", f"z{tag}", f"vbias{tag}"]
+        names += [f"power{tag}", f"supply{tag}", f"z{tag}"] + [f"{pin.lower()}{tag}" for pin in cell.bias_pins]
     values = read_values(log, names)
     high = values["z_a1e0"]
     low = values["z_a0e0"]
@@ -69,8 +76,9 @@ def levels(cell, corner, folder, netlist_folder):
     if tail <= 0:
         raise CharError(f"{cell.name} at {corner['name']}: enabled supply current {tail:.3g} A")
     leakage = {f"{'' if a else '!'}A&{'' if enb else '!'}ENB": values[f"power_a{a}e{enb}"] for a, enb in STATES}
-    return {"high": high, "low": low, "swing": swing, "tail": tail, "vbias": values["vbias_a1e0"],
-            "leakage": leakage, "points": len(STATES)}
+    found = {"high": high, "low": low, "swing": swing, "tail": tail, "leakage": leakage, "points": len(STATES)}
+    found.update({pin.lower(): values[f"{pin.lower()}_a1e0"] for pin in cell.bias_pins})
+    return found
 
 
 # A to Z, both edges in one transient
@@ -272,7 +280,7 @@ def measure_disable(cell, corner, folder, levels_found, log):
     return tables
 
 
-# Pin capacitance: charge over swing on the inputs and on Z with the driver off; VBIAS by AC
+# Pin capacitance: charge over swing on the inputs and on Z with the driver off; bias pins by AC
 
 def capacitance_cases(cell, levels_found, vdd):
     """(pin, side pins, low level, high level) for each charge run."""
@@ -315,20 +323,30 @@ def capacitance_deck(cell, corner, netlist_folder, levels_found):
     if cell.kind == "bias":
         lines += ["Vvdd vdd 0 {vdd}", "Vvss vss 0 0"]
 
-    # Small-signal capacitance of the bias pin at its operating point
-    ports = " ".join(f"{port.lower()}_ac" if port not in ("VDD", "VSS") else port.lower() for port in cell.ports)
-    lines += [f"Xac {ports} {cell.name}", f"Vbiasac {cell.bias_pin.lower()}_ac 0 dc {levels_found['vbias']:.6g} ac 1"]
-    if cell.kind != "bias":
-        lines += ["Vaac a_ac 0 0", "Venbac enb_ac 0 0"]
+    # Small-signal capacitance of each bias pin at its operating point, one copy of the cell per pin.
+    # The buffer's other bias inputs are held at their levels, and the bias cell's other outputs
+    # are left to the cell.
     body += f"ac lin 1 {AC_HERTZ:.3e} {AC_HERTZ:.3e}\n"
-    body += f"let capacitance = imag(-i(vbiasac)) / (2 * pi * {AC_HERTZ:.3e})\n"
-    body += 'echo "bias_capacitance = $&capacitance"\n'
+    for index, pin in enumerate(cell.bias_pins):
+        nodes = {port: f"{port.lower()}_ac{index}" for port in cell.ports if port not in ("VDD", "VSS")}
+        nodes.update(VDD="vdd", VSS="vss")
+        lines.append(f"Xac{index} {' '.join(nodes[port] for port in cell.ports)} {cell.name}")
+        lines.append(f"Vbiasac{index} {nodes[pin]} 0 dc {levels_found[pin.lower()]:.6g} ac 1")
+        if cell.kind != "bias":
+            lines += [f"Vaac{index} {nodes['A']} 0 0", f"Venbac{index} {nodes['ENB']} 0 0"]
+            for other in cell.bias_pins:
+                if other != pin:
+                    lines.append(f"Vholdac{index}{other.lower()} {nodes[other]} 0 {levels_found[other.lower()]:.6g}")
+        body += (f"let capacitance{index} = imag(-i(vbiasac{index})) / (2 * pi * {AC_HERTZ:.3e})\n"
+                 f'echo "bias_capacitance_{pin.lower()} = $&capacitance{index}"\n')
     return "\n".join(lines) + "\n" + options() + control(body)
 
 
 def measure_capacitance(cell, corner, folder, levels_found, log):
     vdd = corner["vdd"]
-    results = {cell.bias_pin: {"small_signal": [read_values(log, ["bias_capacitance"])["bias_capacitance"]]}}
+    names = [f"bias_capacitance_{pin.lower()}" for pin in cell.bias_pins]
+    values = read_values(log, names)
+    results = {pin: {"small_signal": [values[name]]} for pin, name in zip(cell.bias_pins, names)}
     if cell.kind == "bias":
         return results
     edge = ramp(CAP_SLEW_NS)
@@ -351,10 +369,10 @@ def plan(cell):
     """(name, deck builder, measurement, points) of each arc after the static levels."""
     slews, loads = len(cell.slews_ns), len(cell.loads_pf)
     if cell.kind == "bias":
-        return [("capacitance", capacitance_deck, measure_capacitance, 1)]
+        return [("capacitance", capacitance_deck, measure_capacitance, len(cell.bias_pins))]
     return [
         ("a_z", data_deck, measure_data, slews * loads),
         ("enable", enable_deck, measure_enable, 2 * slews * loads),
         ("disable", disable_deck, measure_disable, slews * loads),
-        ("capacitance", capacitance_deck, measure_capacitance, 2 * len(cell.inputs) + 2 + 1),
+        ("capacitance", capacitance_deck, measure_capacitance, 2 * len(cell.inputs) + 2 + len(cell.bias_pins)),
     ]

@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+from zarcol.char.spice import CharError
+
 # Kit end points for input slew; PFSCL outputs see eight drivers, a keeper and a receiver.
 SLEWS_NS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
 BUS_LOADS_PF = (0.001, 0.02, 0.05, 0.1, 0.2)
@@ -21,7 +23,7 @@ class Cell:
     output: str = ""
     function: str = ""
     three_state: str = ""
-    bias_pin: str = ""
+    bias_pins: tuple = ()
     fixture: tuple = ()
     rtl: str = ""
     slews_ns: tuple = SLEWS_NS
@@ -32,19 +34,19 @@ class Cell:
 CELLS = {
     "zarcol_pfbias": Cell(
         name="zarcol_pfbias",
-        ports=("VBIAS", "VDD", "VSS"),
+        ports=("VBIAS", "VPBIAS", "VDD", "VSS"),
         kind="bias",
-        bias_pin="VBIAS",
+        bias_pins=("VBIAS", "VPBIAS"),
     ),
     "zarcol_pfbuf_t3_1": Cell(
         name="zarcol_pfbuf_t3_1",
-        ports=("A", "ENB", "Z", "VBIAS", "VDD", "VSS"),
+        ports=("A", "ENB", "Z", "VBIAS", "VPBIAS", "VDD", "VSS"),
         kind="pfscl_tristate",
         inputs=("A", "ENB"),
         output="Z",
         function="A",
         three_state="ENB",
-        bias_pin="VBIAS",
+        bias_pins=("VBIAS", "VPBIAS"),
         fixture=("zarcol_pfbias",),
         rtl="assign Z = ENB ? 1'bz : A;",
     ),
@@ -62,13 +64,26 @@ def netlists(cell, folder):
     return "\n".join(f'.include "{folder}/{name}.spice"' for name in names) + "\n"
 
 
+def fixture_instance(cell, fixture, instance, supply, ground, tag=""):
+    """Instance line of a bias fixture whose outputs drive the cell's bias nets, named pin + tag."""
+    if fixture not in CELLS:
+        raise CharError(f"{cell.name} has an unknown fixture {fixture}")
+    driven = tuple(port for port in CELLS[fixture].ports if port not in ("VDD", "VSS"))
+    if driven != cell.bias_pins:
+        raise CharError(f"fixture {fixture} drives {' '.join(driven) or 'nothing'}, "
+                        f"not the bias pins {' '.join(cell.bias_pins) or 'none'} of {cell.name}")
+    nodes = {"VDD": supply, "VSS": ground}
+    words = [nodes.get(port, f"{port.lower()}{tag}") for port in CELLS[fixture].ports]
+    return f"{instance} {' '.join(words)} {fixture}"
+
+
 def dut(cell):
     """Instance of the cell with its supplies, and the bias cell on a supply of its own."""
     nodes = " ".join(port.lower() for port in cell.ports)
     lines = [f"Xdut {nodes} {cell.name}", "Vvdd vdd 0 {vdd}", "Vvss vss 0 0"]
     for index, fixture in enumerate(cell.fixture):
         lines.append(f"Vfixture{index} {FIXTURE_SUPPLY}{index} 0 {{vdd}}")
-        lines.append(f"Xfixture{index} {cell.bias_pin.lower()} {FIXTURE_SUPPLY}{index} vss {fixture}")
+        lines.append(fixture_instance(cell, fixture, f"Xfixture{index}", f"{FIXTURE_SUPPLY}{index}", "vss"))
     return lines
 
 
@@ -112,7 +127,10 @@ def point_step(cell, tau):
 def options():
     # The default sparse solver, because KLU reported a singular matrix at the node between two rppd
     # segments of the bias fixture in the slow-corner enable deck, and the default solver did not.
-    return ".option method=gear trtol=0.15\n"
+    # noopiter goes straight to gmin stepping, because with the replica loop in the fixture the first
+    # direct Newton step of the fast-corner levels deck found the matrix singular at such a node too;
+    # gmin stepping then reached the same operating point.
+    return ".option method=gear trtol=0.15 noopiter\n"
 
 
 def control(body):

@@ -57,6 +57,10 @@ LEAKAGE_RELATIVE = 0.10
 ENERGY_RELATIVE = 0.10
 ENERGY_ABSOLUTE = 2e-15
 
+# VBIAS of zarcol_pfbias drives three gates of MN5's size: the diode MN1 and the two copies (m=2) of
+# the replica's MNR5
+MIRROR_GATES = 3
+
 PS = ("ps", 1e12)
 FF = ("fF", 1e15)
 FJ = ("fJ", 1e15)
@@ -73,10 +77,11 @@ UNITS = (
 )
 
 A_TO_Z_NAMES = ("z_low", "z_high", "z_high_early", "z_low_end", "z_low_early", "supply", "bias",
-                "cell_rise", "cell_fall")
+                "pbias", "cell_rise", "cell_fall")
 DISABLE_NAMES = ("fall_start", "fall_end", "fall_early", "rise_start", "rise_end", "rise_early",
                  "cell_fall", "cell_rise")
-CAPACITANCE_NAMES = ("z_a0", "z_a1", "bias_ac", "bias_cell_ac", "offset", "charge")
+CAPACITANCE_NAMES = ("z_a0", "z_a1", "bias_ac", "bias_cell_ac", "offset", "charge", "pbias_ac", "pbias_cell_ac",
+                     "poffset", "pcharge")
 ENERGY_NAMES = ("crossing", "rise_charge", "rise_before", "rise_after", "fall_charge", "fall_before",
                 "fall_after", "rise_end", "fall_end")
 IDD_COUNTS = {"on_ua": 2, "off_ua": 2}
@@ -271,12 +276,12 @@ def liberty_figures(text, slew_ns=SLEW_NS, load_pf=LOAD_PF):
                                                            f"{BUFFER} ENB power")
                                 for sense in ("rise", "fall")}
     figures["z_capacitance"] = 1e-12 * number(attribute(output, "capacitance", f"{BUFFER} Z "), "Z capacitance")
-    vbias = one_group(buffer, "pin", "VBIAS", f"{BUFFER} ")
-    figures["vbias_capacitance"] = 1e-12 * number(attribute(vbias, "capacitance", f"{BUFFER} VBIAS "),
-                                                  "VBIAS capacitance")
-    bias_pin = one_group(bias, "pin", "VBIAS", f"{BIAS} ")
-    figures["bias_capacitance"] = 1e-12 * number(attribute(bias_pin, "capacitance", f"{BIAS} VBIAS "),
-                                                 "bias cell VBIAS capacitance")
+    for key, cell, body, pin in (("vbias_capacitance", BUFFER, buffer, "VBIAS"),
+                                 ("vpbias_capacitance", BUFFER, buffer, "VPBIAS"),
+                                 ("bias_capacitance", BIAS, bias, "VBIAS"),
+                                 ("bias_vpbias_capacitance", BIAS, bias, "VPBIAS")):
+        group = one_group(body, "pin", pin, f"{cell} ")
+        figures[key] = 1e-12 * number(attribute(group, "capacitance", f"{cell} {pin} "), f"{cell} {pin} capacitance")
 
     # Read leakage by state
     leakage = {}
@@ -373,11 +378,11 @@ def a_to_z_deck(slew_ns=SLEW_NS, load_pf=LOAD_PF, netlists=NETLISTS):
     lines = [header(f"{BUFFER} A to Z at {CORNER}, second simulation", netlists),
              "Vdd vdd 0 {vdd}",
              "Vbiasdd vdd_bias 0 {vdd}",
-             f"Xbias vbias vdd_bias 0 {BIAS}",
+             f"Xbias vbias vpbias vdd_bias 0 {BIAS}",
              f"Va a 0 pwl(0 0 {when['first']:.6e} 0 {when['first'] + edge:.6e} {vdd} "
              f"{when['second']:.6e} {vdd} {when['second'] + edge:.6e} 0)",
              "Venb enb 0 0",
-             f"Xdut a enb z vbias vdd 0 {BUFFER}",
+             f"Xdut a enb z vbias vpbias vdd 0 {BUFFER}",
              f"Cload z 0 {load_pf * 1e-12:.6e}"]
 
     # Read settled levels first, then time both edges to their midpoint. The run ends half a step
@@ -391,6 +396,7 @@ def a_to_z_deck(slew_ns=SLEW_NS, load_pf=LOAD_PF, netlists=NETLISTS):
             f"meas tran z_low_early find v(z) at={when['stop'] - READ_BEFORE - READ_EARLY:.6e}\n"
             f"meas tran supply find i(vdd) at={when['first'] - READ_BEFORE:.6e}\n"
             f"meas tran bias find v(vbias) at={when['first'] - READ_BEFORE:.6e}\n"
+            f"meas tran pbias find v(vpbias) at={when['first'] - READ_BEFORE:.6e}\n"
             "let middle = (z_low + z_high) / 2\n"
             "set middle = $&middle\n"
             f"meas tran cell_rise trig v(a) val={vdd / 2} rise=1 targ v(z) val=$middle rise=1\n"
@@ -399,7 +405,7 @@ def a_to_z_deck(slew_ns=SLEW_NS, load_pf=LOAD_PF, netlists=NETLISTS):
 
 
 def a_to_z_levels(log):
-    """Settled levels, swing, tail current and bias of the enabled buffer from the A to Z run."""
+    """Settled levels, swing, tail current and both bias levels of the enabled buffer from the A to Z run."""
     values = read_figures(log, A_TO_Z_NAMES)
     high, low = values["z_high"], values["z_low"]
     swing = high - low
@@ -414,7 +420,8 @@ def a_to_z_levels(log):
     if tail <= 0:
         raise SecondError(f"the enabled buffer draws {tail:.3g} A")
     return {"high": high, "low": low, "swing": swing, "tail": tail, "middle": 0.5 * (high + low),
-            "vbias": values["bias"], "rise": values["cell_rise"], "fall": values["cell_fall"]}
+            "vbias": values["bias"], "vpbias": values["pbias"], "rise": values["cell_rise"],
+            "fall": values["cell_fall"]}
 
 
 def hand_delay(levels, load_pf):
@@ -444,8 +451,8 @@ def disable_deck(levels, slew_ns=SLEW_NS, load_pf=LOAD_PF, netlists=NETLISTS):
              f"Venb enb 0 pwl(0 0 {LEAD:.6e} 0 {LEAD + edge:.6e} {vdd})"]
     for sense, a, target in (("fall", "a_high", levels["low"]), ("rise", "0", levels["high"])):
         lines += [f"Vbias{sense} vdd_{sense} 0 {{vdd}}",
-                  f"Xbias{sense} vbias_{sense} vdd_{sense} 0 {BIAS}",
-                  f"X{sense} {a} enb z_{sense} vbias_{sense} vdd 0 {BUFFER}",
+                  f"Xbias{sense} vbias_{sense} vpbias_{sense} vdd_{sense} 0 {BIAS}",
+                  f"X{sense} {a} enb z_{sense} vbias_{sense} vpbias_{sense} vdd 0 {BUFFER}",
                   f"C{sense} z_{sense} 0 {load_pf * 1e-12:.6e}",
                   f"R{sense} z_{sense} target_{sense} {resistance:.6g}",
                   f"Vtarget{sense} target_{sense} 0 {target:.6g}"]
@@ -475,48 +482,61 @@ def compare_disable(figures, log, levels):
 
 
 def capacitance_deck(levels, netlists=NETLISTS):
-    """Z by AC with the driver off, VBIAS of both cells by AC, and the buffer's VBIAS by a step's charge."""
-    bias = levels["vbias"]
+    """Z by AC with the driver off, VBIAS and VPBIAS of both cells by AC, and the buffer's VBIAS and VPBIAS
+    by a step's charge."""
+    bias, pbias = levels["vbias"], levels["vpbias"]
     lines = [header(f"{BUFFER} and {BIAS} pin capacitance at {CORNER}, second simulation", netlists),
              "Vdd vdd 0 {vdd}",
              "Vhigh a_high 0 {vdd}",
              "Vbiasdd vdd_bias 0 {vdd}",
-             f"Xbias vbias_z vdd_bias 0 {BIAS}"]
+             f"Xbias vbias_z vpbias_z vdd_bias 0 {BIAS}",
+             f"Vholdbias vbias_hold 0 {bias:.6g}",
+             f"Vholdpbias vpbias_hold 0 {pbias:.6g}"]
 
     # Drive Z at mid-swing with ENB high, in both A states
     for state, a in (("a0", "0"), ("a1", "a_high")):
-        lines += [f"Xz{state} {a} a_high z_{state} vbias_z vdd 0 {BUFFER}",
+        lines += [f"Xz{state} {a} a_high z_{state} vbias_z vpbias_z vdd 0 {BUFFER}",
                   f"Vz{state} z_{state} 0 dc {levels['middle']:.6g} ac 1"]
 
-    # Drive VBIAS of an enabled buffer with A low, and of a bias cell
-    lines += [f"Xbiasac 0 0 z_bias vbias_ac vdd 0 {BUFFER}",
+    # Drive each bias pin of an enabled buffer with A low, the other held at its level, and each
+    # output of a bias cell, the other left to the cell
+    lines += [f"Xbiasac 0 0 z_bias vbias_ac vpbias_hold vdd 0 {BUFFER}",
               f"Vbiasac vbias_ac 0 dc {bias:.6g} ac 1",
-              f"Xcellac vbias_cell vdd 0 {BIAS}",
-              f"Vcellac vbias_cell 0 dc {bias:.6g} ac 1"]
+              f"Xpbiasac 0 0 z_pbias vbias_hold vpbias_ac vdd 0 {BUFFER}",
+              f"Vpbiasac vpbias_ac 0 dc {pbias:.6g} ac 1",
+              f"Xcellac vbias_cell vpbias_cell_free vdd 0 {BIAS}",
+              f"Vcellac vbias_cell 0 dc {bias:.6g} ac 1",
+              f"Xpcellac vbias_pcell_free vpbias_pcell vdd 0 {BIAS}",
+              f"Vpcellac vpbias_pcell 0 dc {pbias:.6g} ac 1"]
 
-    # Step VBIAS of another enabled buffer
+    # Step each bias pin of another enabled buffer
     stop = LEAD + CHARGE_WINDOW
-    lines += [f"Xstep 0 0 z_step vbias_step vdd 0 {BUFFER}",
-              f"Vstep vbias_step 0 pwl(0 {bias:.6g} {LEAD:.6e} {bias:.6g} {LEAD + BIAS_RAMP:.6e} "
-              f"{bias + BIAS_STEP:.6g})"]
+    for tag, pin, level, held in (("", "vbias", bias, "vpbias_hold"), ("p", "vpbias", pbias, "vbias_hold")):
+        nodes = f"{pin}_step {held}" if pin == "vbias" else f"{held} {pin}_step"
+        lines += [f"X{tag}step 0 0 z_{tag}step {nodes} vdd 0 {BUFFER}",
+                  f"V{tag}step {pin}_step 0 pwl(0 {level:.6g} {LEAD:.6e} {level:.6g} {LEAD + BIAS_RAMP:.6e} "
+                  f"{level + BIAS_STEP:.6g})"]
     omega = 2 * math.pi * AC_HERTZ
     body = f"ac lin 1 {AC_HERTZ:.3e} {AC_HERTZ:.3e}\n"
-    for name, source in (("z_a0", "vza0"), ("z_a1", "vza1"), ("bias_ac", "vbiasac"), ("bias_cell_ac", "vcellac")):
+    for name, source in (("z_a0", "vza0"), ("z_a1", "vza1"), ("bias_ac", "vbiasac"), ("bias_cell_ac", "vcellac"),
+                         ("pbias_ac", "vpbiasac"), ("pbias_cell_ac", "vpcellac")):
         body += f"let {name} = imag(-i({source})) / {omega:.9e}\necho \"{name} = $&{name}\"\n"
-    body += (f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
-             f"meas tran offset avg i(vstep) from={LEAD / 2:.6e} to={LEAD:.6e}\n"
-             f"meas tran charge integ i(vstep) from={LEAD:.6e} to={stop:.6e}\n")
+    body += f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}\n"
+    for tag in ("", "p"):
+        body += (f"meas tran {tag}offset avg i(v{tag}step) from={LEAD / 2:.6e} to={LEAD:.6e}\n"
+                 f"meas tran {tag}charge integ i(v{tag}step) from={LEAD:.6e} to={stop:.6e}\n")
     return "\n".join(lines) + "\n" + control(body)
 
 
-def step_capacitance(values):
-    """Charge that the VBIAS source gives for its step, less its steady gate current, over the step."""
-    return -(values["charge"] - values["offset"] * CHARGE_WINDOW) / BIAS_STEP
+def step_capacitance(values, tag=""):
+    """Charge that a bias source gives for its step, less its steady gate current, over the step."""
+    return -(values[f"{tag}charge"] - values[f"{tag}offset"] * CHARGE_WINDOW) / BIAS_STEP
 
 
 def compare_capacitance(figures, log):
     values = read_figures(log, CAPACITANCE_NAMES)
     step = step_capacitance(values)
+    pstep = step_capacitance(values, "p")
     rows = [check_close(f"Z, driver off, against AC at mid-swing with A {state[-1]}", figures["z_capacitance"],
                         values[f"z_{state}"], CAPACITANCE_RELATIVE, unit=FF) for state in ("a0", "a1")]
     rows.append(check_close(f"{BUFFER} VBIAS against the charge of a {BIAS_STEP * 1e3:g} mV step",
@@ -525,8 +545,15 @@ def compare_capacitance(figures, log):
                             values["bias_ac"], CAPACITANCE_RELATIVE, unit=FF))
     rows.append(check_close(f"{BIAS} VBIAS against AC at {AC_HERTZ / 1e6:g} MHz", figures["bias_capacitance"],
                             values["bias_cell_ac"], CAPACITANCE_RELATIVE, unit=FF))
-    rows.append(check_factor(f"{BIAS} VBIAS against the buffer's VBIAS step charge, the diode's gate against MN5's",
-                             figures["bias_capacitance"], step, GATE_FACTOR, unit=FF))
+    rows.append(check_factor(f"{BIAS} VBIAS against {MIRROR_GATES} times the buffer's VBIAS step charge, "
+                             "the diode's and the replica's gates against MN5's",
+                             figures["bias_capacitance"], MIRROR_GATES * step, GATE_FACTOR, unit=FF))
+    rows.append(check_close(f"{BUFFER} VPBIAS against the charge of a {BIAS_STEP * 1e3:g} mV step",
+                            figures["vpbias_capacitance"], pstep, CAPACITANCE_RELATIVE, unit=FF))
+    rows.append(check_close(f"{BUFFER} VPBIAS against AC at {AC_HERTZ / 1e6:g} MHz", figures["vpbias_capacitance"],
+                            values["pbias_ac"], CAPACITANCE_RELATIVE, unit=FF))
+    rows.append(check_close(f"{BIAS} VPBIAS against AC at {AC_HERTZ / 1e6:g} MHz", figures["bias_vpbias_capacitance"],
+                            values["pbias_cell_ac"], CAPACITANCE_RELATIVE, unit=FF))
     return rows
 
 
@@ -540,10 +567,16 @@ def bench_deck(name, netlists=NETLISTS):
 
 
 def bench_currents(idd_log, bias_log):
-    """Disabled supply currents (A low, then A high) and tail currents in uA, as the benches print them."""
+    """Disabled supply currents (A low, then A high), tail currents and the bias cell's own supply current
+    in uA, as the benches print them."""
     idd = read_printed(idd_log, IDD_COUNTS)
     bias = read_printed(bias_log, BIAS_COUNTS)
-    return {"off_ua": idd["off_ua"], "ibias_ua": bias["ibias_ua"]}
+    return {"off_ua": idd["off_ua"], "ibias_ua": bias["ibias_ua"], "iref_ua": bias["iref_ua"]}
+
+
+def bias_supply(bias_log):
+    """Supply current in uA of zarcol_pfbias in the pfbias_dc bench."""
+    return read_printed(bias_log, BIAS_COUNTS)["iref_ua"]
 
 
 def inputs_deck(netlists=NETLISTS):
@@ -556,8 +589,8 @@ def inputs_deck(netlists=NETLISTS):
                   f"Va_{tag} a_{tag} 0 {a}",
                   f"Venb_{tag} enb_{tag} 0 {{vdd}}",
                   f"Vfixture_{tag} fixture_{tag} 0 {{vdd}}",
-                  f"Xfixture_{tag} vbias_{tag} fixture_{tag} 0 {BIAS}",
-                  f"X{tag} a_{tag} enb_{tag} z_{tag} vbias_{tag} vdd_{tag} 0 {BUFFER}",
+                  f"Xfixture_{tag} vbias_{tag} vpbias_{tag} fixture_{tag} 0 {BIAS}",
+                  f"X{tag} a_{tag} enb_{tag} z_{tag} vbias_{tag} vpbias_{tag} vdd_{tag} 0 {BUFFER}",
                   f"C{tag} z_{tag} 0 50f"]
         body += (f"let input_{tag} = -({a} * i(va_{tag}) + {vdd} * i(venb_{tag}))\n"
                  f'echo "input_power_w = $&input_{tag}"\n')
@@ -570,19 +603,24 @@ def input_power(log):
 
 
 def compare_leakage(figures, currents, vdd=None):
-    """Liberty's leakage counts every source, so the disabled states add the inputs' power to the supply's."""
+    """Liberty's leakage counts every source, so the disabled states add the inputs' power to the supply's.
+
+    The bias cell's leakage is its whole supply current, the reference, the replica, the divider and
+    the OTA, so it is compared with the bench's iref and no longer with one buffer's tail.
+    """
     vdd = supply() if vdd is None else vdd
-    for name in ("off_ua", "ibias_ua", "input_w"):
+    for name in ("off_ua", "input_w"):
         if len(currents.get(name, ())) != 2:
             raise SecondError(f"{name} needs two values, one for each A state")
+    if len(currents.get("iref_ua", ())) != 1:
+        raise SecondError("iref_ua needs one value, the supply current of the bias cell")
     rows = []
     for when, current, inputs in (("!A&ENB", currents["off_ua"][0], currents["input_w"][0]),
                                   ("A&ENB", currents["off_ua"][1], currents["input_w"][1])):
         rows.append(check_close(f"{BUFFER} leakage when {when} against off_ua times VDD and the inputs' power",
                                 figures["leakage"][when], current * 1e-6 * vdd + inputs, LEAKAGE_RELATIVE, unit=NW))
-    for state, current in zip(("A low", "A high"), currents["ibias_ua"]):
-        rows.append(check_close(f"{BIAS} leakage against ibias ({state}) times VDD", figures["bias_leakage"],
-                                current * 1e-6 * vdd, LEAKAGE_RELATIVE, unit=UW))
+    rows.append(check_close(f"{BIAS} leakage against iref times VDD", figures["bias_leakage"],
+                            currents["iref_ua"][0] * 1e-6 * vdd, LEAKAGE_RELATIVE, unit=UW))
     return rows
 
 
@@ -610,8 +648,8 @@ def energy_deck(levels, slew_ns=SLEW_NS, load_pf=LOAD_PF, netlists=NETLISTS):
     for sense, a, pull in (("rise", "a_high", "v(z_rise)"), ("fall", "0", "(v(z_fall) - {vdd})")):
         lines += [f"Vdd{sense} vdd_{sense} 0 {{vdd}}",
                   f"Vbias{sense} vdd_bias_{sense} 0 {{vdd}}",
-                  f"Xbias{sense} vbias_{sense} vdd_bias_{sense} 0 {BIAS}",
-                  f"X{sense} {a} enb z_{sense} vbias_{sense} vdd_{sense} 0 {BUFFER}",
+                  f"Xbias{sense} vbias_{sense} vpbias_{sense} vdd_bias_{sense} 0 {BIAS}",
+                  f"X{sense} {a} enb z_{sense} vbias_{sense} vpbias_{sense} vdd_{sense} 0 {BUFFER}",
                   f"C{sense} z_{sense} 0 {load_pf * 1e-12:.6e}",
                   f"B{sense} z_{sense} 0 i=v(hold)*{pull}"]
     body = (f"tran {STEP:.3e} {when['stop']:.6e} 0 {STEP:.3e}\n"

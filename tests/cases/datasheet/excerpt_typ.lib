@@ -1,4 +1,5 @@
-/* Excerpt of views/lib/zarcol_typ_1p20V_25C.lib at commit 17a6096: every table cut to the slews 0.0186 and */
+/* Excerpt of a typical Liberty that zarcol/liberty.py wrote from a zarcol.char run on the CDL netlists */
+/* (M read as XM) at commit fade944 with uncommitted changes: every table cut to the slews 0.0186 and */
 /* 0.0966 ns and the loads 0.02 and 0.05 pF, for tests/test_datasheet.py. */
 /* Bus pin delays and slews are taken at the mid-swing of the pin's own levels. */
 library (zarcol_typ_1p20V_25C) {
@@ -41,80 +42,88 @@ library (zarcol_typ_1p20V_25C) {
     index_2 ("0.02, 0.05");
   }
   cell (zarcol_pfbias) {
-    area : 63.504;
+    area : 43.5456;
     dont_use : true;
-    cell_leakage_power : 59187.3;
+    cell_leakage_power : 263097;
     pin (VBIAS) {
       direction : output;
-      capacitance : 0.0229097;
+      capacitance : 0.0152137;
+    }
+    pin (VPBIAS) {
+      direction : output;
+      capacitance : 0.0919918;
     }
   }
   cell (zarcol_pfbuf_t3_1) {
-    area : 47.1744;
-    cell_leakage_power : 28993.7;
+    area : 18.144;
+    cell_leakage_power : 29002.4;
     leakage_power () {
-      value : 57988;
+      value : 58016;
       when : "A&!ENB";
     }
     leakage_power () {
-      value : 57985.7;
+      value : 57993.3;
       when : "!A&!ENB";
     }
     leakage_power () {
-      value : 0.572734;
+      value : 0.109617;
       when : "A&ENB";
     }
     leakage_power () {
-      value : 0.574713;
+      value : 0.111246;
       when : "!A&ENB";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00340764;
-      rise_capacitance : 0.00340764;
-      fall_capacitance : 0.00339648;
+      capacitance : 0.00123825;
+      rise_capacitance : 0.00123825;
+      fall_capacitance : 0.00123753;
       max_transition : 2.5074;
     }
     pin (ENB) {
       direction : input;
-      capacitance : 0.00444897;
-      rise_capacitance : 0.00443622;
-      fall_capacitance : 0.00444897;
+      capacitance : 0.00415902;
+      rise_capacitance : 0.00415902;
+      fall_capacitance : 0.0041456;
       max_transition : 2.5074;
     }
     pin (VBIAS) {
       direction : input;
-      capacitance : 0.0349725;
+      capacitance : 0.00585152;
+    }
+    pin (VPBIAS) {
+      direction : input;
+      capacitance : 0.0143498;
     }
     pin (Z) {
       direction : output;
       function : "A";
       three_state : "ENB";
       max_capacitance : 0.2;
-      capacitance : 0.00132629;
+      capacitance : 0.00101049;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (bus_delay) {
           values ( \
-          "0.286667, 0.450422", \
-          "0.324974, 0.488231" );
+          "0.195524, 0.378221", \
+          "0.238384, 0.42024" );
         }
         rise_transition (bus_delay) {
           values ( \
-          "0.397735, 0.667065", \
-          "0.393301, 0.665592" );
+          "0.269669, 0.582784", \
+          "0.270008, 0.582758" );
         }
         cell_fall (bus_delay) {
           values ( \
-          "0.226927, 0.402288", \
-          "0.178177, 0.352372" );
+          "0.232689, 0.521463", \
+          "0.189682, 0.479603" );
         }
         fall_transition (bus_delay) {
           values ( \
-          "0.399613, 0.857639", \
-          "0.392553, 0.854075" );
+          "0.60999, 1.37823", \
+          "0.603694, 1.37758" );
         }
       }
       timing () {
@@ -123,23 +132,23 @@ library (zarcol_typ_1p20V_25C) {
         timing_type : three_state_enable;
         cell_rise (bus_delay) {
           values ( \
-          "0.182005, 0.51999", \
-          "0.20675, 0.545161" );
+          "0.289316, 0.668488", \
+          "0.308683, 0.687808" );
         }
         rise_transition (bus_delay) {
           values ( \
-          "0.38961, 0.846708", \
-          "0.379994, 0.847135" );
+          "0.389287, 0.881774", \
+          "0.390609, 0.881822" );
         }
         cell_fall (bus_delay) {
           values ( \
-          "0.24536, 0.405797", \
-          "0.276373, 0.437101" );
+          "0.33127, 0.606892", \
+          "0.360558, 0.637258" );
         }
         fall_transition (bus_delay) {
           values ( \
-          "0.365407, 0.827552", \
-          "0.364497, 0.827634" );
+          "0.653173, 1.38571", \
+          "0.652266, 1.38543" );
         }
       }
       timing () {
@@ -148,49 +157,49 @@ library (zarcol_typ_1p20V_25C) {
         timing_type : three_state_disable;
         cell_rise (bus_delay) {
           values ( \
-          "-0.00828554, -0.000120341", \
-          "-0.0482963, -0.0250051" );
+          "-0.00848531, 0.000190938", \
+          "-0.0501521, -0.0233146" );
         }
         rise_transition (bus_delay) {
           values ( \
-          "0.175339, 0.508566", \
-          "0.170453, 0.483833" );
+          "0.212537, 0.603712", \
+          "0.205383, 0.582232" );
         }
         cell_fall (bus_delay) {
           values ( \
-          "0.0507521, 0.0767492", \
-          "0.0225143, 0.0565858" );
+          "0.0510659, 0.0802733", \
+          "0.0286948, 0.0643488" );
         }
         fall_transition (bus_delay) {
           values ( \
-          "0.212825, 0.512092", \
-          "0.223079, 0.512182" );
+          "0.247415, 0.602744", \
+          "0.253339, 0.602795" );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (bus_energy) {
           values ( \
-          "-0.0240249, -0.0546939", \
-          "-0.0240438, -0.0547139" );
+          "-0.0193338, -0.0476215", \
+          "-0.0193915, -0.0476851" );
         }
         fall_power (bus_energy) {
           values ( \
-          "-0.00513635, -0.0175746", \
-          "-0.00503315, -0.0174639" );
+          "-0.00951815, -0.0238327", \
+          "-0.00934068, -0.0236588" );
         }
       }
       internal_power () {
         related_pin : "ENB";
         rise_power (bus_energy) {
           values ( \
-          "0.00569365, 0.00565871", \
-          "0.00387011, 0.00383953" );
+          "0.00049102, 0.000451307", \
+          "-0.00111223, -0.00115228" );
         }
         fall_power (bus_energy) {
           values ( \
-          "-0.00330852, -0.01571", \
-          "-0.00505794, -0.0174575" );
+          "-0.0104074, -0.0243454", \
+          "-0.0119917, -0.0259335" );
         }
       }
     }

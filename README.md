@@ -10,12 +10,16 @@ topology 3 of "Bus Implementation Using New Low Power PFSCL Tristate Buffers" (P
 
 | cell | function | pins |
 |---|---|---|
-| zarcol_pfbias | tail bias from an rppd resistor and an NMOS current mirror | VBIAS, VDD, VSS |
-| zarcol_pfbuf_t3_1 | PFSCL tristate buffer, switch in the current-source leg | A, ENB, Z, VBIAS, VDD, VSS |
+| zarcol_pfbias | tail bias from an rppd resistor and an NMOS current mirror, load bias from a replica loop | VBIAS, VPBIAS, VDD, VSS |
+| zarcol_pfbuf_t3_1 | PFSCL tristate buffer, switch in the current-source leg | A, ENB, Z, VBIAS, VPBIAS, VDD, VSS |
 
 A and ENB are CMOS inputs and ENB is active low. Z swings between VDD and a low level 300 to 500 mV
-below it. Both cells are drawn in the kit's 3.78 um row on the 0.48 um CoreSite and abut the kit's
-sg13g2_stdcell cells in either flip. VBIAS has its own Metal2 pin at mid-height (1.89 um).
+below it. VBIAS sets every buffer's tail current. VPBIAS drives the gates of every buffer's loads,
+and zarcol_pfbias moves it until a replica of one buffer's low side drops a third of VDD, so the swing
+holds when the MOS and rppd process corners fall apart. Both cells are drawn in the kit's 3.78 um row
+on the 0.48 um CoreSite and abut the kit's sg13g2_stdcell cells in either flip. VBIAS and VPBIAS have
+Metal2 pins of their own at mid-height (1.89 um), so they line up in R0 and MX rows, and the row straps
+over them run on the Metal3 tracks at 1.68 and 2.10 um.
 
 ## Building and testing
 
@@ -49,7 +53,11 @@ build/stages.txt and printed at the end.
 `signoff` is the project's sign-off tool and must be installed on the machine. It judges what the
 project builds: DRC and LVS in the kit's decks, abutment, extraction, LEF, originality, the
 specification's rows on extracted netlists, and the planted faults. The specification's limits are
-locked in signoff/*.limits.toml, and signoff/zarcol.toml adds the cells, benches and faults.
+locked in signoff/*.limits.toml. signoff/zarcol.toml adds the cells, benches and faults at the three
+library corners, and signoff/window.toml holds the bus window at 33 corners that cross every MOS
+corner of the kit with both supplies, both temperatures and both rppd corners. Its rows with 30
+samples sit at the two corners where the nominal run gives the least and the greatest swing, and
+`make test` runs tools/window_edges.py after it, which fails when the latest run names other corners.
 Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every
 failure is listed in signoff/pending, which `make test` prints. Each row there gives the reason, and
 rows under keys that begin with `brief:` name the cells, benches, studies and blocks that are not

@@ -1,10 +1,35 @@
 # Minimum-supply study
 
-The tables support keeping zarcol_pfbuf_t3_1 at topology 3 with its NMOS tail switch (MN7, w=3.6u l=130n
-ng=4) above MN5, driven by the inverted ENB, biased by the plain rppd mirror in zarcol_pfbias, and with loads
-of 2.30 um. It is the only topology-3 variant whose levels meet the swing and bus limits at all three corners,
-and its sweep passes down to 0.87 V at typical, 0.98 V at slow and 0.75 V at fast, at least 100 mV below each
-corner's own supply. Its switch drops 47 to 54 mV at 0.81 to 1.38 kohm.
+The loads of zarcol_pfbuf_t3_1 now take their gates from VPBIAS, which the replica loop in zarcol_pfbias
+moves between 0.074 V and 0.377 V over the 33 crossed corners of the bus window. A load can only be
+weakened by raising its gate above VSS, so the load has a headroom of its own besides the stack of
+topology 3. It must stay in triode, which needs its drop I_BIAS R_P below |V_GS| - |V_TP|, or a supply
+of at least V_PBIAS + |V_TP| + I_BIAS R_P. On the drawn schematics the load keeps that condition at
+every crossed corner, with the least margin of 61.4 mV at ss_1p08V_m40C_rwcs, where a drop of 377.6 mV
+meets a |V_GS| - |V_TP| of 0.439 V. By PSP's own saturation voltage (vdss) the margin is thinner. At
+five cold corners (ss and sf at -40 C) the drop reaches or passes vdss, by up to 26.5 mV at
+ss_1p08V_m40C_rwcs, so there the load works at the onset of saturation. A load near saturation turns a
+small current or threshold error into a large move of the low level, so these corners need the mismatch
+runs that this study does not make.
+
+The supply sweep of the drawn buffers with the drawn bias cell meets the swing and bus level limits and
+keeps the load in triode from 0.72 V to 0.89 V upwards, depending on the corner, so every crossed corner
+fits its own supply. The highest of these, 0.89 V at ss_1p08V_m40C_rwcs, is set by the load leaving
+triode, while the levels alone hold down to 0.84 V there. Because the loop holds the swing near a third
+of VDD, the levels end where the swing falls below 300 mV (0.76 to 0.87 V), not where a device runs out of
+headroom, and at the four fs corners at 125 C they hold down to the sweep's bottom of 0.70 V. At
+the three corners of the library the drawn cells pass from 0.82 V, 0.81 V and 0.85 V, where the cell at
+54a1ec9 passed from 0.87 V, 0.98 V and 0.75 V. The stack expression of topology 3 lies at 0.834 to
+1.178 V and fits every corner as well. The loop error, the replica's drain minus vref, runs from
+-49.2 mV at fs_1p08V_125C_rbcs, where VPBIAS sits at its lowest, to +1.6 mV, and the swing from 360.3 to
+456.0 mV.
+
+The topology itself was chosen on the cells as they stood at commit 54a1ec9, and those tables stand
+unchanged. They support topology 3 with its NMOS tail switch (MN7, w=3.6u l=130n ng=4 above MN5 at
+54a1ec9), driven by the inverted ENB. It is the only topology-3 variant whose levels meet the swing and
+bus limits at all three corners, and its sweep passes down to 0.87 V at typical, 0.98 V at slow and
+0.75 V at fast, at least 100 mV below each corner's own supply. Its switch drops 47 to 54 mV at 0.81 to
+1.38 kohm.
 
 The paper's switch, an sg13_lv_pmos with its body at VDD, does not fit 1.2 V. At 3.6 um it carries 18.2 uA at
 typical and 7.9 uA at slow, so the swing is 89.4 mV and 47.5 mV. Four times wider (14.4 um) it still gives only
@@ -14,25 +39,23 @@ work at any corner, because its PMOS below MN5 needs its source near |V_TP| (0.5
 gate sits at V_BIAS (0.54 V). Topologies 1 and 4 and the switch-based buffer have the same DC levels as each
 other and fit at every corner.
 
-Of the load and bias candidates for R1, only the rppd mirror with 2.26 um loads and with the cell's 2.30 um
-loads keep at least 20 mV to both window edges over 30 mismatch samples at every corner. At schematic level
-the 2.30 um load gives the largest least window margin of the load candidates, +23.2 mV to 300 mV at fast
-against +21.7 mV for 2.26 um and +17.3 mV for 2.32 um, and it keeps 41.9 mV to 500 mV at slow, where the
-2.26 um load keeps 23.2 mV. The load was widened from 2.26 um because of the margins of the extracted
-two-buffer bus (bus2), which the report on the buffer benches gives. The replica-load bias holds the swing
-near its reference, but the reference is a fixed fraction of VDD, so the swing still moves from 304.6 mV at
-slow to 377.2 mV at fast, and the tail current runs from 28.25 uA at slow to 72.90 uA at fast. That misses the
-ibias row (at least 30 uA) at slow and the fast-corner target of R14 (at most 70 uA). Note that any scheme
-that holds the swing constant moves the tail current by the spread of the load resistance, which is
-337.5 mV / 67.06 uA = 5.0 kohm at fast against 423.3 mV / 33.89 uA = 12.5 kohm at slow with the mirror, a
-ratio of 2.5, as wide as the whole ibias window of 30 to 75 uA.
+Of the load and bias candidates for R1 on the cell at 54a1ec9, only the rppd mirror with 2.26 um loads and
+with the cell's 2.30 um loads keep at least 20 mV to both window edges over 30 mismatch samples at every
+corner. At schematic level the 2.30 um load gives the largest least window margin of the load candidates,
++23.2 mV to 300 mV at fast against +21.7 mV for 2.26 um and +17.3 mV for 2.32 um, and it keeps 41.9 mV to
+500 mV at slow, where the 2.26 um load keeps 23.2 mV. The replica-load bias of that time moved the tail
+current instead of the loads. It held the swing near its reference, but the reference is a fixed fraction of
+VDD, so the swing still moves from 304.6 mV at slow to 377.2 mV at fast, and the tail current runs from
+28.25 uA at slow to 72.90 uA at fast. That misses the ibias row (at least 30 uA) at slow and the fast-corner
+target of R14 (at most 70 uA). Note that any scheme that holds the swing with the tail current moves it by
+the spread of the load resistance, which is 337.5 mV / 67.06 uA = 5.0 kohm at fast against
+423.3 mV / 33.89 uA = 12.5 kohm at slow with the mirror, a ratio of 2.5, as wide as the whole ibias window
+of 30 to 75 uA. The drawn cells avoid this by keeping the tail on the mirror and moving the load gates.
 
-The margins of the chosen design are thin. Its least window margin here is 23.2 mV against the 20 mV that R1
-asks for, and its largest tail sample at fast is 70.17 uA against R14's 70 uA, while the nominal tail there is
-67.06 uA. The samples of this study are drawn with five candidates in one deck, and the draws of a candidate
-depend on the other candidates in the same deck, so they differ from those of signoff's own pfbuf_dc samples.
-Of the four load sizes, the 2.08 um load misses the 500 mV edge at slow, and the 2.32 um load falls short of
-R1's 20 mV at fast.
+The samples of this study are drawn with five candidates in one deck, and the draws of a candidate depend on
+the other candidates in the same deck, so they differ from those of signoff's own pfbuf_dc samples. Of the
+four load sizes, the 2.08 um load misses the 500 mV edge at slow, and the 2.32 um load falls short of R1's
+20 mV at fast.
 
 ## Running the study
 
@@ -40,27 +63,36 @@ You run the study with `make vddmin` or with
 
     .venv/bin/python studies/vddmin/vddmin.py --jobs 4
 
-It prints the tables below as Markdown, its count of ngspice runs, and last the topologies that do not fit
-1.2 V at each corner. It exits non-zero when a simulation, a measure or a table cannot be read, when a
-topology's core devices differ from zarcol_pfbuf_t3_1, when a candidate built on the cell names a load width
-other than the cell's own, or when the second threshold method disagrees. Each worker runs one ngspice at a
-time in its own folder build/vddmin/workerN.
+It prints the tables below as Markdown, its count of ngspice runs with the wall time and the summed time of
+the runs, and last the topologies that do not fit 1.2 V at each corner. It exits non-zero when a
+simulation, a measure or a table cannot be read, when a topology's core devices differ from
+zarcol_pfbuf_t3_1 at 54a1ec9, when a candidate built on that cell names a load width other than the cell's
+own, when the second threshold method disagrees, when a drawn cell lacks a port or its loads or replica are
+off VPBIAS, when the crossed corners or their limits cannot be read or lack a corner of the library, or
+when a drawn CDL changes during the run. Each worker runs one ngspice at a time in its own folder
+build/vddmin/workerN.
 
-Every table below comes from one run of that command at commit 7567baf with a clean tree. It
-made 131 ngspice runs in 19.5 s of wall time on four workers.
+Every table below comes from one run of `make vddmin JOBS=2`, which ran
+`.venv/bin/python studies/vddmin/vddmin.py --jobs 2` at commit fade944 with uncommitted changes in
+studies/vddmin, signoff/window.limits.toml and the two drawn CDLs. The drawn runs read
+cells/zarcol_pfbuf_t3_1/zarcol_pfbuf_t3_1.cdl as blob ee44eba, cells/zarcol_pfbias/zarcol_pfbias.cdl as
+blob 16af67a (the replica at m=2) and signoff/window.limits.toml as blob 3fd7728, which `git hash-object`
+gives for those files. The run made 165 ngspice runs in 59.2 s of wall time on two workers, on a machine
+shared with other jobs, and the runs took 117.1 s together, so four workers need about 30 s there. Run again
+on their own, the 33 drawn decks took 16.9 s together. The printed output of the run is kept in
+build/vddmin/study.md.
 
-The study runs on its own copies of zarcol_pfbuf_t3_1 and zarcol_pfbias as they stood at commit 54a1ec9,
-before the two cells were re-sized for area (zarcol_pfbuf_t3_1_54a1ec9.cdl and zarcol_pfbias_54a1ec9.cdl in
-studies/vddmin). Its purpose was the choice of topology, bias scheme and load for the buffer as it was sized
-then, and the new sizing is judged by a study of its own. The copies keep the subcircuit names, so the decks
-and the mismatch draws are those of the earlier runs, and the size checks now compare against the copy. A run
-of `make vddmin` at commit 54a1ec9, with the copies and the study's changes not yet committed, printed every
-figure of the tables below unchanged. Only the titles of the cell's rows differ, because they now name 54a1ec9.
+The topology and candidate runs use the study's own copies of zarcol_pfbuf_t3_1 and zarcol_pfbias as they
+stood at commit 54a1ec9 (zarcol_pfbuf_t3_1_54a1ec9.cdl and zarcol_pfbias_54a1ec9.cdl in studies/vddmin),
+and their figures are those of the run at commit 7567baf, unchanged. The drawn runs read the two CDLs under
+cells/ at run time, rename their subcircuits to drawn_pfbuf_t3_1 and drawn_pfbias in the run folders, and
+leave the other decks as they were, so that the mismatch draws of the candidates stay the same.
 
 | run | count | content |
 |---|---|---|
 | operating point and supply sweep | 27 | each topology with its own zarcol_pfbias at each corner, A high and A low, ENB low, 50 fF on Z, 1.50 V down to 0.70 V in 81 steps of 10 mV |
-| constant-current threshold | 2 | Id-Vgs sweep of MN5 and of topology 2's MP7 alone at the typical corner |
+| drawn cells | 33 | the drawn zarcol_pfbuf_t3_1 with A high and with A low and the drawn zarcol_pfbias on VBIAS and VPBIAS, at each crossed corner, ENB low, 50 fF on Z, operating point and the same supply sweep |
+| constant-current threshold | 3 | Id-Vgs sweep of MN5, of topology 2's MP7 and of the drawn load MP4 alone at the typical corner |
 | load and bias candidates | 93 | every candidate at each corner, nominal and with seeds 1 to 30 of the kit's mismatch libraries |
 | paper claims | 9 | supply currents and one transient of each topology at typ_1p20V_25C with a fixed 20 ps maximum step |
 
@@ -78,6 +110,7 @@ runs. The NMOS-switch topology 3 is the study's copy of the cell's CDL at 54a1ec
 | 3, body at source | vddmin_t3_psrc.cdl | sg13_lv_pmos MP7 above MN5, w=3.6u l=130n ng=3, body on the tail node |
 | 3, body at source, wide | vddmin_t3_psrc_x4.cdl | as above, w=14.4u ng=12 |
 | 3, NMOS switch | zarcol_pfbuf_t3_1_54a1ec9.cdl | sg13_lv_nmos MN7 above MN5, w=3.6u l=130n ng=4, gate on the inverted ENB |
+| 3, drawn | cells/zarcol_pfbuf_t3_1/zarcol_pfbuf_t3_1.cdl | sg13_lv_nmos MN7 below MN5, w=600n l=130n, gate on the inverted ENB, loads 1.24/0.35 um on VPBIAS |
 | 4 | vddmin_t4.cdl | sg13_lv_pmos MP7 (w=1u) passes VBIAS to MN5's gate, sg13_lv_nmos MN8 (w=500n) pulls it low |
 | switch-based | vddmin_sw.cdl | output switch MP6 only |
 
@@ -92,7 +125,7 @@ architecture's first probe gave for a 1/0.13 um device (Minimum-supply study sec
 0.53 to 0.55 V against the paper's assumed 0.8 V. The paper's expressions also take the
 input device's Vgs as V_BIAS, while MN2 needs 0.67 to 0.70 V.
 
-| zarcol_pfbuf_t3_1, A low, enabled | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
+| zarcol_pfbuf_t3_1 at 54a1ec9, A low, enabled | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
 | V_BIAS (V) | 0.544 | 0.551 | 0.526 |
 | I_BIAS, tail current (uA) | 48.32 | 33.89 | 67.06 |
@@ -110,15 +143,17 @@ input device's Vgs as V_BIAS, while MN2 needs 0.67 to 0.70 V.
 
 The second method takes the gate voltage at which the drain current of the same device, alone, reaches
 100 nA W/L at the same Vds and Vsb. The study fails unless the ratio of PSP's value to it lies within
-1/sqrt(2) to sqrt(2). With the ratios found (1.244 and 1.008), a factor of 2 in either value would give 0.50
-to 0.62 or 2.02 to 2.49, and a sign error a negative ratio, all outside that band. Before the sweep is used,
-the lone device must reproduce the buffer's vth within 1 mV. For the 1 um MN5, PSP's vth is 50 mV above the
-constant-current value.
+1/sqrt(2) to sqrt(2). With the ratios found (1.244, 1.008 and 1.002), a factor of 2 in either value would
+give 0.50 to 0.62 or 2.00 to 2.49, and a sign error a negative ratio, all outside that band. Before the
+sweep is used, the lone device must reproduce the buffer's vth within 1 mV. For the 1 um MN5, PSP's vth is
+50 mV above the constant-current value. For the drawn load MP4, whose |V_TP| enters the triode margin
+below, the two agree within 0.8 mV.
 
 | device at typ_1p20V_25C | \|Vds\| (V) | Vsb, reverse (V) | PSP vth (V) | criterion current | constant-current V_T (V) | ratio |
 |---|---|---|---|---|---|---|
 | t3_nmos MN5 | 0.460 | 0.000 | 0.2560 | 360 nA | 0.2058 | 1.244 |
 | t2 MP7 | 0.365 | 0.835 | 0.5343 | 2769 nA | 0.5300 | 1.008 |
+| drawn MP4 | 0.414 | 0.000 | 0.3765 | 354 nA | 0.3757 | 1.002 |
 
 Each ratio lies inside 0.707 to 1.414.
 
@@ -141,9 +176,9 @@ The tail switches of topologies 2 and 3 at their own bias points give these figu
 | topology 3, PMOS 14.4 um, body at source | typ_1p20V_25C | 46.87 | 0.514 | 0.433 | 159.6 | 3.41 |
 | topology 3, PMOS 14.4 um, body at source | slow_1p08V_125C | 23.94 | 0.455 | 0.427 | 315.9 | 13.19 |
 | topology 3, PMOS 14.4 um, body at source | fast_1p32V_m40C | 67.41 | 0.617 | 0.414 | 30.8 | 0.46 |
-| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1) | typ_1p20V_25C | 48.32 | 0.740 | 0.506 | 50.3 | 1.04 |
-| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1) | slow_1p08V_125C | 33.89 | 0.715 | 0.507 | 46.7 | 1.38 |
-| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1) | fast_1p32V_m40C | 67.06 | 0.757 | 0.481 | 54.3 | 0.81 |
+| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1 at 54a1ec9) | typ_1p20V_25C | 48.32 | 0.740 | 0.506 | 50.3 | 1.04 |
+| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1 at 54a1ec9) | slow_1p08V_125C | 33.89 | 0.715 | 0.507 | 46.7 | 1.38 |
+| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1 at 54a1ec9) | fast_1p32V_m40C | 67.06 | 0.757 | 0.481 | 54.3 | 0.81 |
 
 ## Minimum supply
 
@@ -151,7 +186,9 @@ The expression's value fits when it is at most the corner's own supply. The swee
 which every point up to the corner's own supply meets the swing row (300 to 500 mV), bus2_high (at most 50 mV
 below VDD) and bus2_low (300 to 500 mV below VDD), with the bias cell on the swept supply. A topology that
 misses at the corner's own supply does not fit there. The limits named after each sweep value are those that
-the next point down misses.
+the next point down misses. For the drawn cells MN7 sits below MN5, so the expression takes V_BIAS as MN5's
+own gate-source voltage and adds MN7's drop, and the sweep ends at the 300 mV edge, because the loop holds
+the swing near a third of VDD.
 
 | topology | typ_1p20V_25C expression (V) | typ_1p20V_25C sweep (V) | slow_1p08V_125C expression (V) | slow_1p08V_125C sweep (V) | fast_1p32V_m40C expression (V) | fast_1p32V_m40C sweep (V) |
 |---|---|---|---|---|---|---|
@@ -161,14 +198,15 @@ the next point down misses.
 | topology 3, PMOS 14.4 um, body VDD | 1.276 does not fit | does not fit, swing < 300, low_drop < 300 at 1.20 | 1.302 does not fit | does not fit, swing < 300, low_drop < 300 at 1.08 | 0.915 fits | 1.27 fits, below it swing < 300, low_drop < 300 |
 | topology 3, PMOS 3.6 um, body at source | 1.294 does not fit | does not fit, swing < 300, low_drop < 300 at 1.20 | 1.313 does not fit | does not fit, swing < 300, low_drop < 300 at 1.08 | 1.055 fits | 1.30 fits, below it swing < 300, low_drop < 300 |
 | topology 3, PMOS 14.4 um, body at source | 0.991 fits | 1.17 fits, below it swing < 300, low_drop < 300 | 1.187 does not fit | does not fit, swing < 300, low_drop < 300 at 1.08 | 0.836 fits | 1.16 fits, below it swing < 300, low_drop < 300 |
-| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1) | 0.882 fits | 0.87 fits, below it swing > 500, low_drop > 500 | 0.918 fits | 0.98 fits, below it swing > 500, low_drop > 500 | 0.860 fits | 0.75 fits, below it swing > 500, low_drop > 500 |
+| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1 at 54a1ec9) | 0.882 fits | 0.87 fits, below it swing > 500, low_drop > 500 | 0.918 fits | 0.98 fits, below it swing > 500, low_drop > 500 | 0.860 fits | 0.75 fits, below it swing > 500, low_drop > 500 |
 | topology 4, VBIAS pass and pull-down | 0.832 fits | 0.89 fits, below it swing > 500, low_drop > 500 | 0.872 fits | 1.00 fits, below it swing > 500, low_drop > 500 | 0.805 fits | 0.79 fits, below it swing > 500, low_drop > 500 |
 | switch-based buffer | 0.832 fits | 0.89 fits, below it swing > 500, low_drop > 500 | 0.872 fits | 1.00 fits, below it swing > 500, low_drop > 500 | 0.805 fits | 0.79 fits, below it swing > 500, low_drop > 500 |
+| topology 3, NMOS switch below MN5, loads on VPBIAS (cells as drawn) | 0.972 fits | 0.82 fits, below it swing < 300, low_drop < 300 | 0.990 fits | 0.81 fits, below it swing < 300 | 0.972 fits | 0.85 fits, below it swing < 300 |
 
-For topologies 1 and 4, the switch-based buffer and the NMOS-switch topology 3, the swing rises as the supply
-drops, and the sweep ends where it passes 500 mV, not where MN5 runs out of headroom. At slow the sweep
-minimum (0.98 V for the cell) lies 60 to 130 mV above the expression, and at fast it lies below it. The
-levels at each corner's own supply are these, with the tail current of the buffer with A low.
+For topologies 1 and 4, the switch-based buffer and the NMOS-switch topology 3 at 54a1ec9, the swing rises as
+the supply drops, and the sweep ends where it passes 500 mV, not where MN5 runs out of headroom. At slow the
+sweep minimum (0.98 V for that cell) lies 60 to 130 mV above the expression, and at fast it lies below it.
+The levels at each corner's own supply are these, with the tail current of the buffer with A low.
 
 | topology: swing / high drop / low drop (mV) / tail (uA) | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
@@ -178,9 +216,10 @@ levels at each corner's own supply are these, with the tail current of the buffe
 | topology 3, PMOS 14.4 um, body VDD | 192.1 / 7.5 / 199.6 / 31.2 | 112.4 / 16.9 / 129.3 / 14.2 | 332.0 / 0.6 / 332.6 / 66.2 |
 | topology 3, PMOS 3.6 um, body at source | 172.7 / 9.8 / 182.5 / 28.9 | 101.6 / 18.4 / 120.0 / 13.3 | 316.6 / 0.9 / 317.5 / 63.8 |
 | topology 3, PMOS 14.4 um, body at source | 332.9 / 0.7 / 333.6 / 46.9 | 238.2 / 4.4 / 242.6 / 23.9 | 339.8 / 0.5 / 340.3 / 67.4 |
-| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1) | 348.0 / 0.5 / 348.5 / 48.3 | 423.3 / 0.2 / 423.5 / 33.9 | 337.5 / 0.6 / 338.1 / 67.1 |
+| topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1 at 54a1ec9) | 348.0 / 0.5 / 348.5 / 48.3 | 423.3 / 0.2 / 423.5 / 33.9 | 337.5 / 0.6 / 338.1 / 67.1 |
 | topology 4, VBIAS pass and pull-down | 354.4 / 0.4 / 354.8 / 48.9 | 437.1 / 0.1 / 437.2 / 34.4 | 342.7 / 0.5 / 343.2 / 67.8 |
 | switch-based buffer | 354.4 / 0.4 / 354.8 / 48.9 | 437.1 / 0.1 / 437.2 / 34.4 | 342.7 / 0.5 / 343.2 / 67.8 |
+| topology 3, NMOS switch below MN5, loads on VPBIAS (cells as drawn) | 412.6 / 1.3 / 413.9 / 48.3 | 379.3 / 2.7 / 382.0 / 31.6 | 444.3 / 0.9 / 445.2 / 68.6 |
 
 ## Topologies that do not fit 1.2 V
 
@@ -192,12 +231,13 @@ The study ends with this list. The expression and the sweep agree on every verdi
 
 ## Load and bias candidates
 
-Each candidate is one bias cell driving a buffer with A high and one with A low. The tail is the supply current
-of the buffer with A low. The mismatch samples use the kit's mos_*_mismatch and res_*_mismatch libraries with
-`.option seed=N` for N from 1 to 30. The replica-load bias (vddmin_replica_bias.cdl) sets VBIAS on a diode that
-a PMOS feeds, and a five-transistor OTA moves that current until the drain of a half-size replica of the
-buffer's low side sits on a reference 4/14 of VDD below VDD, taken from 14 equal rppd segments. The replica's
-load MPR is one 1.15 um finger, the finger width of MP4.
+Each candidate is one bias cell driving a buffer with A high and one with A low, on the cell at 54a1ec9. The
+tail is the supply current of the buffer with A low. The mismatch samples use the kit's mos_*_mismatch and
+res_*_mismatch libraries with `.option seed=N` for N from 1 to 30. The replica-load bias
+(vddmin_replica_bias.cdl) sets VBIAS on a diode that a PMOS feeds, and a five-transistor OTA moves that
+current until the drain of a half-size replica of the buffer's low side sits on a reference 4/14 of VDD
+below VDD, taken from 14 equal rppd segments. The replica's load MPR is one 1.15 um finger, the finger width
+of MP4.
 
 | candidate | corner | swing (mV) | swing over 30 samples (mV) | sigma (mV) | margin to 300 mV | margin to 500 mV | tail (uA) | tail over 30 samples (uA) | bias cell supply (uA) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -207,30 +247,135 @@ load MPR is one 1.15 um finger, the finger width of MP4.
 | rppd mirror, loads 2.26 um | typ_1p20V_25C | 356.3 | 331.5 to 378.4 | 11.3 | +31.5 | +121.6 | 48.32 | 45.99 to 50.32 | 49.32 |
 | rppd mirror, loads 2.26 um | slow_1p08V_125C | 439.2 | 400.7 to 476.8 | 19.3 | +100.7 | +23.2 | 33.88 | 32.53 to 35.01 | 35.59 |
 | rppd mirror, loads 2.26 um | fast_1p32V_m40C | 344.6 | 321.7 to 364.7 | 10.2 | +21.7 | +135.3 | 67.06 | 63.58 to 70.09 | 66.50 |
-| rppd mirror, loads 2.30 um (cell) | typ_1p20V_25C | 348.0 | 333.0 to 368.3 | 8.2 | +33.0 | +131.7 | 48.32 | 46.80 to 50.42 | 49.32 |
-| rppd mirror, loads 2.30 um (cell) | slow_1p08V_125C | 423.3 | 402.1 to 458.1 | 13.1 | +102.1 | +41.9 | 33.89 | 33.04 to 35.14 | 35.59 |
-| rppd mirror, loads 2.30 um (cell) | fast_1p32V_m40C | 337.5 | 323.2 to 355.6 | 7.5 | +23.2 | +144.4 | 67.06 | 64.74 to 70.17 | 66.50 |
+| rppd mirror, loads 2.30 um (cell at 54a1ec9) | typ_1p20V_25C | 348.0 | 333.0 to 368.3 | 8.2 | +33.0 | +131.7 | 48.32 | 46.80 to 50.42 | 49.32 |
+| rppd mirror, loads 2.30 um (cell at 54a1ec9) | slow_1p08V_125C | 423.3 | 402.1 to 458.1 | 13.1 | +102.1 | +41.9 | 33.89 | 33.04 to 35.14 | 35.59 |
+| rppd mirror, loads 2.30 um (cell at 54a1ec9) | fast_1p32V_m40C | 337.5 | 323.2 to 355.6 | 7.5 | +23.2 | +144.4 | 67.06 | 64.74 to 70.17 | 66.50 |
 | rppd mirror, loads 2.32 um | typ_1p20V_25C | 344.0 | 326.1 to 358.6 | 8.2 | +26.1 | +141.4 | 48.32 | 46.62 to 49.94 | 49.32 |
 | rppd mirror, loads 2.32 um | slow_1p08V_125C | 416.0 | 390.0 to 435.5 | 12.1 | +90.0 | +64.5 | 33.90 | 32.87 to 34.80 | 35.59 |
 | rppd mirror, loads 2.32 um | fast_1p32V_m40C | 334.1 | 317.3 to 348.3 | 7.7 | +17.3 | +151.7 | 67.07 | 64.55 to 69.53 | 66.50 |
-| replica-load bias, loads 2.30 um (cell) | typ_1p20V_25C | 341.3 | 313.0 to 373.2 | 15.4 | +13.0 | +126.8 | 47.68 | 44.60 to 50.70 | 53.56 |
-| replica-load bias, loads 2.30 um (cell) | slow_1p08V_125C | 304.6 | 280.1 to 334.2 | 14.1 | -19.9 | +165.8 | 28.25 | 26.61 to 29.93 | 35.31 |
-| replica-load bias, loads 2.30 um (cell) | fast_1p32V_m40C | 377.2 | 346.1 to 410.2 | 16.0 | +46.1 | +89.8 | 72.90 | 68.00 to 77.54 | 77.82 |
+| replica-load bias, loads 2.30 um (cell at 54a1ec9) | typ_1p20V_25C | 341.3 | 313.0 to 373.2 | 15.4 | +13.0 | +126.8 | 47.68 | 44.60 to 50.70 | 53.56 |
+| replica-load bias, loads 2.30 um (cell at 54a1ec9) | slow_1p08V_125C | 304.6 | 280.1 to 334.2 | 14.1 | -19.9 | +165.8 | 28.25 | 26.61 to 29.93 | 35.31 |
+| replica-load bias, loads 2.30 um (cell at 54a1ec9) | fast_1p32V_m40C | 377.2 | 346.1 to 410.2 | 16.0 | +46.1 | +89.8 | 72.90 | 68.00 to 77.54 | 77.82 |
 
 | candidate | worst corner | least window margin (mV) | at least 20 mV | tail at fast, nominal / largest sample (uA) | nominal at most 70 uA |
 |---|---|---|---|---|---|
 | rppd mirror, loads 2.08 um | slow_1p08V_125C | -120.7 | no | 67.03 / 69.17 | yes |
 | rppd mirror, loads 2.26 um | fast_1p32V_m40C | +21.7 | yes | 67.06 / 70.09 | yes |
-| rppd mirror, loads 2.30 um (cell) | fast_1p32V_m40C | +23.2 | yes | 67.06 / 70.17 | yes |
+| rppd mirror, loads 2.30 um (cell at 54a1ec9) | fast_1p32V_m40C | +23.2 | yes | 67.06 / 70.17 | yes |
 | rppd mirror, loads 2.32 um | fast_1p32V_m40C | +17.3 | no | 67.07 / 69.53 | yes |
-| replica-load bias, loads 2.30 um (cell) | slow_1p08V_125C | -19.9 | no | 72.90 / 77.54 | no |
+| replica-load bias, loads 2.30 um (cell at 54a1ec9) | slow_1p08V_125C | -19.9 | no | 72.90 / 77.54 | no |
 
 The supply currents, delays and enable times that the study prints for each topology at typ_1p20V_25C are
 set beside the paper's Table 1 in the report on the paper's claims.
 
+## Load headroom of the drawn cells
+
+These runs take the drawn zarcol_pfbuf_t3_1 and zarcol_pfbias at each of the 33 crossed corners of the bus
+window, against the swing, bus2_high and bus2_low rows of the crossed limits (the same windows as the
+library's rows). Every figure belongs to the buffer with A low, whose load MP4 carries the whole tail.
+R_P is MP4's |V_DS| over its drain current at the corner's own supply, and |V_GS| is VDD minus VPBIAS. The
+triode margin is |V_GS| - |V_TP| minus I_BIAS R_P, and the margin to vdss is PSP's saturation voltage of
+MP4 minus I_BIAS R_P. The replica drop is VDD minus the replica's drain (rload), which the loop holds at
+vref, a third of VDD below VDD, and the loop error is rload minus vref.
+
+| corner | VDD (V) | V_PBIAS (V) | I_BIAS (uA) | R_P of MP4 (kohm) | I_BIAS R_P (mV) | load \|V_GS\| (V) | load \|V_TP\| (V) | \|V_GS\| - \|V_TP\| (V) | triode margin (mV) | PSP vdss (V) | margin to vdss (mV) | replica drop (mV) | loop error (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 1.20 | 0.209 | 48.33 | 8.56 | 413.9 | 0.991 | 0.376 | 0.614 | +200.4 | 0.487 | +73.5 | 413.9 | -13.9 |
+| ss_1p08V_m40C_rbcs | 1.08 | 0.160 | 35.84 | 10.62 | 380.5 | 0.920 | 0.452 | 0.468 | +87.6 | 0.372 | -8.7 | 380.5 | -20.5 |
+| ss_1p08V_m40C_rwcs | 1.08 | 0.189 | 31.89 | 11.84 | 377.6 | 0.891 | 0.452 | 0.439 | +61.4 | 0.351 | -26.5 | 377.6 | -17.6 |
+| ss_1p08V_125C_rbcs | 1.08 | 0.115 | 34.67 | 11.22 | 389.1 | 0.965 | 0.360 | 0.605 | +216.2 | 0.492 | +103.0 | 389.1 | -29.1 |
+| ss_1p08V_125C_rwcs | 1.08 | 0.146 | 31.63 | 12.08 | 382.0 | 0.934 | 0.360 | 0.574 | +192.1 | 0.471 | +88.5 | 382.0 | -22.0 |
+| ss_1p32V_m40C_rbcs | 1.32 | 0.269 | 57.09 | 7.94 | 453.0 | 1.051 | 0.453 | 0.598 | +145.0 | 0.465 | +11.9 | 453.0 | -13.0 |
+| ss_1p32V_m40C_rwcs | 1.32 | 0.314 | 49.96 | 9.00 | 449.4 | 1.006 | 0.453 | 0.554 | +104.2 | 0.433 | -16.5 | 449.4 | -9.4 |
+| ss_1p32V_125C_rbcs | 1.32 | 0.188 | 53.75 | 8.54 | 459.0 | 1.132 | 0.361 | 0.772 | +312.9 | 0.609 | +150.1 | 459.0 | -19.0 |
+| ss_1p32V_125C_rwcs | 1.32 | 0.240 | 48.00 | 9.41 | 451.7 | 1.080 | 0.360 | 0.719 | +267.5 | 0.572 | +120.1 | 451.7 | -11.7 |
+| ff_1p08V_m40C_rbcs | 1.08 | 0.189 | 46.66 | 8.00 | 373.3 | 0.891 | 0.359 | 0.532 | +158.5 | 0.421 | +47.9 | 373.3 | -13.3 |
+| ff_1p08V_m40C_rwcs | 1.08 | 0.227 | 41.14 | 8.99 | 369.8 | 0.853 | 0.359 | 0.494 | +124.4 | 0.394 | +24.2 | 369.8 | -9.8 |
+| ff_1p08V_125C_rbcs | 1.08 | 0.137 | 44.73 | 8.45 | 377.8 | 0.943 | 0.265 | 0.678 | +300.5 | 0.544 | +166.4 | 377.8 | -17.8 |
+| ff_1p08V_125C_rwcs | 1.08 | 0.179 | 40.34 | 9.16 | 369.3 | 0.901 | 0.264 | 0.637 | +267.6 | 0.515 | +146.0 | 369.3 | -9.3 |
+| ff_1p32V_m40C_rbcs | 1.32 | 0.307 | 68.64 | 6.49 | 445.2 | 1.013 | 0.360 | 0.653 | +207.5 | 0.510 | +64.3 | 445.2 | -5.2 |
+| ff_1p32V_m40C_rwcs | 1.32 | 0.359 | 59.94 | 7.36 | 441.2 | 0.961 | 0.360 | 0.601 | +159.6 | 0.471 | +30.2 | 441.2 | -1.2 |
+| ff_1p32V_125C_rbcs | 1.32 | 0.224 | 64.29 | 6.94 | 446.3 | 1.096 | 0.265 | 0.831 | +384.5 | 0.652 | +205.7 | 446.3 | -6.3 |
+| ff_1p32V_125C_rwcs | 1.32 | 0.287 | 57.16 | 7.67 | 438.5 | 1.033 | 0.265 | 0.768 | +329.7 | 0.607 | +169.0 | 438.4 | +1.6 |
+| sf_1p08V_m40C_rbcs | 1.08 | 0.218 | 38.45 | 9.75 | 374.7 | 0.862 | 0.383 | 0.479 | +104.2 | 0.382 | +7.6 | 374.7 | -14.7 |
+| sf_1p08V_m40C_rwcs | 1.08 | 0.249 | 34.11 | 10.90 | 371.9 | 0.831 | 0.383 | 0.448 | +76.0 | 0.360 | -11.8 | 371.9 | -11.9 |
+| sf_1p08V_125C_rbcs | 1.08 | 0.179 | 37.21 | 10.10 | 375.9 | 0.901 | 0.289 | 0.612 | +236.3 | 0.498 | +122.0 | 375.9 | -15.9 |
+| sf_1p08V_125C_rwcs | 1.08 | 0.213 | 33.82 | 10.96 | 370.8 | 0.867 | 0.289 | 0.578 | +207.2 | 0.474 | +103.6 | 370.8 | -10.8 |
+| sf_1p32V_m40C_rbcs | 1.32 | 0.331 | 59.92 | 7.47 | 447.5 | 0.989 | 0.384 | 0.605 | +157.9 | 0.474 | +26.5 | 447.5 | -7.5 |
+| sf_1p32V_m40C_rwcs | 1.32 | 0.377 | 52.40 | 8.47 | 444.0 | 0.943 | 0.384 | 0.559 | +115.5 | 0.441 | -3.5 | 444.0 | -4.0 |
+| sf_1p32V_125C_rbcs | 1.32 | 0.260 | 56.45 | 7.94 | 448.4 | 1.060 | 0.290 | 0.771 | +322.3 | 0.609 | +160.6 | 448.4 | -8.4 |
+| sf_1p32V_125C_rwcs | 1.32 | 0.315 | 50.34 | 8.78 | 441.8 | 1.005 | 0.289 | 0.716 | +274.1 | 0.570 | +128.5 | 441.8 | -1.8 |
+| fs_1p08V_m40C_rbcs | 1.08 | 0.126 | 43.87 | 8.68 | 380.6 | 0.954 | 0.430 | 0.524 | +142.9 | 0.413 | +31.9 | 380.6 | -20.6 |
+| fs_1p08V_m40C_rwcs | 1.08 | 0.162 | 38.74 | 9.72 | 376.4 | 0.918 | 0.430 | 0.488 | +111.3 | 0.387 | +10.4 | 376.4 | -16.4 |
+| fs_1p08V_125C_rbcs | 1.08 | 0.074 | 42.14 | 9.71 | 409.2 | 1.006 | 0.337 | 0.669 | +259.9 | 0.537 | +127.6 | 409.2 | -49.2 |
+| fs_1p08V_125C_rwcs | 1.08 | 0.108 | 38.14 | 10.19 | 388.8 | 0.972 | 0.337 | 0.635 | +246.6 | 0.513 | +124.6 | 388.8 | -28.8 |
+| fs_1p32V_m40C_rbcs | 1.32 | 0.240 | 65.70 | 6.87 | 451.5 | 1.080 | 0.431 | 0.649 | +197.8 | 0.504 | +52.0 | 451.5 | -11.5 |
+| fs_1p32V_m40C_rwcs | 1.32 | 0.291 | 57.40 | 7.79 | 447.2 | 1.029 | 0.430 | 0.598 | +151.3 | 0.467 | +19.4 | 447.2 | -7.2 |
+| fs_1p32V_125C_rbcs | 1.32 | 0.144 | 61.69 | 7.48 | 461.2 | 1.176 | 0.338 | 0.838 | +377.2 | 0.657 | +195.7 | 461.2 | -21.2 |
+| fs_1p32V_125C_rwcs | 1.32 | 0.204 | 54.90 | 8.20 | 450.0 | 1.116 | 0.337 | 0.778 | +328.3 | 0.614 | +163.9 | 450.0 | -10.0 |
+
+The load expression V_PBIAS + |V_TP| + I_BIAS R_P is the corner's supply minus the triode margin at the
+operating point. The sweep columns give the lowest supply from which every point up to the corner's own
+supply meets the levels, keeps MP4 in triode (its drop below VDD - V_PBIAS - |V_TP| at that point), or
+both. A value "or below" means that the sweep held down to its bottom of 0.70 V.
+
+| corner | VDD (V) | load: V_PBIAS + \|V_TP\| + I_BIAS R_P (V) | stack: 2 V_GS5 - V_T + I_BIAS R_N (V) | sweep, levels (V) | sweep, load in triode (V) | sweep, levels and triode (V) | swing at VDD (mV) |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 1.20 | 1.000 fits | 0.972 fits | 0.82 fits, below it swing < 300, low_drop < 300 | 0.72 | 0.82 | 412.6 |
+| ss_1p08V_m40C_rbcs | 1.08 | 0.992 fits | 0.953 fits | 0.83 fits, below it swing < 300, low_drop < 300 | 0.87 | 0.87 | 380.3 |
+| ss_1p08V_m40C_rwcs | 1.08 | 1.019 fits | 0.910 fits | 0.84 fits, below it swing < 300, low_drop < 300 | 0.89 | 0.89 | 377.5 |
+| ss_1p08V_125C_rbcs | 1.08 | 0.864 fits | 1.043 fits | 0.79 fits, below it swing < 300, low_drop < 300 | 0.71 | 0.79 | 386.1 |
+| ss_1p08V_125C_rwcs | 1.08 | 0.888 fits | 0.990 fits | 0.81 fits, below it swing < 300 | 0.72 | 0.81 | 379.3 |
+| ss_1p32V_m40C_rbcs | 1.32 | 1.175 fits | 1.052 fits | 0.83 fits, below it swing < 300, low_drop < 300 | 0.87 | 0.87 | 452.9 |
+| ss_1p32V_m40C_rwcs | 1.32 | 1.216 fits | 1.001 fits | 0.84 fits, below it swing < 300, low_drop < 300 | 0.89 | 0.89 | 449.3 |
+| ss_1p32V_125C_rbcs | 1.32 | 1.007 fits | 1.178 fits | 0.79 fits, below it swing < 300, low_drop < 300 | 0.71 | 0.79 | 456.0 |
+| ss_1p32V_125C_rwcs | 1.32 | 1.053 fits | 1.113 fits | 0.81 fits, below it swing < 300 | 0.72 | 0.81 | 449.3 |
+| ff_1p08V_m40C_rbcs | 1.08 | 0.922 fits | 0.879 fits | 0.85 fits, below it swing < 300 | 0.70 or below | 0.85 | 371.9 |
+| ff_1p08V_m40C_rwcs | 1.08 | 0.956 fits | 0.834 fits | 0.85 fits, below it swing < 300, low_drop < 300 | 0.70 or below | 0.85 | 368.8 |
+| ff_1p08V_125C_rbcs | 1.08 | 0.779 fits | 0.984 fits | 0.81 fits, below it swing < 300 | 0.70 or below | 0.81 | 368.0 |
+| ff_1p08V_125C_rwcs | 1.08 | 0.812 fits | 0.927 fits | 0.86 fits, below it swing < 300 | 0.70 or below | 0.86 | 360.3 |
+| ff_1p32V_m40C_rbcs | 1.32 | 1.112 fits | 0.972 fits | 0.85 fits, below it swing < 300 | 0.70 or below | 0.85 | 444.3 |
+| ff_1p32V_m40C_rwcs | 1.32 | 1.160 fits | 0.918 fits | 0.85 fits, below it swing < 300, low_drop < 300 | 0.70 or below | 0.85 | 440.7 |
+| ff_1p32V_125C_rbcs | 1.32 | 0.935 fits | 1.112 fits | 0.81 fits, below it swing < 300 | 0.70 or below | 0.81 | 437.3 |
+| ff_1p32V_125C_rwcs | 1.32 | 0.990 fits | 1.043 fits | 0.86 fits, below it swing < 300 | 0.70 or below | 0.86 | 431.1 |
+| sf_1p08V_m40C_rbcs | 1.08 | 0.976 fits | 0.934 fits | 0.85 fits, below it swing < 300, low_drop < 300 | 0.82 | 0.85 | 374.3 |
+| sf_1p08V_m40C_rwcs | 1.08 | 1.004 fits | 0.892 fits | 0.85 fits, below it swing < 300, low_drop < 300 | 0.84 | 0.85 | 371.7 |
+| sf_1p08V_125C_rbcs | 1.08 | 0.844 fits | 1.028 fits | 0.86 fits, below it swing < 300 | 0.70 or below | 0.86 | 370.5 |
+| sf_1p08V_125C_rwcs | 1.08 | 0.873 fits | 0.974 fits | 0.87 fits, below it swing < 300 | 0.70 or below | 0.87 | 366.1 |
+| sf_1p32V_m40C_rbcs | 1.32 | 1.162 fits | 1.032 fits | 0.85 fits, below it swing < 300, low_drop < 300 | 0.82 | 0.85 | 447.2 |
+| sf_1p32V_m40C_rwcs | 1.32 | 1.205 fits | 0.980 fits | 0.85 fits, below it swing < 300, low_drop < 300 | 0.84 | 0.85 | 443.8 |
+| sf_1p32V_125C_rbcs | 1.32 | 0.998 fits | 1.161 fits | 0.86 fits, below it swing < 300 | 0.70 or below | 0.86 | 443.4 |
+| sf_1p32V_125C_rwcs | 1.32 | 1.046 fits | 1.095 fits | 0.87 fits, below it swing < 300 | 0.70 or below | 0.87 | 438.0 |
+| fs_1p08V_m40C_rbcs | 1.08 | 0.937 fits | 0.897 fits | 0.76 fits, below it swing < 300, low_drop < 300 | 0.78 | 0.78 | 379.8 |
+| fs_1p08V_m40C_rwcs | 1.08 | 0.969 fits | 0.853 fits | 0.79 fits, below it swing < 300, low_drop < 300 | 0.78 | 0.79 | 375.9 |
+| fs_1p08V_125C_rbcs | 1.08 | 0.820 fits | 0.999 fits | 0.70 fits, down to the sweep's bottom | 0.73 | 0.73 | 404.5 |
+| fs_1p08V_125C_rwcs | 1.08 | 0.833 fits | 0.942 fits | 0.70 fits, down to the sweep's bottom | 0.72 | 0.72 | 383.4 |
+| fs_1p32V_m40C_rbcs | 1.32 | 1.122 fits | 0.991 fits | 0.76 fits, below it swing < 300, low_drop < 300 | 0.78 | 0.78 | 451.0 |
+| fs_1p32V_m40C_rwcs | 1.32 | 1.169 fits | 0.939 fits | 0.79 fits, below it swing < 300, low_drop < 300 | 0.78 | 0.79 | 446.9 |
+| fs_1p32V_125C_rbcs | 1.32 | 0.943 fits | 1.128 fits | 0.70 fits, down to the sweep's bottom | 0.73 | 0.73 | 455.2 |
+| fs_1p32V_125C_rwcs | 1.32 | 0.992 fits | 1.060 fits | 0.70 fits, down to the sweep's bottom | 0.72 | 0.72 | 444.9 |
+
+| over the crossed corners | least | at | greatest | at |
+|---|---|---|---|---|
+| V_PBIAS (V) | 0.074 | fs_1p08V_125C_rbcs | 0.377 | sf_1p32V_m40C_rwcs |
+| swing (mV) | 360.3 | ff_1p08V_125C_rwcs | 456.0 | ss_1p32V_125C_rbcs |
+| triode margin (mV) | +61.4 | ss_1p08V_m40C_rwcs | +384.5 | ff_1p32V_125C_rbcs |
+| margin to vdss (mV) | -26.5 | ss_1p08V_m40C_rwcs | +205.7 | ff_1p32V_125C_rbcs |
+| loop error (mV) | -49.2 | fs_1p08V_125C_rbcs | +1.6 | ff_1p32V_125C_rwcs |
+| tail current (uA) | 31.63 | ss_1p08V_125C_rwcs | 68.64 | ff_1p32V_m40C_rbcs |
+| sweep, levels and triode (V) | 0.72 | fs_1p08V_125C_rwcs | 0.89 | ss_1p08V_m40C_rwcs |
+
+Corners whose own supply misses the levels or leaves the load out of triode: none.
+
+Load out of triode by |V_GS| - |V_TP|: none.
+
+Load drop at or above PSP vdss: ss_1p08V_m40C_rbcs, ss_1p08V_m40C_rwcs, ss_1p32V_m40C_rwcs, sf_1p08V_m40C_rwcs, sf_1p32V_m40C_rwcs.
+
 ## Not covered
 
 - Extracted netlists. Every figure comes from the schematic CDLs.
-- The stability and start-up of the replica-load bias loop, which the study runs in DC only.
-- Two buffers on one bus node, and the sf and fs process corners.
-- Mismatch in the supply sweep, which runs at the nominal models only.
+- Mismatch of the drawn cells and the stability and start-up of their loop. The drawn runs are DC only, at
+  the nominal models.
+- The stability and start-up of the replica-load bias candidate of 54a1ec9, which the study runs in DC only.
+- Two buffers on one bus node, and the sf and fs process corners for the cells at 54a1ec9.
+- Mismatch in the supply sweeps, which run at the nominal models only.
