@@ -142,12 +142,14 @@ signoff/pending that is named.
        spreads more over the corners, and rppd segments of 5.87 um gave 72.8 uA at fast. The
        segments were lengthened to 6.4 um, and the extracted netlists give 68.8 uA at
        fast_1p32V_m40C, 1.2 uA under the 70 uA target and 6.2 uA under the idd_on limit, and
-       31.6 uA at slow, 1.6 uA over the ibias limit. The bias cell's own reference current is
-       71.3 uA at fast, because the short diode and MN5 mirror with an error of about 7% (kit
-       comparison at 03c58ad), so the target holds for the tail and not for the reference. Mismatch
-       of the tail current is not sampled by these rows.
+       31.6 uA at slow, 1.6 uA over the ibias limit. The replica loop left the tail on this mirror,
+       and the redrawn cells give 68.7 uA at fast and 31.7 uA at slow on the extracted netlists.
+       The bias cell's own supply current is no longer one reference: it carries the reference, two
+       replica tails, the divider and the OTA, 215.5 uA at typical and 294.6 uA at fast (Liberty
+       leakage of the views at a14935f). Mismatch of the tail current is not sampled by these rows.
      - Spec rows ibias and idd_on at fast_1p32V_m40C on the extracted netlist
-       (``signoff run signoff/zarcol.toml`` at commit 0a0df3c); the ibias column of studies/bufarea.
+       (``signoff run signoff/zarcol.toml`` on the cells of commit a14935f); the ibias column of
+       studies/bufarea.
    * - R15
      - medium
      - A PMOS tail switch with its body at VDD carries under 20 uA at typical.
@@ -220,15 +222,15 @@ signoff/pending that is named.
    * - R19
      - medium
      - A ripple row below C (swing/2) (1/t_rise + 1/t_fall) could not be met together with tpd.
-     - Row idd_ripple is at most 40 uA. benches/pfbuf_tran.sp measured 54.8, 39.9 and 69.3 uA at
-       typical, slow and fast on the extracted cell, against a bound of about 15 uA at typical. Both
-       current extremes fall on the edges of A, which couple into the supply through the input
-       pair's gates, so the ripple is not C dVz/dt alone. The row stands in signoff/pending as an
-       unmet stretch figure.
+     - Row idd_ripple is at most 40 uA. On the cells of commit a14935f benches/pfbuf_tran.sp
+       measured 57.3, 42.0 and 79.6 uA at typical, slow and fast on the extracted cell, against a
+       bound of 15.5 uA at typical, and the row stands in signoff/pending as an unmet stretch
+       figure. Each edge of Z starts much steeper than its mean slope, and the edges of A couple
+       into the supply through the input pair's gates, so the ripple is not C dVz/dt alone.
      - tests/test_pfbuf_tran.py checks the measured ripple against the bound and against
-       C (max dVz/dt + max -dVz/dt) from the same run. The kit comparison (studies/kitcomp, 100 ps
-       input edges) gives 37.9 uA at typical, and a trial of the same bench with 40 ps edges gave
-       54.5 uA, so part of the miss comes from the ideal 40 ps edge of A.
+       C (max dVz/dt + max -dVz/dt) from the same run (67.3 uA at a14935f). The kit comparison
+       (studies/kitcomp, 100 ps input edges) gives 54.0 uA at typical, and a variant of its deck
+       with 40 ps edges gave 57.3 uA (reports/kit-comparison.md).
    * - X1
      - high
      - The rppd mirror with load gates on VSS gave a swing of 202 to 674 mV and a bus2 low level of
@@ -238,9 +240,11 @@ signoff/pending that is named.
        buffer's low side carry the mirrored tail current, and an OTA moves VPBIAS until their drop
        is 4/13 of VDD, taken from thirteen equal rppd segments. The loads are 1.24 um / 0.35 um. On
        the schematic, studies/biasloop gives a nominal swing of 331.3 to 424.6 mV over the 33
-       corners against 202.1 to 674.2 mV for the cells at fade944. The scheme doubles the spread
-       of the low level over mismatch samples (sigma 22 to 29 mV against 14 mV), because a load whose
-       gate sits above VSS works nearer saturation. Some samples therefore leave the window, which
+       corners against 202.1 to 674.2 mV for the cells at fade944, and signoff/window.toml meets its
+       four rows on the extracted cells (331.3 to 424.6 mV). The scheme at least doubles the spread
+       of the low level over mismatch samples (sigma 22 to 29 mV at typical and at the nominal edge
+       corners, up to 60 mV at -40 C, against 14 mV at typical before), because a load whose gate
+       sits above VSS works nearer saturation. Some samples therefore leave the window, which
        signoff/pending lists row by row.
      - signoff/window.toml rows swing_crossed, bus2_low_crossed, bus2_high_crossed and
        idd_on_crossed on the extracted cells; ``make biasloop`` (reports/bias-scheme.md).
@@ -276,6 +280,11 @@ signoff/pending that is named.
        at the lowest corner fall outside.
      - signoff/window.toml adds rows with 30 samples at the two corners where the nominal run gives
        the least and the greatest swing. tools/window_edges.py reads the nominal values of the latest
-       run and fails when the sampled rows name other corners.
+       run and fails when the sampled rows name other corners. Those rows pass, but the nominal edge
+       corners are hot, and the spread is widest at -40 C, where the loads sit nearest saturation. A
+       probe of 30 samples of pfbuf_dc at five cold corners found sigma of 36 to 60 mV and 1 to 4
+       values outside the window at each, so sampling the nominal edges does not bound the window over
+       mismatch for this scheme. signoff/pending lists the figures under
+       ``miss:window:cold_corner_samples``.
      - tests/test_window_edges.py; ``make test`` runs tools/window_edges.py after
        ``signoff run signoff/window.toml``.

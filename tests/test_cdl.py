@@ -24,10 +24,10 @@ def test_real_cell_reads(name):
 
 def test_buffer_keeps_schematic_names():
     cell = cdl.read_cell(ROOT / "cells" / "zarcol_pfbuf_t3_1" / "zarcol_pfbuf_t3_1.cdl")
-    assert cell.ports == ("A", "ENB", "Z", "VBIAS", "VDD", "VSS")
+    assert cell.ports == ("A", "ENB", "Z", "VBIAS", "VPBIAS", "VDD", "VSS")
     names = {device.name for device in cell.devices}
     assert names == {"MN1", "MN2", "MP3", "MP4", "MN7", "MN5", "MP6", "MP8", "MN8"}
-    assert cell.device("MP3").gate == "VSS"
+    assert cell.device("MP3").gate == "VPBIAS"
     assert cell.device("MN5").gate == "VBIAS"
     assert {"nx", "q", "tail", "src", "en"} <= set(cell.nets)
 

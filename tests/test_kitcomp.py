@@ -25,13 +25,13 @@ TYPICAL = "typ_1p20V_25C"
 LOAD = 50e-15
 INPUT_EDGE = 100e-12
 
-# signoff's pfbuf_idd bench on the extracted buffer with its loads on VPBIAS at typ_1p20V_25C
-# (on_ua 48.328 and 48.347)
-PFBUF_IDD_ON_UA = 48.34
+# signoff's pfbuf_idd bench on the extracted buffer with its loads on VPBIAS and the 4/13 divider
+# at typ_1p20V_25C (on_ua 48.364 and 48.401)
+PFBUF_IDD_ON_UA = 48.38
 STATIC_TOLERANCE = 0.005
 
 # The single-pole estimate leaves out MP6, the input pair's switching point and the input edge, which
-# put the delays at 1.3 to 2.0 times R C ln 2 over the corners. The band still fails a factor of 2.
+# put the delays at 1.45 to 2.2 times R C ln 2 over the corners. The band still fails a factor of 2.
 RC_BAND = (1.2, 2.4)
 LIBERTY_TOLERANCE = 0.10
 SLOPE_TOLERANCE = 0.25

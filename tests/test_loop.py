@@ -228,15 +228,15 @@ def test_break_net_already_used_fails():
 
 # AC log cases
 def test_good_log_reads():
-    phase_margin, ugf = loop_pm.margin((CASES / "ac_good.log").read_text())
+    phase_margin, ugf = loop_pm.margin((CASES / "ac_good.txt").read_text())
     assert phase_margin == pytest.approx(72.4645, abs=1e-3)
     assert ugf == pytest.approx(121.5945e6)
 
 
-@pytest.mark.parametrize("case, message", [("ac_missing.log", "not printed: ugf_first ugf_last unity_phase_deg"),
-                                           ("ac_garbled.log", "ugf_first is not a number"),
-                                           ("ac_twice.log", "ugf_last is printed twice"),
-                                           ("ac_no_unity.log", "ngspice reported: Error: measure")])
+@pytest.mark.parametrize("case, message", [("ac_missing.txt", "not printed: ugf_first ugf_last unity_phase_deg"),
+                                           ("ac_garbled.txt", "ugf_first is not a number"),
+                                           ("ac_twice.txt", "ugf_last is printed twice"),
+                                           ("ac_no_unity.txt", "ngspice reported: Error: measure")])
 def test_log_cases_fail(case, message):
     print(f"reading {case}")
     with pytest.raises(LoopError, match=message):

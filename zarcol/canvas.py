@@ -421,18 +421,8 @@ class Canvas:
         self.next_finger[device.name] = index + 1
         return names[index]
 
-    def string(self, row, x, start, devices):
-        """Place a string of fingers that share their diffusion; x is the left Activ edge.
-
-        devices names the CDL device of each finger from left to right, start the net of the first
-        diffusion. Each finger takes its height from the CDL (w/ng); NMOS sit on the row's lower
-        Activ edge and PMOS hang from the upper one.
-        """
-        rules = self.rules
-        if row not in ("n", "p"):
-            raise LayoutError(f"row must be 'n' or 'p', got {row!r}")
-
-        # follow the nets from left to right
+    def follow_fingers(self, row, start, devices):
+        """Each finger of a string as (device, left net, right net, bottom, top), nets followed from start."""
         fingers, net = [], start
         for name in devices:
             device = self.cell.device(name)
@@ -462,6 +452,21 @@ class Canvas:
                         f"({self.pmos_bottom_limit()} to {top})")
             fingers.append((device, net, other, bottom, top))
             net = other
+        return fingers
+
+    def string(self, row, x, start, devices):
+        """Place a string of fingers that share their diffusion; x is the left Activ edge.
+
+        devices names the CDL device of each finger from left to right, start the net of the first
+        diffusion. Each finger takes its height from the CDL (w/ng); NMOS sit on the row's lower
+        Activ edge and PMOS hang from the upper one.
+        """
+        rules = self.rules
+        if row not in ("n", "p"):
+            raise LayoutError(f"row must be 'n' or 'p', got {row!r}")
+
+        # follow the nets from left to right
+        fingers = self.follow_fingers(row, start, devices)
 
         # place columns and gates
         result = String(row=row)
@@ -571,36 +576,9 @@ class Canvas:
         half = rules.contact / 2
 
         # fingers with their heights, nets followed as string() does
-        fingers, net = [], start
-        for name in devices:
-            device = self.cell.device(name)
-            if not isinstance(device, cdl.Mos):
-                raise LayoutError(f"{name} is not a transistor")
-            kind = "pmos" if device.model.endswith("pmos") else "nmos"
-            if (kind == "pmos") != (row == "p"):
-                raise LayoutError(f"{name} is an {kind} and cannot sit in the {row} row")
-            if net == device.drain:
-                other = device.source
-            elif net == device.source:
-                other = device.drain
-            else:
-                raise LayoutError(f"{name} does not connect to {net}, the diffusion left of it")
-            width = snap(device.finger_w)
-            if abs(width - device.finger_w) > 1e-6:
-                raise LayoutError(f"{name} finger width {device.finger_w} um is off the {GRID} um grid")
-            if row == "n":
-                bottom = self.nmos_bottom()
-                top = snap(bottom + width)
-            else:
-                top = self.pmos_top()
-                bottom = snap(top - width)
-                if bottom < self.pmos_bottom_limit() - 1e-6:
-                    raise LayoutError(
-                        f"{name} finger of {width} um does not fit the PMOS row "
-                        f"({self.pmos_bottom_limit()} to {top})")
-            fingers.append(Finger(instance=None, device=device, left_net=net, right_net=other,
-                                  left=0.0, right=0.0, bottom=bottom, top=top))
-            net = other
+        fingers = [Finger(instance=None, device=device, left_net=left, right_net=right, left=0.0, right=0.0,
+                          bottom=bottom, top=top)
+                   for device, left, right, bottom, top in self.follow_fingers(row, start, devices)]
 
         # columns and gates from left to right
         columns, position = [], 0.0

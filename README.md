@@ -78,8 +78,9 @@ built yet. No release is cut while signoff/pending holds a row.
 | studies/vddmin | the minimum-supply study of the buffer topologies, bias schemes and loads (`make vddmin`) |
 | studies/bufarea | the sizing study behind the buffer's ten-site area, on the schematic netlists (`make bufarea`, reports/buffer-area.md) |
 | studies/kitcomp | zarcol_pfbuf_t3_1 against the kit's sg13g2_ebufn_2 after extraction (reports/kit-comparison.md) |
+| studies/biasloop | the bias scheme at the 33 crossed corners and over mismatch on the schematic netlists, with the fade944 cells as baseline (`make biasloop`, reports/bias-scheme.md) |
 | studies/review | schematic probes behind the design review table (`.venv/bin/python studies/review/probes.py --help`) |
-| signoff | sign-off configurations, locked limits and the pending list |
+| signoff | sign-off configurations (zarcol.toml for the library corners, window.toml for the 33 crossed corners), locked limits and the pending list |
 | tests | pytest, with inputs in tests/cases and planted faults in tests/faults |
 | reports | short reports, each naming the run that made its figures |
 | doc | the design review table |

@@ -1,5 +1,7 @@
 # Buffer area of zarcol_pfbuf_t3_1
 
+The figures below are of the cells at commit 0a0df3c, before the loads moved to VPBIAS and the bias cell gained its replica loop (reports/bias-scheme.md). The sites and the layout floorplan still hold, and the study was not run again on the redrawn cells.
+
 zarcol_pfbuf_t3_1 was redrawn from 26 sites (47.2 um2) to the 10 sites (18.144 um2) of the kit's
 sg13g2_ebufn_2, which is the area goal in the locked limits. The new sizing keeps topology 3 and the
 plain rppd mirror, and it gets its area from four changes. The tail switch MN7 moves below the current

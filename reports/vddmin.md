@@ -1,28 +1,31 @@
 # Minimum-supply study
 
 The loads of zarcol_pfbuf_t3_1 now take their gates from VPBIAS, which the replica loop in zarcol_pfbias
-moves between 0.074 V and 0.377 V over the 33 crossed corners of the bus window. A load can only be
+moves between 0.067 V and 0.370 V over the 33 crossed corners of the bus window. A load can only be
 weakened by raising its gate above VSS, so the load has a headroom of its own besides the stack of
 topology 3. It must stay in triode, which needs its drop I_BIAS R_P below |V_GS| - |V_TP|, or a supply
 of at least V_PBIAS + |V_TP| + I_BIAS R_P. On the drawn schematics the load keeps that condition at
-every crossed corner, with the least margin of 61.4 mV at ss_1p08V_m40C_rwcs, where a drop of 377.6 mV
-meets a |V_GS| - |V_TP| of 0.439 V. By PSP's own saturation voltage (vdss) the margin is thinner. At
-five cold corners (ss and sf at -40 C) the drop reaches or passes vdss, by up to 26.5 mV at
-ss_1p08V_m40C_rwcs, so there the load works at the onset of saturation. A load near saturation turns a
-small current or threshold error into a large move of the low level, so these corners need the mismatch
-runs that this study does not make.
+every crossed corner, with the least margin of 92.9 mV at ss_1p08V_m40C_rwcs, where a drop of 350.4 mV
+meets a |V_GS| - |V_TP| of 0.443 V. By PSP's own saturation voltage (vdss) the margin is thinner. The
+drop stays below vdss at every corner, but only by 3.8 mV at ss_1p08V_m40C_rwcs and by 19.0 to 22.1 mV
+at sf_1p08V_m40C_rwcs, ss_1p32V_m40C_rwcs and ss_1p08V_m40C_rbcs, so at the cold ss and sf corners the
+load still works near the onset of saturation. In the previous run of the study, with the divider at a
+third of VDD, the drop passed vdss at five of these corners. A load near saturation turns a small current
+or threshold error into a large move of the low level, so these corners need the mismatch runs that this
+study does not make.
 
 The supply sweep of the drawn buffers with the drawn bias cell meets the swing and bus level limits and
-keeps the load in triode from 0.72 V to 0.89 V upwards, depending on the corner, so every crossed corner
-fits its own supply. The highest of these, 0.89 V at ss_1p08V_m40C_rwcs, is set by the load leaving
-triode, while the levels alone hold down to 0.84 V there. Because the loop holds the swing near a third
-of VDD, the levels end where the swing falls below 300 mV (0.76 to 0.87 V), not where a device runs out of
-headroom, and at the four fs corners at 125 C they hold down to the sweep's bottom of 0.70 V. At
-the three corners of the library the drawn cells pass from 0.82 V, 0.81 V and 0.85 V, where the cell at
-54a1ec9 passed from 0.87 V, 0.98 V and 0.75 V. The stack expression of topology 3 lies at 0.834 to
-1.178 V and fits every corner as well. The loop error, the replica's drain minus vref, runs from
--49.2 mV at fs_1p08V_125C_rbcs, where VPBIAS sits at its lowest, to +1.6 mV, and the swing from 360.3 to
-456.0 mV.
+keeps the load in triode from 0.71 V to 0.95 V upwards, depending on the corner, so every crossed corner
+fits its own supply with at least 130 mV to spare. The highest, 0.95 V, is reached at the four ff and sf
+corners at 125 C with rppd wcs. Because the loop holds the replica's drop near 4/13 of VDD, the levels end
+where the swing falls below 300 mV (0.80 to 0.95 V), not where a device runs out of headroom, and at the
+four fs corners at 125 C they hold down to the sweep's bottom of 0.70 V, so there the load's triode
+condition sets the minimum at 0.71 to 0.73 V. At every other corner the load stays in triode down to
+0.84 V or lower, below the end of the levels. At the three corners of the library the drawn cells pass from 0.90 V, 0.88 V and 0.92 V,
+where the cell at 54a1ec9 passed from 0.87 V, 0.98 V and 0.75 V. The stack expression of topology 3 lies
+at 0.834 to 1.178 V and fits every corner as well. The loop error, the replica's drain minus vref, runs
+from -62.6 mV at fs_1p08V_125C_rbcs, where VPBIAS sits at its lowest, to -0.6 mV, and the swing from
+331.3 to 424.6 mV.
 
 The topology itself was chosen on the cells as they stood at commit 54a1ec9, and those tables stand
 unchanged. They support topology 3 with its NMOS tail switch (MN7, w=3.6u l=130n ng=4 above MN5 at
@@ -73,20 +76,21 @@ when a drawn CDL changes during the run. Each worker runs one ngspice at a time 
 build/vddmin/workerN.
 
 Every table below comes from one run of `make vddmin JOBS=2`, which ran
-`.venv/bin/python studies/vddmin/vddmin.py --jobs 2` at commit fade944 with uncommitted changes in
-studies/vddmin, signoff/window.limits.toml and the two drawn CDLs. The drawn runs read
-cells/zarcol_pfbuf_t3_1/zarcol_pfbuf_t3_1.cdl as blob ee44eba, cells/zarcol_pfbias/zarcol_pfbias.cdl as
-blob 16af67a (the replica at m=2) and signoff/window.limits.toml as blob 3fd7728, which `git hash-object`
-gives for those files. The run made 165 ngspice runs in 59.2 s of wall time on two workers, on a machine
-shared with other jobs, and the runs took 117.1 s together, so four workers need about 30 s there. Run again
-on their own, the 33 drawn decks took 16.9 s together. The printed output of the run is kept in
-build/vddmin/study.md.
+`.venv/bin/python studies/vddmin/vddmin.py --jobs 2` at commit a14935f with uncommitted changes, none of
+them in studies/vddmin, signoff/window.limits.toml or the two drawn CDLs. The drawn runs read
+cells/zarcol_pfbuf_t3_1/zarcol_pfbuf_t3_1.cdl as blob aec51e5, cells/zarcol_pfbias/zarcol_pfbias.cdl as
+blob 9c7caec (the replica at m=2 and the divider of 13 segments) and signoff/window.limits.toml as blob
+3fd7728, which `git hash-object` gives for those files and which equal the files at a14935f. The run made
+165 ngspice runs in 80.0 s of wall time on two workers, on a machine shared with other jobs, and the runs
+took 158.6 s together. The printed output of the run is kept in build/vddmin/study.md.
 
 The topology and candidate runs use the study's own copies of zarcol_pfbuf_t3_1 and zarcol_pfbias as they
-stood at commit 54a1ec9 (zarcol_pfbuf_t3_1_54a1ec9.cdl and zarcol_pfbias_54a1ec9.cdl in studies/vddmin),
-and their figures are those of the run at commit 7567baf, unchanged. The drawn runs read the two CDLs under
-cells/ at run time, rename their subcircuits to drawn_pfbuf_t3_1 and drawn_pfbias in the run folders, and
-leave the other decks as they were, so that the mismatch draws of the candidates stay the same.
+stood at commit 54a1ec9 (zarcol_pfbuf_t3_1_54a1ec9.cdl and zarcol_pfbias_54a1ec9.cdl in studies/vddmin).
+Their figures are those of the run at commit 7567baf. This run printed every one of them unchanged from
+the previous run at fade944, compared line by line, and only the rows and tables of the drawn cells moved.
+The drawn runs read the two CDLs under cells/ at run time, rename their subcircuits to drawn_pfbuf_t3_1 and
+drawn_pfbias in the run folders, and leave the other decks as they were, so that the mismatch draws of the
+candidates stay the same.
 
 | run | count | content |
 |---|---|---|
@@ -147,13 +151,13 @@ The second method takes the gate voltage at which the drain current of the same 
 give 0.50 to 0.62 or 2.00 to 2.49, and a sign error a negative ratio, all outside that band. Before the
 sweep is used, the lone device must reproduce the buffer's vth within 1 mV. For the 1 um MN5, PSP's vth is
 50 mV above the constant-current value. For the drawn load MP4, whose |V_TP| enters the triode margin
-below, the two agree within 0.8 mV.
+below, the two agree within 0.6 mV.
 
 | device at typ_1p20V_25C | \|Vds\| (V) | Vsb, reverse (V) | PSP vth (V) | criterion current | constant-current V_T (V) | ratio |
 |---|---|---|---|---|---|---|
 | t3_nmos MN5 | 0.460 | 0.000 | 0.2560 | 360 nA | 0.2058 | 1.244 |
 | t2 MP7 | 0.365 | 0.835 | 0.5343 | 2769 nA | 0.5300 | 1.008 |
-| drawn MP4 | 0.414 | 0.000 | 0.3765 | 354 nA | 0.3757 | 1.002 |
+| drawn MP4 | 0.384 | 0.000 | 0.3766 | 354 nA | 0.3760 | 1.002 |
 
 Each ratio lies inside 0.707 to 1.414.
 
@@ -188,7 +192,7 @@ below VDD) and bus2_low (300 to 500 mV below VDD), with the bias cell on the swe
 misses at the corner's own supply does not fit there. The limits named after each sweep value are those that
 the next point down misses. For the drawn cells MN7 sits below MN5, so the expression takes V_BIAS as MN5's
 own gate-source voltage and adds MN7's drop, and the sweep ends at the 300 mV edge, because the loop holds
-the swing near a third of VDD.
+the swing near 4/13 of VDD.
 
 | topology | typ_1p20V_25C expression (V) | typ_1p20V_25C sweep (V) | slow_1p08V_125C expression (V) | slow_1p08V_125C sweep (V) | fast_1p32V_m40C expression (V) | fast_1p32V_m40C sweep (V) |
 |---|---|---|---|---|---|---|
@@ -201,7 +205,7 @@ the swing near a third of VDD.
 | topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1 at 54a1ec9) | 0.882 fits | 0.87 fits, below it swing > 500, low_drop > 500 | 0.918 fits | 0.98 fits, below it swing > 500, low_drop > 500 | 0.860 fits | 0.75 fits, below it swing > 500, low_drop > 500 |
 | topology 4, VBIAS pass and pull-down | 0.832 fits | 0.89 fits, below it swing > 500, low_drop > 500 | 0.872 fits | 1.00 fits, below it swing > 500, low_drop > 500 | 0.805 fits | 0.79 fits, below it swing > 500, low_drop > 500 |
 | switch-based buffer | 0.832 fits | 0.89 fits, below it swing > 500, low_drop > 500 | 0.872 fits | 1.00 fits, below it swing > 500, low_drop > 500 | 0.805 fits | 0.79 fits, below it swing > 500, low_drop > 500 |
-| topology 3, NMOS switch below MN5, loads on VPBIAS (cells as drawn) | 0.972 fits | 0.82 fits, below it swing < 300, low_drop < 300 | 0.990 fits | 0.81 fits, below it swing < 300 | 0.972 fits | 0.85 fits, below it swing < 300 |
+| topology 3, NMOS switch below MN5, loads on VPBIAS (cells as drawn) | 0.972 fits | 0.90 fits, below it swing < 300 | 0.990 fits | 0.88 fits, below it swing < 300 | 0.971 fits | 0.92 fits, below it swing < 300 |
 
 For topologies 1 and 4, the switch-based buffer and the NMOS-switch topology 3 at 54a1ec9, the swing rises as
 the supply drops, and the sweep ends where it passes 500 mV, not where MN5 runs out of headroom. At slow the
@@ -219,7 +223,7 @@ The levels at each corner's own supply are these, with the tail current of the b
 | topology 3, NMOS 3.6 um (zarcol_pfbuf_t3_1 at 54a1ec9) | 348.0 / 0.5 / 348.5 / 48.3 | 423.3 / 0.2 / 423.5 / 33.9 | 337.5 / 0.6 / 338.1 / 67.1 |
 | topology 4, VBIAS pass and pull-down | 354.4 / 0.4 / 354.8 / 48.9 | 437.1 / 0.1 / 437.2 / 34.4 | 342.7 / 0.5 / 343.2 / 67.8 |
 | switch-based buffer | 354.4 / 0.4 / 354.8 / 48.9 | 437.1 / 0.1 / 437.2 / 34.4 | 342.7 / 0.5 / 343.2 / 67.8 |
-| topology 3, NMOS switch below MN5, loads on VPBIAS (cells as drawn) | 412.6 / 1.3 / 413.9 / 48.3 | 379.3 / 2.7 / 382.0 / 31.6 | 444.3 / 0.9 / 445.2 / 68.6 |
+| topology 3, NMOS switch below MN5, loads on VPBIAS (cells as drawn) | 381.5 / 2.8 / 384.3 / 48.4 | 351.8 / 4.7 / 356.5 / 31.7 | 409.9 / 2.4 / 412.4 / 68.7 |
 
 ## Topologies that do not fit 1.2 V
 
@@ -276,43 +280,44 @@ library's rows). Every figure belongs to the buffer with A low, whose load MP4 c
 R_P is MP4's |V_DS| over its drain current at the corner's own supply, and |V_GS| is VDD minus VPBIAS. The
 triode margin is |V_GS| - |V_TP| minus I_BIAS R_P, and the margin to vdss is PSP's saturation voltage of
 MP4 minus I_BIAS R_P. The replica drop is VDD minus the replica's drain (rload), which the loop holds at
-vref, a third of VDD below VDD, and the loop error is rload minus vref.
+vref, 4/13 of VDD below VDD (369 mV at 1.2 V) on a divider of 13 equal rppd segments, and the loop error
+is rload minus vref.
 
 | corner | VDD (V) | V_PBIAS (V) | I_BIAS (uA) | R_P of MP4 (kohm) | I_BIAS R_P (mV) | load \|V_GS\| (V) | load \|V_TP\| (V) | \|V_GS\| - \|V_TP\| (V) | triode margin (mV) | PSP vdss (V) | margin to vdss (mV) | replica drop (mV) | loop error (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 1.20 | 0.209 | 48.33 | 8.56 | 413.9 | 0.991 | 0.376 | 0.614 | +200.4 | 0.487 | +73.5 | 413.9 | -13.9 |
-| ss_1p08V_m40C_rbcs | 1.08 | 0.160 | 35.84 | 10.62 | 380.5 | 0.920 | 0.452 | 0.468 | +87.6 | 0.372 | -8.7 | 380.5 | -20.5 |
-| ss_1p08V_m40C_rwcs | 1.08 | 0.189 | 31.89 | 11.84 | 377.6 | 0.891 | 0.452 | 0.439 | +61.4 | 0.351 | -26.5 | 377.6 | -17.6 |
-| ss_1p08V_125C_rbcs | 1.08 | 0.115 | 34.67 | 11.22 | 389.1 | 0.965 | 0.360 | 0.605 | +216.2 | 0.492 | +103.0 | 389.1 | -29.1 |
-| ss_1p08V_125C_rwcs | 1.08 | 0.146 | 31.63 | 12.08 | 382.0 | 0.934 | 0.360 | 0.574 | +192.1 | 0.471 | +88.5 | 382.0 | -22.0 |
-| ss_1p32V_m40C_rbcs | 1.32 | 0.269 | 57.09 | 7.94 | 453.0 | 1.051 | 0.453 | 0.598 | +145.0 | 0.465 | +11.9 | 453.0 | -13.0 |
-| ss_1p32V_m40C_rwcs | 1.32 | 0.314 | 49.96 | 9.00 | 449.4 | 1.006 | 0.453 | 0.554 | +104.2 | 0.433 | -16.5 | 449.4 | -9.4 |
-| ss_1p32V_125C_rbcs | 1.32 | 0.188 | 53.75 | 8.54 | 459.0 | 1.132 | 0.361 | 0.772 | +312.9 | 0.609 | +150.1 | 459.0 | -19.0 |
-| ss_1p32V_125C_rwcs | 1.32 | 0.240 | 48.00 | 9.41 | 451.7 | 1.080 | 0.360 | 0.719 | +267.5 | 0.572 | +120.1 | 451.7 | -11.7 |
-| ff_1p08V_m40C_rbcs | 1.08 | 0.189 | 46.66 | 8.00 | 373.3 | 0.891 | 0.359 | 0.532 | +158.5 | 0.421 | +47.9 | 373.3 | -13.3 |
-| ff_1p08V_m40C_rwcs | 1.08 | 0.227 | 41.14 | 8.99 | 369.8 | 0.853 | 0.359 | 0.494 | +124.4 | 0.394 | +24.2 | 369.8 | -9.8 |
-| ff_1p08V_125C_rbcs | 1.08 | 0.137 | 44.73 | 8.45 | 377.8 | 0.943 | 0.265 | 0.678 | +300.5 | 0.544 | +166.4 | 377.8 | -17.8 |
-| ff_1p08V_125C_rwcs | 1.08 | 0.179 | 40.34 | 9.16 | 369.3 | 0.901 | 0.264 | 0.637 | +267.6 | 0.515 | +146.0 | 369.3 | -9.3 |
-| ff_1p32V_m40C_rbcs | 1.32 | 0.307 | 68.64 | 6.49 | 445.2 | 1.013 | 0.360 | 0.653 | +207.5 | 0.510 | +64.3 | 445.2 | -5.2 |
-| ff_1p32V_m40C_rwcs | 1.32 | 0.359 | 59.94 | 7.36 | 441.2 | 0.961 | 0.360 | 0.601 | +159.6 | 0.471 | +30.2 | 441.2 | -1.2 |
-| ff_1p32V_125C_rbcs | 1.32 | 0.224 | 64.29 | 6.94 | 446.3 | 1.096 | 0.265 | 0.831 | +384.5 | 0.652 | +205.7 | 446.3 | -6.3 |
-| ff_1p32V_125C_rwcs | 1.32 | 0.287 | 57.16 | 7.67 | 438.5 | 1.033 | 0.265 | 0.768 | +329.7 | 0.607 | +169.0 | 438.4 | +1.6 |
-| sf_1p08V_m40C_rbcs | 1.08 | 0.218 | 38.45 | 9.75 | 374.7 | 0.862 | 0.383 | 0.479 | +104.2 | 0.382 | +7.6 | 374.7 | -14.7 |
-| sf_1p08V_m40C_rwcs | 1.08 | 0.249 | 34.11 | 10.90 | 371.9 | 0.831 | 0.383 | 0.448 | +76.0 | 0.360 | -11.8 | 371.9 | -11.9 |
-| sf_1p08V_125C_rbcs | 1.08 | 0.179 | 37.21 | 10.10 | 375.9 | 0.901 | 0.289 | 0.612 | +236.3 | 0.498 | +122.0 | 375.9 | -15.9 |
-| sf_1p08V_125C_rwcs | 1.08 | 0.213 | 33.82 | 10.96 | 370.8 | 0.867 | 0.289 | 0.578 | +207.2 | 0.474 | +103.6 | 370.8 | -10.8 |
-| sf_1p32V_m40C_rbcs | 1.32 | 0.331 | 59.92 | 7.47 | 447.5 | 0.989 | 0.384 | 0.605 | +157.9 | 0.474 | +26.5 | 447.5 | -7.5 |
-| sf_1p32V_m40C_rwcs | 1.32 | 0.377 | 52.40 | 8.47 | 444.0 | 0.943 | 0.384 | 0.559 | +115.5 | 0.441 | -3.5 | 444.0 | -4.0 |
-| sf_1p32V_125C_rbcs | 1.32 | 0.260 | 56.45 | 7.94 | 448.4 | 1.060 | 0.290 | 0.771 | +322.3 | 0.609 | +160.6 | 448.4 | -8.4 |
-| sf_1p32V_125C_rwcs | 1.32 | 0.315 | 50.34 | 8.78 | 441.8 | 1.005 | 0.289 | 0.716 | +274.1 | 0.570 | +128.5 | 441.8 | -1.8 |
-| fs_1p08V_m40C_rbcs | 1.08 | 0.126 | 43.87 | 8.68 | 380.6 | 0.954 | 0.430 | 0.524 | +142.9 | 0.413 | +31.9 | 380.6 | -20.6 |
-| fs_1p08V_m40C_rwcs | 1.08 | 0.162 | 38.74 | 9.72 | 376.4 | 0.918 | 0.430 | 0.488 | +111.3 | 0.387 | +10.4 | 376.4 | -16.4 |
-| fs_1p08V_125C_rbcs | 1.08 | 0.074 | 42.14 | 9.71 | 409.2 | 1.006 | 0.337 | 0.669 | +259.9 | 0.537 | +127.6 | 409.2 | -49.2 |
-| fs_1p08V_125C_rwcs | 1.08 | 0.108 | 38.14 | 10.19 | 388.8 | 0.972 | 0.337 | 0.635 | +246.6 | 0.513 | +124.6 | 388.8 | -28.8 |
-| fs_1p32V_m40C_rbcs | 1.32 | 0.240 | 65.70 | 6.87 | 451.5 | 1.080 | 0.431 | 0.649 | +197.8 | 0.504 | +52.0 | 451.5 | -11.5 |
-| fs_1p32V_m40C_rwcs | 1.32 | 0.291 | 57.40 | 7.79 | 447.2 | 1.029 | 0.430 | 0.598 | +151.3 | 0.467 | +19.4 | 447.2 | -7.2 |
-| fs_1p32V_125C_rbcs | 1.32 | 0.144 | 61.69 | 7.48 | 461.2 | 1.176 | 0.338 | 0.838 | +377.2 | 0.657 | +195.7 | 461.2 | -21.2 |
-| fs_1p32V_125C_rwcs | 1.32 | 0.204 | 54.90 | 8.20 | 450.0 | 1.116 | 0.337 | 0.778 | +328.3 | 0.614 | +163.9 | 450.0 | -10.0 |
+| typ_1p20V_25C | 1.20 | 0.198 | 48.36 | 7.95 | 384.3 | 1.002 | 0.377 | 0.625 | +241.0 | 0.495 | +110.9 | 384.3 | -15.1 |
+| ss_1p08V_m40C_rbcs | 1.08 | 0.154 | 35.87 | 9.85 | 353.4 | 0.926 | 0.452 | 0.473 | +120.0 | 0.375 | +22.1 | 353.4 | -21.1 |
+| ss_1p08V_m40C_rwcs | 1.08 | 0.184 | 31.91 | 10.98 | 350.4 | 0.896 | 0.452 | 0.443 | +92.9 | 0.354 | +3.8 | 350.4 | -18.1 |
+| ss_1p08V_125C_rbcs | 1.08 | 0.105 | 34.73 | 10.51 | 365.1 | 0.975 | 0.360 | 0.615 | +250.4 | 0.499 | +134.0 | 365.1 | -32.8 |
+| ss_1p08V_125C_rwcs | 1.08 | 0.137 | 31.68 | 11.25 | 356.5 | 0.943 | 0.360 | 0.584 | +227.2 | 0.477 | +120.6 | 356.5 | -24.2 |
+| ss_1p32V_m40C_rbcs | 1.32 | 0.261 | 57.12 | 7.35 | 419.9 | 1.059 | 0.453 | 0.606 | +186.5 | 0.471 | +51.0 | 419.9 | -13.7 |
+| ss_1p32V_m40C_rwcs | 1.32 | 0.307 | 49.98 | 8.32 | 416.0 | 1.013 | 0.453 | 0.560 | +144.1 | 0.438 | +21.5 | 416.0 | -9.9 |
+| ss_1p32V_125C_rbcs | 1.32 | 0.170 | 53.81 | 7.95 | 427.9 | 1.150 | 0.361 | 0.789 | +361.5 | 0.622 | +193.7 | 427.9 | -21.7 |
+| ss_1p32V_125C_rwcs | 1.32 | 0.225 | 48.05 | 8.74 | 419.7 | 1.095 | 0.360 | 0.734 | +314.4 | 0.582 | +162.6 | 419.7 | -13.6 |
+| ff_1p08V_m40C_rbcs | 1.08 | 0.180 | 46.70 | 7.42 | 346.5 | 0.900 | 0.360 | 0.540 | +193.8 | 0.427 | +80.9 | 346.5 | -14.2 |
+| ff_1p08V_m40C_rwcs | 1.08 | 0.220 | 41.16 | 8.33 | 342.7 | 0.860 | 0.359 | 0.501 | +158.3 | 0.399 | +56.2 | 342.7 | -10.4 |
+| ff_1p08V_125C_rbcs | 1.08 | 0.122 | 44.79 | 7.93 | 355.3 | 0.958 | 0.265 | 0.693 | +337.8 | 0.555 | +199.2 | 355.3 | -23.0 |
+| ff_1p08V_125C_rwcs | 1.08 | 0.164 | 40.39 | 8.53 | 344.5 | 0.916 | 0.265 | 0.651 | +306.6 | 0.525 | +180.7 | 344.5 | -12.2 |
+| ff_1p32V_m40C_rbcs | 1.32 | 0.295 | 68.68 | 6.00 | 412.4 | 1.025 | 0.360 | 0.665 | +252.8 | 0.519 | +106.3 | 412.3 | -6.2 |
+| ff_1p32V_m40C_rwcs | 1.32 | 0.350 | 59.98 | 6.80 | 408.0 | 0.970 | 0.360 | 0.610 | +202.2 | 0.478 | +70.3 | 408.0 | -1.9 |
+| ff_1p32V_125C_rbcs | 1.32 | 0.200 | 64.37 | 6.46 | 415.9 | 1.120 | 0.265 | 0.855 | +439.0 | 0.669 | +253.4 | 415.8 | -9.7 |
+| ff_1p32V_125C_rwcs | 1.32 | 0.266 | 57.22 | 7.11 | 406.8 | 1.054 | 0.265 | 0.788 | +381.6 | 0.622 | +215.0 | 406.8 | -0.6 |
+| sf_1p08V_m40C_rbcs | 1.08 | 0.212 | 38.48 | 9.03 | 347.6 | 0.868 | 0.383 | 0.485 | +137.3 | 0.387 | +39.0 | 347.6 | -15.3 |
+| sf_1p08V_m40C_rwcs | 1.08 | 0.244 | 34.14 | 10.10 | 344.7 | 0.836 | 0.383 | 0.453 | +108.1 | 0.364 | +19.0 | 344.7 | -12.4 |
+| sf_1p08V_125C_rbcs | 1.08 | 0.166 | 37.28 | 9.40 | 350.3 | 0.914 | 0.289 | 0.625 | +274.6 | 0.507 | +156.4 | 350.3 | -18.0 |
+| sf_1p08V_125C_rwcs | 1.08 | 0.202 | 33.87 | 10.18 | 344.6 | 0.878 | 0.289 | 0.589 | +244.5 | 0.482 | +137.4 | 344.6 | -12.3 |
+| sf_1p32V_m40C_rbcs | 1.32 | 0.321 | 59.95 | 6.91 | 414.3 | 0.999 | 0.384 | 0.615 | +200.3 | 0.481 | +66.4 | 414.3 | -8.2 |
+| sf_1p32V_m40C_rwcs | 1.32 | 0.370 | 52.43 | 7.83 | 410.6 | 0.950 | 0.384 | 0.567 | +156.0 | 0.446 | +35.1 | 410.6 | -4.5 |
+| sf_1p32V_125C_rbcs | 1.32 | 0.240 | 56.51 | 7.38 | 416.8 | 1.080 | 0.290 | 0.790 | +373.1 | 0.623 | +205.9 | 416.8 | -10.6 |
+| sf_1p32V_125C_rwcs | 1.32 | 0.299 | 50.38 | 8.13 | 409.7 | 1.021 | 0.289 | 0.732 | +322.3 | 0.582 | +171.9 | 409.7 | -3.5 |
+| fs_1p08V_m40C_rbcs | 1.08 | 0.119 | 43.90 | 8.08 | 354.8 | 0.961 | 0.430 | 0.531 | +176.0 | 0.418 | +62.9 | 354.8 | -22.5 |
+| fs_1p08V_m40C_rwcs | 1.08 | 0.156 | 38.77 | 9.02 | 349.8 | 0.924 | 0.430 | 0.494 | +144.0 | 0.391 | +41.3 | 349.8 | -17.5 |
+| fs_1p08V_125C_rbcs | 1.08 | 0.067 | 42.18 | 9.36 | 394.9 | 1.013 | 0.337 | 0.676 | +281.2 | 0.542 | +146.9 | 394.9 | -62.6 |
+| fs_1p08V_125C_rwcs | 1.08 | 0.098 | 38.18 | 9.67 | 369.2 | 0.982 | 0.337 | 0.645 | +275.6 | 0.520 | +150.7 | 369.2 | -36.9 |
+| fs_1p32V_m40C_rbcs | 1.32 | 0.228 | 65.74 | 6.37 | 418.7 | 1.092 | 0.431 | 0.661 | +242.1 | 0.512 | +93.2 | 418.7 | -12.6 |
+| fs_1p32V_m40C_rwcs | 1.32 | 0.282 | 57.43 | 7.21 | 414.1 | 1.038 | 0.431 | 0.607 | +193.2 | 0.473 | +58.9 | 414.1 | -7.9 |
+| fs_1p32V_125C_rbcs | 1.32 | 0.124 | 61.75 | 7.03 | 434.1 | 1.196 | 0.338 | 0.858 | +423.9 | 0.671 | +236.8 | 434.1 | -28.0 |
+| fs_1p32V_125C_rwcs | 1.32 | 0.185 | 54.95 | 7.63 | 419.5 | 1.135 | 0.338 | 0.797 | +377.6 | 0.627 | +207.9 | 419.5 | -13.3 |
 
 The load expression V_PBIAS + |V_TP| + I_BIAS R_P is the corner's supply minus the triode margin at the
 operating point. The sweep columns give the lowest supply from which every point up to the corner's own
@@ -321,55 +326,55 @@ both. A value "or below" means that the sweep held down to its bottom of 0.70 V.
 
 | corner | VDD (V) | load: V_PBIAS + \|V_TP\| + I_BIAS R_P (V) | stack: 2 V_GS5 - V_T + I_BIAS R_N (V) | sweep, levels (V) | sweep, load in triode (V) | sweep, levels and triode (V) | swing at VDD (mV) |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 1.20 | 1.000 fits | 0.972 fits | 0.82 fits, below it swing < 300, low_drop < 300 | 0.72 | 0.82 | 412.6 |
-| ss_1p08V_m40C_rbcs | 1.08 | 0.992 fits | 0.953 fits | 0.83 fits, below it swing < 300, low_drop < 300 | 0.87 | 0.87 | 380.3 |
-| ss_1p08V_m40C_rwcs | 1.08 | 1.019 fits | 0.910 fits | 0.84 fits, below it swing < 300, low_drop < 300 | 0.89 | 0.89 | 377.5 |
-| ss_1p08V_125C_rbcs | 1.08 | 0.864 fits | 1.043 fits | 0.79 fits, below it swing < 300, low_drop < 300 | 0.71 | 0.79 | 386.1 |
-| ss_1p08V_125C_rwcs | 1.08 | 0.888 fits | 0.990 fits | 0.81 fits, below it swing < 300 | 0.72 | 0.81 | 379.3 |
-| ss_1p32V_m40C_rbcs | 1.32 | 1.175 fits | 1.052 fits | 0.83 fits, below it swing < 300, low_drop < 300 | 0.87 | 0.87 | 452.9 |
-| ss_1p32V_m40C_rwcs | 1.32 | 1.216 fits | 1.001 fits | 0.84 fits, below it swing < 300, low_drop < 300 | 0.89 | 0.89 | 449.3 |
-| ss_1p32V_125C_rbcs | 1.32 | 1.007 fits | 1.178 fits | 0.79 fits, below it swing < 300, low_drop < 300 | 0.71 | 0.79 | 456.0 |
-| ss_1p32V_125C_rwcs | 1.32 | 1.053 fits | 1.113 fits | 0.81 fits, below it swing < 300 | 0.72 | 0.81 | 449.3 |
-| ff_1p08V_m40C_rbcs | 1.08 | 0.922 fits | 0.879 fits | 0.85 fits, below it swing < 300 | 0.70 or below | 0.85 | 371.9 |
-| ff_1p08V_m40C_rwcs | 1.08 | 0.956 fits | 0.834 fits | 0.85 fits, below it swing < 300, low_drop < 300 | 0.70 or below | 0.85 | 368.8 |
-| ff_1p08V_125C_rbcs | 1.08 | 0.779 fits | 0.984 fits | 0.81 fits, below it swing < 300 | 0.70 or below | 0.81 | 368.0 |
-| ff_1p08V_125C_rwcs | 1.08 | 0.812 fits | 0.927 fits | 0.86 fits, below it swing < 300 | 0.70 or below | 0.86 | 360.3 |
-| ff_1p32V_m40C_rbcs | 1.32 | 1.112 fits | 0.972 fits | 0.85 fits, below it swing < 300 | 0.70 or below | 0.85 | 444.3 |
-| ff_1p32V_m40C_rwcs | 1.32 | 1.160 fits | 0.918 fits | 0.85 fits, below it swing < 300, low_drop < 300 | 0.70 or below | 0.85 | 440.7 |
-| ff_1p32V_125C_rbcs | 1.32 | 0.935 fits | 1.112 fits | 0.81 fits, below it swing < 300 | 0.70 or below | 0.81 | 437.3 |
-| ff_1p32V_125C_rwcs | 1.32 | 0.990 fits | 1.043 fits | 0.86 fits, below it swing < 300 | 0.70 or below | 0.86 | 431.1 |
-| sf_1p08V_m40C_rbcs | 1.08 | 0.976 fits | 0.934 fits | 0.85 fits, below it swing < 300, low_drop < 300 | 0.82 | 0.85 | 374.3 |
-| sf_1p08V_m40C_rwcs | 1.08 | 1.004 fits | 0.892 fits | 0.85 fits, below it swing < 300, low_drop < 300 | 0.84 | 0.85 | 371.7 |
-| sf_1p08V_125C_rbcs | 1.08 | 0.844 fits | 1.028 fits | 0.86 fits, below it swing < 300 | 0.70 or below | 0.86 | 370.5 |
-| sf_1p08V_125C_rwcs | 1.08 | 0.873 fits | 0.974 fits | 0.87 fits, below it swing < 300 | 0.70 or below | 0.87 | 366.1 |
-| sf_1p32V_m40C_rbcs | 1.32 | 1.162 fits | 1.032 fits | 0.85 fits, below it swing < 300, low_drop < 300 | 0.82 | 0.85 | 447.2 |
-| sf_1p32V_m40C_rwcs | 1.32 | 1.205 fits | 0.980 fits | 0.85 fits, below it swing < 300, low_drop < 300 | 0.84 | 0.85 | 443.8 |
-| sf_1p32V_125C_rbcs | 1.32 | 0.998 fits | 1.161 fits | 0.86 fits, below it swing < 300 | 0.70 or below | 0.86 | 443.4 |
-| sf_1p32V_125C_rwcs | 1.32 | 1.046 fits | 1.095 fits | 0.87 fits, below it swing < 300 | 0.70 or below | 0.87 | 438.0 |
-| fs_1p08V_m40C_rbcs | 1.08 | 0.937 fits | 0.897 fits | 0.76 fits, below it swing < 300, low_drop < 300 | 0.78 | 0.78 | 379.8 |
-| fs_1p08V_m40C_rwcs | 1.08 | 0.969 fits | 0.853 fits | 0.79 fits, below it swing < 300, low_drop < 300 | 0.78 | 0.79 | 375.9 |
-| fs_1p08V_125C_rbcs | 1.08 | 0.820 fits | 0.999 fits | 0.70 fits, down to the sweep's bottom | 0.73 | 0.73 | 404.5 |
-| fs_1p08V_125C_rwcs | 1.08 | 0.833 fits | 0.942 fits | 0.70 fits, down to the sweep's bottom | 0.72 | 0.72 | 383.4 |
-| fs_1p32V_m40C_rbcs | 1.32 | 1.122 fits | 0.991 fits | 0.76 fits, below it swing < 300, low_drop < 300 | 0.78 | 0.78 | 451.0 |
-| fs_1p32V_m40C_rwcs | 1.32 | 1.169 fits | 0.939 fits | 0.79 fits, below it swing < 300, low_drop < 300 | 0.78 | 0.79 | 446.9 |
-| fs_1p32V_125C_rbcs | 1.32 | 0.943 fits | 1.128 fits | 0.70 fits, down to the sweep's bottom | 0.73 | 0.73 | 455.2 |
-| fs_1p32V_125C_rwcs | 1.32 | 0.992 fits | 1.060 fits | 0.70 fits, down to the sweep's bottom | 0.72 | 0.72 | 444.9 |
+| typ_1p20V_25C | 1.20 | 0.959 fits | 0.972 fits | 0.90 fits, below it swing < 300 | 0.70 or below | 0.90 | 381.5 |
+| ss_1p08V_m40C_rbcs | 1.08 | 0.960 fits | 0.952 fits | 0.90 fits, below it swing < 300, low_drop < 300 | 0.83 | 0.90 | 352.9 |
+| ss_1p08V_m40C_rwcs | 1.08 | 0.987 fits | 0.910 fits | 0.91 fits, below it swing < 300, low_drop < 300 | 0.84 | 0.91 | 350.0 |
+| ss_1p08V_125C_rbcs | 1.08 | 0.830 fits | 1.043 fits | 0.85 fits, below it swing < 300 | 0.70 or below | 0.85 | 360.1 |
+| ss_1p08V_125C_rwcs | 1.08 | 0.853 fits | 0.990 fits | 0.88 fits, below it swing < 300 | 0.70 or below | 0.88 | 351.8 |
+| ss_1p32V_m40C_rbcs | 1.32 | 1.134 fits | 1.052 fits | 0.90 fits, below it swing < 300, low_drop < 300 | 0.83 | 0.90 | 419.4 |
+| ss_1p32V_m40C_rwcs | 1.32 | 1.176 fits | 1.001 fits | 0.91 fits, below it swing < 300, low_drop < 300 | 0.84 | 0.91 | 415.8 |
+| ss_1p32V_125C_rbcs | 1.32 | 0.958 fits | 1.178 fits | 0.85 fits, below it swing < 300 | 0.70 or below | 0.85 | 422.1 |
+| ss_1p32V_125C_rwcs | 1.32 | 1.006 fits | 1.113 fits | 0.88 fits, below it swing < 300 | 0.70 or below | 0.88 | 415.0 |
+| ff_1p08V_m40C_rbcs | 1.08 | 0.886 fits | 0.879 fits | 0.92 fits, below it swing < 300 | 0.70 or below | 0.92 | 343.5 |
+| ff_1p08V_m40C_rwcs | 1.08 | 0.922 fits | 0.834 fits | 0.94 fits, below it swing < 300 | 0.70 or below | 0.94 | 340.5 |
+| ff_1p08V_125C_rbcs | 1.08 | 0.742 fits | 0.984 fits | 0.88 fits, below it swing < 300 | 0.70 or below | 0.88 | 341.6 |
+| ff_1p08V_125C_rwcs | 1.08 | 0.773 fits | 0.926 fits | 0.95 fits, below it swing < 300 | 0.70 or below | 0.95 | 331.3 |
+| ff_1p32V_m40C_rbcs | 1.32 | 1.067 fits | 0.971 fits | 0.92 fits, below it swing < 300 | 0.70 or below | 0.92 | 409.9 |
+| ff_1p32V_m40C_rwcs | 1.32 | 1.118 fits | 0.918 fits | 0.94 fits, below it swing < 300 | 0.70 or below | 0.94 | 406.5 |
+| ff_1p32V_125C_rbcs | 1.32 | 0.881 fits | 1.112 fits | 0.88 fits, below it swing < 300 | 0.70 or below | 0.88 | 401.9 |
+| ff_1p32V_125C_rwcs | 1.32 | 0.938 fits | 1.043 fits | 0.95 fits, below it swing < 300 | 0.70 or below | 0.95 | 394.8 |
+| sf_1p08V_m40C_rbcs | 1.08 | 0.943 fits | 0.934 fits | 0.92 fits, below it swing < 300, low_drop < 300 | 0.78 | 0.92 | 346.6 |
+| sf_1p08V_m40C_rwcs | 1.08 | 0.972 fits | 0.892 fits | 0.93 fits, below it swing < 300 | 0.79 | 0.93 | 344.0 |
+| sf_1p08V_125C_rbcs | 1.08 | 0.805 fits | 1.028 fits | 0.94 fits, below it swing < 300 | 0.70 or below | 0.94 | 341.4 |
+| sf_1p08V_125C_rwcs | 1.08 | 0.836 fits | 0.974 fits | 0.95 fits, below it swing < 300 | 0.70 or below | 0.95 | 336.6 |
+| sf_1p32V_m40C_rbcs | 1.32 | 1.120 fits | 1.032 fits | 0.92 fits, below it swing < 300, low_drop < 300 | 0.78 | 0.92 | 413.4 |
+| sf_1p32V_m40C_rwcs | 1.32 | 1.164 fits | 0.980 fits | 0.93 fits, below it swing < 300 | 0.79 | 0.93 | 410.1 |
+| sf_1p32V_125C_rbcs | 1.32 | 0.947 fits | 1.161 fits | 0.94 fits, below it swing < 300 | 0.70 or below | 0.94 | 407.8 |
+| sf_1p32V_125C_rwcs | 1.32 | 0.998 fits | 1.095 fits | 0.95 fits, below it swing < 300 | 0.70 or below | 0.95 | 402.4 |
+| fs_1p08V_m40C_rbcs | 1.08 | 0.904 fits | 0.897 fits | 0.80 fits, below it swing < 300, low_drop < 300 | 0.76 | 0.80 | 352.9 |
+| fs_1p08V_m40C_rwcs | 1.08 | 0.936 fits | 0.853 fits | 0.87 fits, below it swing < 300 | 0.76 | 0.87 | 348.4 |
+| fs_1p08V_125C_rbcs | 1.08 | 0.799 fits | 0.999 fits | 0.70 fits, down to the sweep's bottom | 0.73 | 0.73 | 388.7 |
+| fs_1p08V_125C_rwcs | 1.08 | 0.804 fits | 0.942 fits | 0.70 fits, down to the sweep's bottom | 0.71 | 0.71 | 361.5 |
+| fs_1p32V_m40C_rbcs | 1.32 | 1.078 fits | 0.991 fits | 0.80 fits, below it swing < 300, low_drop < 300 | 0.76 | 0.80 | 417.1 |
+| fs_1p32V_m40C_rwcs | 1.32 | 1.127 fits | 0.939 fits | 0.87 fits, below it swing < 300 | 0.76 | 0.87 | 413.1 |
+| fs_1p32V_125C_rbcs | 1.32 | 0.896 fits | 1.128 fits | 0.70 fits, down to the sweep's bottom | 0.73 | 0.73 | 424.6 |
+| fs_1p32V_125C_rwcs | 1.32 | 0.942 fits | 1.060 fits | 0.70 fits, down to the sweep's bottom | 0.71 | 0.71 | 410.7 |
 
 | over the crossed corners | least | at | greatest | at |
 |---|---|---|---|---|
-| V_PBIAS (V) | 0.074 | fs_1p08V_125C_rbcs | 0.377 | sf_1p32V_m40C_rwcs |
-| swing (mV) | 360.3 | ff_1p08V_125C_rwcs | 456.0 | ss_1p32V_125C_rbcs |
-| triode margin (mV) | +61.4 | ss_1p08V_m40C_rwcs | +384.5 | ff_1p32V_125C_rbcs |
-| margin to vdss (mV) | -26.5 | ss_1p08V_m40C_rwcs | +205.7 | ff_1p32V_125C_rbcs |
-| loop error (mV) | -49.2 | fs_1p08V_125C_rbcs | +1.6 | ff_1p32V_125C_rwcs |
-| tail current (uA) | 31.63 | ss_1p08V_125C_rwcs | 68.64 | ff_1p32V_m40C_rbcs |
-| sweep, levels and triode (V) | 0.72 | fs_1p08V_125C_rwcs | 0.89 | ss_1p08V_m40C_rwcs |
+| V_PBIAS (V) | 0.067 | fs_1p08V_125C_rbcs | 0.370 | sf_1p32V_m40C_rwcs |
+| swing (mV) | 331.3 | ff_1p08V_125C_rwcs | 424.6 | fs_1p32V_125C_rbcs |
+| triode margin (mV) | +92.9 | ss_1p08V_m40C_rwcs | +439.0 | ff_1p32V_125C_rbcs |
+| margin to vdss (mV) | +3.8 | ss_1p08V_m40C_rwcs | +253.4 | ff_1p32V_125C_rbcs |
+| loop error (mV) | -62.6 | fs_1p08V_125C_rbcs | -0.6 | ff_1p32V_125C_rwcs |
+| tail current (uA) | 31.68 | ss_1p08V_125C_rwcs | 68.68 | ff_1p32V_m40C_rbcs |
+| sweep, levels and triode (V) | 0.71 | fs_1p08V_125C_rwcs | 0.95 | ff_1p08V_125C_rwcs |
 
 Corners whose own supply misses the levels or leaves the load out of triode: none.
 
 Load out of triode by |V_GS| - |V_TP|: none.
 
-Load drop at or above PSP vdss: ss_1p08V_m40C_rbcs, ss_1p08V_m40C_rwcs, ss_1p32V_m40C_rwcs, sf_1p08V_m40C_rwcs, sf_1p32V_m40C_rwcs.
+Load drop at or above PSP vdss: none.
 
 ## Not covered
 
