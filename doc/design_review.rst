@@ -241,11 +241,12 @@ signoff/pending that is named.
        is 4/13 of VDD, taken from thirteen equal rppd segments. The loads are 1.24 um / 0.35 um. On
        the schematic, studies/biasloop gives a nominal swing of 331.3 to 424.6 mV over the 33
        corners against 202.1 to 674.2 mV for the cells at fade944, and signoff/window.toml meets its
-       four rows on the extracted cells (331.3 to 424.6 mV). The scheme at least doubles the spread
-       of the low level over mismatch samples (sigma 22 to 29 mV at typical and at the nominal edge
-       corners, up to 60 mV at -40 C, against 14 mV at typical before), because a load whose gate
-       sits above VSS works nearer saturation. Some samples therefore leave the window, which
-       signoff/pending lists row by row.
+       four rows on the extracted cells (331.3 to 424.6 mV). The scheme about doubles the spread of
+       the low level over mismatch samples, because a load whose gate sits above VSS works nearer
+       saturation. On the extracted bus2 at the library corners the sigma of the low level is 28.2
+       to 32.2 mV, against 12.1 to 18.9 mV for the cells at fade944 (reports/buffer-benches.md and
+       its history), and a probe at five -40 C corners found 36 to 60 mV. Some samples therefore
+       leave the window, which signoff/pending lists row by row.
      - signoff/window.toml rows swing_crossed, bus2_low_crossed, bus2_high_crossed and
        idd_on_crossed on the extracted cells; ``make biasloop`` (reports/bias-scheme.md).
    * - W1
