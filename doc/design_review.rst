@@ -89,8 +89,8 @@ signoff/pending that is named.
      - .ci/run runs under a 60-minute ``timeout`` that fails the job and writes every stage's wall
        and CPU time to build/stages.txt with tools/stage.sh.
      - Every CI run prints the stage table. reports/ci-two-cores.md gives the run of commit
-       79e6a8f pinned to two cores (``taskset -c 0,1``), whose stages add up to 448 s and 13.3
-       core-minutes, 5.4 of them in the characterisation stage.
+       8897ac7 pinned to two cores (``taskset -c 0,1``), whose stages add up to 1782 s and 50.2
+       core-minutes. signoff zarcol and pytest are over their rows, which signoff/pending lists.
    * - R8
      - high
      - The switch-based and double-current buffers would fail the idd_off and idd_on rows of
