@@ -297,8 +297,9 @@ def labels(layout, layer, datatype):
     return [(text, point) for point, text in shapes(layout, layer, datatype) if text is not None]
 
 
-def placed_canvas():
-    layout = new_canvas(sites=12)
+def placed_canvas(layout=None):
+    """The test cell with its strings placed on a 12-site canvas; VBIAS on a pin from 1 to 3 um."""
+    layout = layout or new_canvas(sites=12)
     layout.frame()
     layout.string("n", 0.2, "Z", ["MN1"])
     layout.drawn_elsewhere("MN2")
@@ -330,18 +331,11 @@ def vpbias_cell(tmp_path):
 
 
 def test_vpbias_pin_beside_vbias_on_metal2(tmp_path):
-    layout = canvas.Canvas(vpbias_cell(tmp_path), 12)
-    layout.frame()
-    layout.string("n", 0.2, "Z", ["MN1"])
-    layout.drawn_elsewhere("MN2")
-    layout.string("p", 0.2, "Z", ["MP1"])
-    layout.drawn_elsewhere("MP2")
-    layout.string("n", 2.2, "VSS", ["MN3", "MN3"])
-    layout.vbias_pin(1.0, 2.0)
-    layout.vpbias_pin(2.5, 3.5)
+    layout = placed_canvas(canvas.Canvas(vpbias_cell(tmp_path), 12))
+    layout.vpbias_pin(3.5, 4.5)
     y = layout.template["vpbias"]["y"]
     pins = sorted(boxes(layout, 10, 2), key=lambda box: box.left)
-    assert [edge for box in pins for edge in (box.left, box.right)] == pytest.approx([1.0, 2.0, 2.5, 3.5])
+    assert [edge for box in pins for edge in (box.left, box.right)] == pytest.approx([1.0, 3.0, 3.5, 4.5])
     assert all(box.center().y == pytest.approx(y) for box in pins)
     assert sorted(text for text, _ in labels(layout, 10, 25)) == ["VBIAS", "VPBIAS"]
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from studies.biasloop.analysis import StudyError
 from studies.biasloop.schemes import BIAS, BUFFER, CELLS, GENERATOR, drawn_path, parse
+from studies.vddmin.decks import echo
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
@@ -79,14 +80,6 @@ def header(title, corner, seed=None):
 
 def cells(scheme):
     return "\n".join(subcircuit(scheme.texts[cell]).rstrip("\n") for cell in CELLS)
-
-
-def echo(names):
-    lines = []
-    for name, expression in names.items():
-        lines.append(f"let {name} = {expression}")
-        lines.append(f'echo "{name} = $&{name}"')
-    return "\n".join(lines)
 
 
 def levels_deck(scheme, corner, seed=None):

@@ -252,27 +252,32 @@ def operating_names(topology):
     return names
 
 
-def sweep_deck(topology, corner_name, corner):
-    """Operating point at the corner's supply, then the supply sweep, for one topology with its own bias cell."""
-    _, _, vdd, _ = corner
-    return f"""{header(f"supply sweep of {topology.cell} at {corner_name}", corner)}
-.include {topology.cell}.sp
-.include zarcol_pfbias.sp
-vdd vdd 0 {vdd}
+def sweep_circuit(vdd, bias, buffer, bias_nets):
+    """One bias cell and a buffer with A high and one with A low, each on a supply of its own, up to the op."""
+    return f"""vdd vdd 0 {vdd}
 vibias vdd vdd_bias 0
 vihigh vdd vdd_high 0
 vilow vdd vdd_low 0
 venb enb 0 0
-xbias vbias vdd_bias 0 zarcol_pfbias
-xhigh vdd enb z_high vbias vdd_high 0 {topology.cell}
-xlow 0 enb z_low vbias vdd_low 0 {topology.cell}
+xbias {bias_nets} vdd_bias 0 {bias}
+xhigh vdd enb z_high {bias_nets} vdd_high 0 {buffer}
+xlow 0 enb z_low {bias_nets} vdd_low 0 {buffer}
 chigh z_high 0 {LOAD_CAPACITANCE}
 clow z_low 0 {LOAD_CAPACITANCE}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
+op"""
+
+
+def sweep_deck(topology, corner_name, corner):
+    """Operating point at the corner's supply, then the supply sweep, for one topology with its own bias cell."""
+    _, _, vdd, _ = corner
+    return f"""{header(f"supply sweep of {topology.cell} at {corner_name}", corner)}
+.include {topology.cell}.sp
+.include zarcol_pfbias.sp
+{sweep_circuit(vdd, "zarcol_pfbias", topology.cell, "vbias")}
 {echo(operating_names(topology))}
 dc vdd {SWEEP_TOP} {SWEEP_BOTTOM} -{SWEEP_STEP}
 let high_drop = (v(vdd) - v(z_high)) * 1000
@@ -315,21 +320,7 @@ def drawn_sweep_deck(corner_name, corner, nets):
     return f"""{header(f"supply sweep of the drawn {BUFFER} and {BIAS_CELL} at {corner_name}", corner)}
 .include {buffer}.sp
 .include {bias}.sp
-vdd vdd 0 {vdd}
-vibias vdd vdd_bias 0
-vihigh vdd vdd_high 0
-vilow vdd vdd_low 0
-venb enb 0 0
-xbias vbias vpbias vdd_bias 0 {bias}
-xhigh vdd enb z_high vbias vpbias vdd_high 0 {buffer}
-xlow 0 enb z_low vbias vpbias vdd_low 0 {buffer}
-chigh z_high 0 {LOAD_CAPACITANCE}
-clow z_low 0 {LOAD_CAPACITANCE}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-op
+{sweep_circuit(vdd, bias, buffer, "vbias vpbias")}
 {echo(drawn_operating_names(nets))}
 save all {threshold}
 dc vdd {SWEEP_TOP} {SWEEP_BOTTOM} -{SWEEP_STEP}
