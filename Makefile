@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-CELLS := zarcol_pfbias zarcol_pfbuf_t3_1
+CELLS := zarcol_pfbias zarcol_pfbuf_t3_1 zarcol_pfrx_1 zarcol_pfkeep_1
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)

@@ -172,9 +172,19 @@ signoff/pending that is named.
        100 fF node started 400 mV below VDD. After 10 us the node was still 234, 53 and 231 mV
        below VDD at typical, slow and fast, and after 100 us 45, 0 and 149 mV. At typical it
        rose 189 mV from 10 to 100 us, which is about 26 pA of leakage into the node per buffer.
-       Each bus bit of the slice must carry one zarcol_pfkeep_1, built before the first routed
-       slice, and bus8 must add a level with OE_B high. Not built yet.
-     - ``brief:column8:keeper``
+       zarcol_pfkeep_1 is now built: two sg13_lv_pmos of 0.15 um by 4 um in series with their gates
+       on VSS, 11 sites. It is weak on purpose, because the buffer loads run near saturation and each
+       microampere that the keeper adds moves a driven low level by 20 to 38 mV. benches/keep_dc.sp
+       puts it on a bit with eight zarcol_pfbuf_t3_1 and one zarcol_pfrx_1. On the extracted cells
+       (``signoff sim signoff/zarcol.toml keep_dc`` at 313d8d1 with uncommitted changes) the idle bit
+       sits 0.013, 0.025 and 0.035 mV below VDD at slow, typical and fast, and one driver's low level
+       is 347.3, 372.2 and 397.9 mV with 0.28, 0.54 and 0.88 uA in the keeper. Over the 33 crossed
+       corners the idle drop is at most 0.084 mV and the low level at least 323.5 mV
+       (sf_1p08V_m40C_rwcs). The keeper's own gate leakage sets most of the idle drop. The slice's
+       keepers and the bus8 row with OE_B high are not built yet.
+     - signoff/zarcol.toml rows keep_idle and keep_low; signoff/window.toml rows keep_idle_crossed and
+       keep_low_crossed; tests/test_rx_second.py (idle drop as the keeper's resistance times the
+       summed leakage, and the load leakage alone as a listed miss); ``brief:column8:keeper``.
    * - S2
      - high
      - HIT clocks the counters at any time, so a hit during read-out can change a counter while
@@ -204,13 +214,18 @@ signoff/pending that is named.
        step, or a 25th of the output time constant on light loads, and tests/step compares its
        grid corners with a 2.5 ps run. At 2 ps ngspice 45 stopped with "timestep too small" at an
        ENB breakpoint of the fast disable deck, and it did not at 1, 2.5, 3 and 5 ps.
-     - benches/pfbuf_tran.sp; ``make char-step`` in the CI stage ``char``.
+     - benches/pfbuf_tran.sp; ``make char-step`` in the CI stage ``char``, whose tests/step
+       compares the four corner points of the receiver's A to Y grid as well as the buffer's arcs.
    * - R17
      - medium
      - The characterisation budget undercounted the points of the ten cells.
      - zarcol.char counts the points of each cell from its arc plan (zarcol/char/arcs.py) and
        takes both edges of A to Z from one transient. It prints runs and points for each cell and
-       corner: 5 runs and 108 points for the buffer, 2 and 2 for the bias cell.
+       corner: 5 runs and 109 points for the buffer, 3 runs and 54 points for zarcol_pfrx_1, and 2 runs
+       and 3 points each for the bias cell and zarcol_pfkeep_1. The receiver takes 54 points, not the
+       28 of the plan, because each edge of A starts from a steady state: with the fall second in one
+       transient it came out up to 105 ps early at the slow corner on the extracted netlist
+       (reports/characterisation.md).
      - The characteriser's printed counts in the CI stage ``char``; ``brief:budget:characterisation``.
    * - R18
      - high

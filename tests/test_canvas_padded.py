@@ -132,3 +132,71 @@ def short_template():
     template = canvas.load_template()
     template["psd"]["pmos_bottom"] = 2.30
     return template
+
+
+# Lowered PMOS strings
+
+def test_lowered_pmos_band_hangs_from_its_top():
+    layout = new_canvas()
+    fingers, columns = layout.plan_string("p", "Z", ["MP1"], top=2.79)
+    print(f"finger {fingers[0].bottom} to {fingers[0].top}")
+    assert fingers[0].top == pytest.approx(2.79)
+    assert fingers[0].bottom == pytest.approx(2.64)
+    for column in columns:
+        assert column.top == pytest.approx(2.79)
+        assert column.bottom == pytest.approx(2.49)
+
+
+def test_top_at_the_row_top_matches_the_default():
+    layout = new_canvas()
+    fingers, columns = layout.plan_string("p", "Z", ["MP1"])
+    default = geometry(canvas.String(row="p", fingers=fingers, columns=columns))
+    fingers, columns = layout.plan_string("p", "Z", ["MP1"], top=layout.pmos_top())
+    assert geometry(canvas.String(row="p", fingers=fingers, columns=columns)) == default
+
+
+def test_top_above_the_row_fails():
+    layout = new_canvas()
+    with pytest.raises(canvas.LayoutError, match="a PMOS string top at 3.305 is above the row's top at 3.3"):
+        layout.plan_string("p", "Z", ["MP1"], top=3.305)
+
+
+def test_top_in_the_nmos_row_fails():
+    with pytest.raises(canvas.LayoutError, match="only a PMOS string takes a top, not the n row"):
+        new_canvas().plan_string("n", "Z", ["MN1"], top=1.0)
+
+
+@pytest.mark.parametrize("top, fits", [(3.06, True), (3.055, False)])
+def test_lowered_finger_at_and_past_the_row_bottom(top, fits):
+    layout = new_canvas()
+    layout.frame()
+    print(f"MP2 hanging from {top}")
+    if fits:
+        string = layout.string("p", 1.2, "Z", ["MP2"], top=top)
+        assert string.fingers[0].bottom == pytest.approx(layout.pmos_bottom_limit())
+    else:
+        with pytest.raises(canvas.LayoutError, match=r"MP2 finger of 1.0 um does not fit the PMOS row \(2.06 to 3.055\)"):
+            layout.string("p", 1.2, "Z", ["MP2"], top=top)
+
+
+def test_lowered_padded_string_draws():
+    layout = new_canvas()
+    layout.frame()
+    string = layout.padded_string("p", 0.5, "Z", ["MP1"], top=2.79)
+    assert string.fingers[0].top == pytest.approx(2.79)
+    assert string.right - string.left == pytest.approx(layout.padded_width("p", "Z", ["MP1"], top=2.79))
+    for column in string.columns:
+        assert column.strip[1] > column.bottom and column.strip[3] < column.top
+
+
+@pytest.mark.parametrize("top, fits", [(2.36, True), (2.355, False)])
+def test_lowered_band_at_and_past_the_row_bottom(top, fits):
+    layout = new_canvas()
+    print(f"MP1 hanging from {top}")
+    if fits:
+        _, columns = layout.plan_string("p", "Z", ["MP1"], top=top)
+        assert min(column.bottom for column in columns) == pytest.approx(layout.pmos_bottom_limit())
+    else:
+        with pytest.raises(canvas.LayoutError,
+                           match=r"the Z diffusion padded to 0.3 um reaches down to 2.055, under the PMOS row \(2.06\)"):
+            layout.plan_string("p", "Z", ["MP1"], top=top)

@@ -322,12 +322,13 @@ def test_specify_point_must_be_on_the_grid():
         grid_point([0.01, 0.02], 0.05, "loads")
 
 
-def test_committed_models_match_the_committed_typical_liberty():
-    print("cells/*/*.v equal what zarcol/verilog.py writes from views/lib")
+@pytest.mark.parametrize("name", list(CELLS))
+def test_committed_models_match_the_committed_typical_liberty(name):
+    print(f"cells/{name}/{name}.v equals what zarcol/verilog.py writes from views/lib")
     source = Liberty(ROOT / "views" / "lib" / "zarcol_typ_1p20V_25C.lib")
-    for name, cell in cells.CELLS.items():
-        committed = (ROOT / "cells" / name / f"{name}.v").read_text()
-        assert committed == verilog.model(cell, source, Path("views/lib/zarcol_typ_1p20V_25C.lib")), name
+    path = ROOT / "cells" / name / f"{name}.v"
+    assert path.is_file(), f"no committed model {path}"
+    assert path.read_text() == verilog.model(CELLS[name], source, Path("views/lib/zarcol_typ_1p20V_25C.lib"))
 
 
 # Step of one grid point

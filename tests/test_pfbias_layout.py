@@ -44,7 +44,7 @@ def variant(tmp_path, name, **values):
 # Room between nets
 
 def boxes_canvas(first, second):
-    layout = MODULE.CheckedCanvas(cdl.read_cell(SCHEMATIC, "zarcol_pfbias"))
+    layout = canvas.CheckedCanvas(cdl.read_cell(SCHEMATIC, "zarcol_pfbias"))
     layout.keep("Metal1", "vref", first)
     layout.keep("Metal1", "rload", second)
     return layout
@@ -69,7 +69,7 @@ def test_same_net_may_touch():
     layout.keep("Metal1", "vref", (0.1, 0.2, 0.4, 0.4))
     with pytest.raises(canvas.LayoutError, match="rload and vref"):
         layout.check_room()
-    alone = MODULE.CheckedCanvas(cdl.read_cell(SCHEMATIC, "zarcol_pfbias"))
+    alone = canvas.CheckedCanvas(cdl.read_cell(SCHEMATIC, "zarcol_pfbias"))
     alone.keep("Metal1", "vref", (0.0, 0.0, 0.2, 1.0))
     alone.keep("Metal1", "vref", (0.25, 0.0, 0.45, 1.0))
     alone.check_room()

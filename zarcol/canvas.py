@@ -99,6 +99,24 @@ def sites_for(width, template):
     return max(1, math.ceil(width / site - 1e-6))
 
 
+def per_finger(cell, names):
+    """Device names repeated once for each finger (ng times m), as the string methods take them."""
+    found = []
+    for name in names:
+        device = cell.device(name)
+        found += [name] * (device.ng * device.m)
+    return found
+
+
+def net_x(planned, net):
+    """x of the columns of a planned string on a net, or of every column for net None."""
+    return [column.x for column in planned[1] if net is None or column.net == net]
+
+
+def plan_width(planned):
+    return planned[1][-1].right
+
+
 class Rules:
     """Values of the kit's rules, taken from the PDKMaster technology."""
 
@@ -190,6 +208,14 @@ class String:
 
     def fingers_of(self, device):
         return [finger for finger in self.fingers if finger.device.name == device]
+
+    @property
+    def activ_top(self):
+        return max([finger.top for finger in self.fingers] + [column.top for column in self.columns])
+
+    @property
+    def activ_bottom(self):
+        return min([finger.bottom for finger in self.fingers] + [column.bottom for column in self.columns])
 
 
 class Canvas:
@@ -421,8 +447,16 @@ class Canvas:
         self.next_finger[device.name] = index + 1
         return names[index]
 
-    def follow_fingers(self, row, start, devices):
-        """Each finger of a string as (device, left net, right net, bottom, top), nets followed from start."""
+    def follow_fingers(self, row, start, devices, top=None):
+        """Each finger of a string as (device, left net, right net, bottom, top), nets followed from start.
+
+        top lowers the Activ edge that PMOS fingers hang from; by default it is the row's own top.
+        """
+        if top is not None:
+            if row != "p":
+                raise LayoutError(f"only a PMOS string takes a top, not the {row} row")
+            if top > self.pmos_top() + 1e-6:
+                raise LayoutError(f"a PMOS string top at {top} is above the row's top at {self.pmos_top()}")
         fingers, net = [], start
         for name in devices:
             device = self.cell.device(name)
@@ -442,19 +476,19 @@ class Canvas:
                 raise LayoutError(f"{name} finger width {device.finger_w} um is off the {GRID} um grid")
             if row == "n":
                 bottom = self.nmos_bottom()
-                top = snap(bottom + width)
+                finger_top = snap(bottom + width)
             else:
-                top = self.pmos_top()
-                bottom = snap(top - width)
+                finger_top = self.pmos_top() if top is None else snap(top)
+                bottom = snap(finger_top - width)
                 if bottom < self.pmos_bottom_limit() - 1e-6:
                     raise LayoutError(
                         f"{name} finger of {width} um does not fit the PMOS row "
-                        f"({self.pmos_bottom_limit()} to {top})")
-            fingers.append((device, net, other, bottom, top))
+                        f"({self.pmos_bottom_limit()} to {finger_top})")
+            fingers.append((device, net, other, bottom, finger_top))
             net = other
         return fingers
 
-    def string(self, row, x, start, devices):
+    def string(self, row, x, start, devices, top=None):
         """Place a string of fingers that share their diffusion; x is the left Activ edge.
 
         devices names the CDL device of each finger from left to right, start the net of the first
@@ -466,7 +500,7 @@ class Canvas:
             raise LayoutError(f"row must be 'n' or 'p', got {row!r}")
 
         # follow the nets from left to right
-        fingers = self.follow_fingers(row, start, devices)
+        fingers = self.follow_fingers(row, start, devices, top)
 
         # place columns and gates
         result = String(row=row)
@@ -558,7 +592,7 @@ class Canvas:
         """Least Activ height that holds a diffusion contact."""
         return snap(self.rules.contact + 2 * self.rules.contact_activ_enclosure)
 
-    def plan_string(self, row, start, devices):
+    def plan_string(self, row, start, devices, top=None):
         """Fingers and columns of a padded string with its left Activ edge at x = 0, nothing drawn.
 
         A column next to a finger lower than a contact's Activ is padded to that height and kept
@@ -577,8 +611,8 @@ class Canvas:
 
         # fingers with their heights, nets followed as string() does
         fingers = [Finger(instance=None, device=device, left_net=left, right_net=right, left=0.0, right=0.0,
-                          bottom=bottom, top=top)
-                   for device, left, right, bottom, top in self.follow_fingers(row, start, devices)]
+                          bottom=bottom, top=finger_top)
+                   for device, left, right, bottom, finger_top in self.follow_fingers(row, start, devices, top)]
 
         # columns and gates from left to right
         columns, position = [], 0.0
@@ -598,6 +632,10 @@ class Canvas:
             else:
                 top = min(finger.top for finger in beside)
                 bottom = snap(top - height)
+                if bottom < self.pmos_bottom_limit() - 1e-6:
+                    net = before.right_net if before is not None else after.left_net
+                    raise LayoutError(f"the {net} diffusion padded to {height} um reaches down to {bottom}, "
+                                      f"under the PMOS row ({self.pmos_bottom_limit()})")
             left = snap(position + (rules.poly_activ_space if before_low else 0.0))
             right = snap(position + width - (rules.poly_activ_space if after_low else 0.0))
             columns.append(Column(net=before.right_net if before is not None else after.left_net,
@@ -610,14 +648,14 @@ class Canvas:
                 position = after.right
         return fingers, columns
 
-    def padded_width(self, row, start, devices):
+    def padded_width(self, row, start, devices, top=None):
         """Width of a string as padded_string() would place it."""
-        _, columns = self.plan_string(row, start, devices)
+        _, columns = self.plan_string(row, start, devices, top)
         return columns[-1].right
 
-    def padded_string(self, row, x, start, devices):
+    def padded_string(self, row, x, start, devices, top=None):
         """Place a string like string(), padding the diffusions beside fingers too narrow for a contact."""
-        fingers, columns = self.plan_string(row, start, devices)
+        fingers, columns = self.plan_string(row, start, devices, top)
         shift = snap(x)
         result = String(row=row)
         for finger in fingers:
@@ -664,6 +702,60 @@ class Canvas:
         half = self.rules.metal2_width / 2
         return self.metal2(net, min(pad[0] for pad in pads), y - half, max(pad[2] for pad in pads), y + half)
 
+    # Gates and clearances
+
+    def pad_half(self):
+        """Half width of the poly pad under a gate contact."""
+        return snap(self.rules.contact / 2 + self.rules.contact_poly_enclosure)
+
+    def gate_bar(self, string, gates, net, x, y, metal="wide"):
+        """Gates of a string joined by a poly bar beyond its Activ, with one contact at (x, y)."""
+        rules = self.rules
+        pad = self.pad_half()
+        if string.row == "n":
+            bottom = snap(string.activ_top + rules.poly_activ_space)
+            top = snap(bottom + rules.poly_width)
+            for finger in gates:
+                self.poly(net, finger.left, finger.top, finger.right, top)
+        else:
+            top = snap(string.activ_bottom - rules.poly_activ_space)
+            bottom = snap(top - rules.poly_width)
+            for finger in gates:
+                self.poly(net, finger.left, bottom, finger.right, finger.bottom)
+        left = min(min(finger.left for finger in gates), x - pad)
+        right = max(max(finger.right for finger in gates), x + pad)
+        self.poly(net, left, bottom, right, top)
+        self.poly(net, x - pad, min(y - pad, bottom), x + pad, max(y + pad, top))
+        return self.poly_contact(net, x, y, metal=metal)
+
+    def contact_above(self, string):
+        """Lowest gate contact height over a string's Activ."""
+        return snap(string.activ_top + self.rules.poly_contact_activ_space + self.rules.contact / 2)
+
+    def contact_below(self, string):
+        """Highest gate contact height under a string's Activ."""
+        return snap(string.activ_bottom - self.rules.poly_contact_activ_space - self.rules.contact / 2)
+
+    def clear_above(self, strips, x, half, reach):
+        """Least contact height at x whose Metal1 pad, half wide and reaching reach down, clears the strips below."""
+        space = self.rules.metal1_space
+        tops = [strip[3] for strip in strips if strip[0] - space < x + half and strip[2] + space > x - half]
+        return snap(max(tops) + space + reach) if tops else 0.0
+
+    def clear_x(self, centre, half, obstacles, name):
+        """The x nearest centre for a Metal1 piece half wide that keeps metal1_space from the obstacles.
+
+        obstacles are (left, right) Metal1 edges; those left of centre bound it from below, the others
+        from above.
+        """
+        space = self.rules.metal1_space
+        low = max([right + space + half for left, right in obstacles if right <= centre] or [float("-inf")])
+        high = min([left - space - half for left, right in obstacles if left >= centre] or [float("inf")])
+        if low > high + 1e-6:
+            raise LayoutError(f"{self.cell.name}: no room for the {name} contact between its neighbours "
+                              f"({snap(low - high)} um short); the sizes around it need a new floorplan")
+        return snap(min(max(centre, low), high))
+
     # Pins
 
     def vbias_pin(self, left, right):
@@ -678,6 +770,32 @@ class Canvas:
         y = self.template[net.lower()]["y"]
         half = self.rules.metal2_width / 2
         return self.pin(net, left, y - half, right, y + half, layer="Metal2")
+
+    def via2_landings(self, net, pin, metal2):
+        """Centres where a Via2 from either bias strap can land on a bias pin, as (left, right) spans.
+
+        metal2 lists the cell's Metal2 as (net, box). An MX flip swaps the two straps over the pin, so a
+        landing needs Metal2 free of other nets from the lower strap's Via2 to the upper one's. Own Via1
+        pads are kept clear too, so no Via2 sits on a Via1.
+        """
+        via2 = self.prims["Via2"]
+        enclosure = via2.min_bottom_enclosure[0]
+        side = via2.width / 2 + enclosure.min()
+        reach = via2.width / 2 + enclosure.max()
+        straps = [self.template[name]["metal3_track_y"] for name in ("vbias", "vpbias")]
+        low, high = min(straps) - reach, max(straps) + reach
+        spans = [span for span in [(pin[0] + side, pin[2] - side)] if span[1] - span[0] >= -1e-6]
+        for other, shape in metal2:
+            if other == net and shape == pin:
+                continue
+            space = self.rules.metal2_space if other != net else 0.0
+            if shape[1] >= high + space - 1e-6 or shape[3] <= low - space + 1e-6:
+                continue
+            blocked = (shape[0] - space - side, shape[2] + space + side)
+            spans = [piece for left, right in spans
+                     for piece in ((left, min(right, blocked[0])), (max(left, blocked[1]), right))
+                     if piece[1] - piece[0] >= -1e-6]
+        return [(snap(left), snap(right)) for left, right in spans]
 
     # Output
 
@@ -706,6 +824,90 @@ class Canvas:
         layout = self.export()
         layout.write(str(path))
         return layout
+
+
+class CheckedCanvas(Canvas):
+    """The row canvas, keeping each net's poly, Metal1 and Metal2 to check the room the floorplan leaves."""
+
+    def __init__(self, cell, template=None):
+        super().__init__(cell, template=template)
+        self.drawn = {}
+
+    def keep(self, layer, net, box):
+        self.drawn.setdefault(layer, {}).setdefault(net, []).append(box)
+
+    def shape(self, net, layer, left, bottom, right, top, pin=False):
+        box = super().shape(net, layer, left, bottom, right, top, pin=pin)
+        self.keep(layer, net, box)
+        return box
+
+    def poly_contact(self, net, x, y, metal="wide"):
+        box = super().poly_contact(net, x, y, metal=metal)
+        self.keep("Metal1", net, box)
+        return box
+
+    def via1(self, net, x, y, bottom="tall", top="tall"):
+        metal1, metal2 = super().via1(net, x, y, bottom=bottom, top=top)
+        self.keep("Metal1", net, metal1)
+        self.keep("Metal2", net, metal2)
+        return metal1, metal2
+
+    def draw_finger(self, row, finger):
+        super().draw_finger(row, finger)
+        reach = self.rules.poly_extension
+        self.keep("GatPoly", finger.device.gate, (finger.left, snap(finger.bottom - reach), finger.right,
+                                                  snap(finger.top + reach)))
+
+    def draw_column(self, row, column, beside):
+        super().draw_column(row, column, beside)
+        self.keep("Metal1", column.net, column.strip)
+
+    def check_room(self):
+        """Raise where two nets' poly or metal come closer than the kit's space."""
+        import klayout.db as db
+        rules = self.rules
+        for layer, space in (("GatPoly", rules.poly_space), ("Metal1", rules.metal1_space),
+                             ("Metal2", rules.metal2_space)):
+            regions = {}
+            for net, boxes in self.drawn.get(layer, {}).items():
+                region = db.Region()
+                for box in boxes:
+                    region.insert(db.DBox(*box).to_itype(0.001))
+                regions[net] = region.merged()
+            nets = sorted(regions)
+            for index, first in enumerate(nets):
+                for second in nets[index + 1:]:
+                    touch = regions[first] & regions[second]
+                    close = regions[first].separation_check(regions[second], round(space * 1000))
+                    if not touch.is_empty() or not close.is_empty():
+                        where = (touch.bbox() if not touch.is_empty() else close.bbox()).to_dtype(0.001).center()
+                        raise LayoutError(
+                            f"{self.cell.name}: {layer} of {first} and {second} come closer than {space} um near "
+                            f"({where.x:.3f}, {where.y:.3f}); the sizes in the CDL need a new floorplan there")
+
+    def via1_room(self, net, pin):
+        """Heights where a router's Via1 can sit on a vertical Metal1 pin, as (low, high) spans of its centre.
+
+        The Via1's Metal1 pad is as wide as the narrow enclosure allows and as tall as the wide one, and it
+        keeps the Metal1 space from every other net's Metal1 drawn so far.
+        """
+        rules = self.rules
+        half = rules.via1 / 2 + rules.via1_metal1_enclosure.min()
+        reach = rules.via1 / 2 + rules.via1_metal1_enclosure.max()
+        space = rules.metal1_space
+        x = (pin[0] + pin[2]) / 2
+        spans = [span for span in [(pin[1] + reach, pin[3] - reach)] if span[1] - span[0] >= -1e-6]
+        for other, boxes in self.drawn.get("Metal1", {}).items():
+            if other == net:
+                continue
+            for box in boxes:
+                if box[0] >= x + half + space - 1e-6 or box[2] <= x - half - space + 1e-6:
+                    continue
+                blocked = (box[1] - space - reach, box[3] + space + reach)
+                spans = [piece for low, high in spans
+                         for piece in ((low, min(high, blocked[0])), (max(low, blocked[1]), high))
+                         if piece[1] - piece[0] >= -1e-6]
+        return [(snap(low), snap(high)) for low, high in spans]
 
 
 def main(name, schematic, draw, argv=None):

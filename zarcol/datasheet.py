@@ -7,14 +7,16 @@ import re
 import subprocess
 import sys
 import tomllib
+from fractions import Fraction
 from pathlib import Path
 
 from zarcol import cdl
+from zarcol.char import cells as char_cells
 from zarcol.char.spice import ROOT
 from zarcol.libread import Liberty, LibertyError, grid_point, number
 
 GENERATOR = "zarcol/datasheet.py"
-CELLS = ("zarcol_pfbias", "zarcol_pfbuf_t3_1")
+CELLS = ("zarcol_pfbias", "zarcol_pfbuf_t3_1", "zarcol_pfrx_1", "zarcol_pfkeep_1")
 TYPICAL = "typ_1p20V_25C"
 
 # The point of the Verilog specify delays: the kit's second slew and the bus2 load
@@ -41,9 +43,21 @@ LOOP_ROWS = (
     ("start_100us", "start-up after a 100 us supply ramp"),
     ("recover", "recovery of both bias nets after a bus hand-over"),
 )
+RECEIVER_ROWS = (
+    ("rx_trip", "input trip point below VDD"),
+)
+OWN_RECEIVER_ROWS = (
+    ("rx_trip_slow_fast", "input trip point below VDD, slow and fast corners"),
+)
+KEEPER_ROWS = (
+    ("keep_idle", "bus level below VDD, every driver disabled"),
+    ("keep_low", "bus low level below VDD, one buffer driving against the keeper"),
+)
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 BUFFER_PINS = ("A", "ENB", "Z", "VBIAS", "VPBIAS")
 BIAS_PINS = ("VBIAS", "VPBIAS")
+RECEIVER_PINS = ("A", "Y", "VBIAS", "VPBIAS")
+KEEPER_PINS = ("Z",)
 
 
 class DatasheetError(LibertyError):
@@ -75,17 +89,7 @@ def buffer_figures(liberty, name):
         for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             figures[f"{key}.{table}"] = 1e3 * liberty.table(timing, table, SLEW_NS, LOAD_PF)
 
-    # Leakage by state
-    states = [group for group in cell.groups if group.kind == "leakage_power"]
-    if not states:
-        raise DatasheetError(f"{liberty.where(cell)} has no leakage_power groups")
-    leakage = {}
-    for group in states:
-        when = liberty.attribute(group, "when")
-        if when in leakage:
-            raise DatasheetError(f"{liberty.where(cell)} gives leakage for {when} twice")
-        leakage[when] = liberty.value(group, "value")
-    figures["leakage"] = leakage
+    figures["leakage"] = leakage_states(liberty, cell)
 
     # Pin capacitance, Z's with the driver off
     figures["capacitance"] = {}
@@ -95,6 +99,61 @@ def buffer_figures(liberty, name):
         figures["capacitance"][pin] = 1e3 * liberty.value(group, "capacitance")
         figures["direction"][pin] = liberty.attribute(group, "direction")
     return figures
+
+
+def leakage_states(liberty, cell):
+    """Leakage in nW by the state that its when gives."""
+    states = [group for group in cell.groups if group.kind == "leakage_power"]
+    if not states:
+        raise DatasheetError(f"{liberty.where(cell)} has no leakage_power groups")
+    leakage = {}
+    for group in states:
+        when = liberty.attribute(group, "when")
+        if when in leakage:
+            raise DatasheetError(f"{liberty.where(cell)} gives leakage for {when} twice")
+        leakage[when] = liberty.value(group, "value")
+    return leakage
+
+
+def needs_states(liberty, cell, leakage, states):
+    if sorted(leakage) != sorted(states):
+        raise DatasheetError(f"{liberty.where(cell)} gives leakage for {', '.join(sorted(leakage))}, "
+                             f"not for {', '.join(sorted(states))}")
+
+
+def receiver_figures(liberty, name):
+    """Delays and slews in ps at the cell's own point, static supply current in uA, capacitance in fF."""
+    cell = liberty.cell(name)
+    output = liberty.group(cell, "pin", "Y")
+    figures = {"area": liberty.value(cell, "area"), "vdd": liberty.vdd}
+    timing = liberty.group(output, "timing", related="A", timing_type="combinational")
+    load = char_cells.CELLS[name].specify_load_pf
+    for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        figures[f"a_y.{table}"] = 1e3 * liberty.table(timing, table, SLEW_NS, load)
+    leakage = leakage_states(liberty, cell)
+    needs_states(liberty, cell, leakage, ("A", "!A"))
+    figures["leakage"] = leakage
+    figures["supply_ua"] = {state: watts / liberty.vdd / 1e3 for state, watts in leakage.items()}
+    figures["capacitance"], figures["direction"] = {}, {}
+    for pin in RECEIVER_PINS:
+        group = output if pin == "Y" else liberty.group(cell, "pin", pin)
+        figures["direction"][pin] = liberty.attribute(group, "direction")
+        if pin != "Y":
+            figures["capacitance"][pin] = 1e3 * liberty.value(group, "capacitance")
+    return figures
+
+
+def keeper_figures(liberty, name):
+    """Z's capacitance in fF, the supply power in nW and the current in uA with Z high and low."""
+    cell = liberty.cell(name)
+    pin = liberty.group(cell, "pin", "Z")
+    leakage = leakage_states(liberty, cell)
+    needs_states(liberty, cell, leakage, ("Z", "!Z"))
+    return {"area": liberty.value(cell, "area"), "vdd": liberty.vdd, "leakage": leakage,
+            "supply_ua": {state: watts / liberty.vdd / 1e3 for state, watts in leakage.items()},
+            "dont_use": cell.simple.get("dont_use") == ["true"],
+            "capacitance": {"Z": 1e3 * liberty.value(pin, "capacitance")},
+            "direction": {"Z": liberty.attribute(pin, "direction")}}
 
 
 def bias_figures(liberty, name):
@@ -231,8 +290,10 @@ def limit_row(rows, name, corners, path):
         raise DatasheetError(f"spec row {name} in {path} has no limit")
     if "unit" not in spec:
         raise DatasheetError(f"spec row {name} in {path} has no unit")
+    # A sampled row with no corners of its own is run at the typical corner only, as signoff runs it.
+    default = [TYPICAL] if "samples" in spec else corners
     return {"name": name, "min": spec.get("min"), "max": spec.get("max"), "unit": spec["unit"],
-            "stretch": bool(spec.get("stretch", False)), "corners": list(spec.get("corners", corners))}
+            "stretch": bool(spec.get("stretch", False)), "corners": list(spec.get("corners", default))}
 
 
 def read_values(path):
@@ -370,7 +431,8 @@ def run_text(commit, values):
 def pins_table(pins, directions, figures_typical):
     rows = []
     for pin, function in pins:
-        rows.append([pin, directions[pin], function, figure(figures_typical["capacitance"][pin])])
+        capacitance = figures_typical["capacitance"].get(pin)
+        rows.append([pin, directions[pin], function, "not listed" if capacitance is None else figure(capacitance)])
     return table(["pin", "direction", "function", f"capacitance at {TYPICAL} (fF)"], rows)
 
 
@@ -577,6 +639,185 @@ def bias_page(name, sources, inputs, corners):
     return page_header(sources) + text
 
 
+def share_of(part, whole):
+    """part / whole as a small fraction, such as 1/4."""
+    value = Fraction(part / whole).limit_denominator(16)
+    if not math.isclose(float(value), part / whole, rel_tol=1e-6):
+        raise DatasheetError(f"{part:g} / {whole:g} is no simple fraction")
+    return f"{value.numerator}/{value.denominator}"
+
+
+def bus_low_share(share):
+    """The receiver's low level of A as a share of VDD, which must be the replica loop's target."""
+    low = Fraction(char_cells.BUS_LOW_SHARE).limit_denominator(64)
+    if 1 - low != Fraction(share):
+        raise DatasheetError(f"A is characterised with its low level at {low} of VDD, but the replica loop holds "
+                             f"the bus {share} of VDD below VDD")
+    return f"{low.numerator}/{low.denominator}"
+
+
+def receiver_page(name, sources, inputs, corners):
+    liberty, spec, limits = inputs["liberty"], inputs["spec"], inputs["limits"]
+    width, height, directions = inputs["lef"]
+    circuit = inputs["circuit"]
+    typical = liberty[TYPICAL]
+    check_pins(name, directions, typical["direction"], RECEIVER_PINS)
+    check_area(name, width * height, liberty)
+    low = bus_low_share(inputs["share"])
+
+    # Reference, comparator and output stages named in the design notes
+    replica, tail, switch = device(circuit, "MPR"), device(circuit, "MNR5"), device(circuit, "MNR7")
+    if replica.gate != "VPBIAS" or tail.gate != "VBIAS" or tail.drain != replica.drain or switch.gate != "VDD":
+        raise DatasheetError(f"{name}: MPR on VPBIAS over MNR5 on VBIAS and the switch MNR7 no longer form the "
+                             "reference, so the design notes no longer hold")
+    vref = replica.drain
+    pair, other, mirror, copy = (device(circuit, part) for part in ("MN1", "MN2", "MP1", "MP2"))
+    if pair.gate != "A" or other.gate != vref or mirror.gate != mirror.drain or copy.gate != mirror.drain:
+        raise DatasheetError(f"{name}: MN1 on A and MN2 on {vref} no longer feed the mirror MP1 and MP2, so the "
+                             "design notes no longer hold")
+    second, sink, source = device(circuit, "MP3"), device(circuit, "MN3"), device(circuit, "MNC")
+    if (second.gate != copy.drain or not math.isclose(second.w * second.m, 2 * copy.w * copy.m, rel_tol=1e-9)
+            or not math.isclose(second.l, copy.l, rel_tol=1e-9) or not same_size(sink, source)
+            or sink.gate != "VBIAS"):
+        raise DatasheetError(f"{name}: MP3 is not two copies of the mirror devices over one copy of the tail, so "
+                             "the second stage adds an offset")
+    up, down = device(circuit, "MP4"), device(circuit, "MN4")
+    if up.drain != "Y" or down.drain != "Y" or up.gate != second.drain or down.gate != second.drain:
+        raise DatasheetError(f"{name}: MP4 and MN4 are not the output inverter from {second.drain} to Y")
+    load, mirror_source = inputs["load"], inputs["mirror"]
+    width_share = share_of(replica.w * replica.m, load.w * load.m)
+    current_share = share_of(tail.w * tail.m, mirror_source.w * mirror_source.m)
+
+    pins = (("A", f"bus input, from {low} of VDD to VDD"), ("Y", "data output, CMOS levels"),
+            ("VBIAS", "tail bias from zarcol_pfbias"), ("VPBIAS", "load gate bias from zarcol_pfbias"))
+    text = f"# {name}\n\n"
+    text += (
+        f"{name} receives a bit of the column bus and gives it at CMOS levels, so Y = A. A swings between VDD "
+        f"and a low level about {inputs['share']} of VDD below it, as the zarcol_pfbuf_t3_1 buffers drive it. "
+        "The receiver compares A with a reference that follows the bus swing, and the comparator and its "
+        "reference take their currents from VBIAS and VPBIAS. You must connect VBIAS and VPBIAS to the pins of "
+        "the same names of the zarcol_pfbias that biases the buffers on the bus. The cell draws a static supply "
+        "current for as long as it is supplied.\n\n")
+
+    text += "## Design\n\n"
+    text += (
+        f"The reference vref is the drop of MPR, which has {width_share} of the width of a buffer load at its "
+        f"length ({replica.w:g} um / {replica.l * 1e3:g} nm) with its gate on VPBIAS. MNR5 and its switch MNR7 "
+        f"carry {current_share} of a buffer's tail current from VBIAS. vref therefore follows the swing over "
+        "process, supply and temperature. Because the loads run near saturation, the smaller current on the "
+        "narrower device drops close to half the swing, which puts vref near mid-swing. A skewed inverter "
+        "could not serve, because its trip point follows the threshold voltages.\n\n"
+        f"The NMOS pair MN1 (on A) and MN2 (on vref), each {pair.w:g} um / {pair.l * 1e3:g} nm, takes its tail "
+        f"current from MNC on VBIAS and drives the PMOS mirror MP1 and MP2. MP3 is two copies of the mirror "
+        "devices and MN3 one copy of the tail, so the second stage carries the same current as the pair when "
+        "the pair is balanced and adds no offset. MN3 draws current only while A is low, so the supply current "
+        f"is higher with A low. MP4 ({up.w:g} um) and MN4 ({down.w:g} um) form the output inverter.\n\n")
+
+    text += "## Pins\n\n" + pins_table(pins, directions, typical)
+    text += ("\nVDD and VSS are the supply pins. "
+             f"The cell is {width:g} um wide and {height:g} um high, an area of {width * height:.6g} um2.\n\n")
+
+    text += "## Input levels\n\n"
+    text += (f"The Liberty views drive A between {low} of VDD and VDD, the bus levels that the replica loop "
+             "aims at, and take its delay threshold at mid-swing and its slews between 20 and 80 percent of the "
+             "swing. Y's thresholds are at half the supply and its slews between 20 and 80 percent of the "
+             "supply.\n\n")
+    fraction = float(Fraction(low))
+    rows = [["A low level", "V"] + [figure(liberty[corner]["vdd"] * fraction) for corner in corners],
+            ["A high level", "V"] + [figure(liberty[corner]["vdd"]) for corner in corners],
+            ["A delay threshold", "V"] + [figure(liberty[corner]["vdd"] * (1 + fraction) / 2) for corner in corners]]
+    text += table(["figure", "unit"] + corners, rows)
+
+    text += "\n## Trip point\n\n"
+    text += ("The trip point is VDD less the level of A at which Y crosses half the supply. The specification's "
+             "pfrx_dc bench sweeps A on the extracted netlists with the receiver biased by zarcol_pfbias, over "
+             "30 mismatch samples, and the row keeps it inside the bus window with 50 mV to spare.\n\n")
+    text += spec_table(RECEIVER_ROWS + OWN_RECEIVER_ROWS, limits, spec, corners)
+
+    text += "\n## Timing, supply current and capacitance\n\n"
+    text += (f"The delays and slews below are taken at an input slew of {SLEW_NS:g} ns and a load of "
+             f"{char_cells.CELLS[name].specify_load_pf * 1e3:g} fF, the point of the Verilog model's specify "
+             "delays. The receiver draws a static supply current, so the leakage that the Liberty gives for each "
+             "level of A is its static supply power, and the current below is that power over the corner's "
+             "supply.\n\n")
+    rows = [corner_row("A to Y delay, rise", "ps", "a_y.cell_rise", liberty, corners),
+            corner_row("A to Y delay, fall", "ps", "a_y.cell_fall", liberty, corners),
+            corner_row("A to Y slew, rise", "ps", "a_y.rise_transition", liberty, corners),
+            corner_row("A to Y slew, fall", "ps", "a_y.fall_transition", liberty, corners)]
+    for state, label in (("A", "A high"), ("!A", "A low")):
+        rows.append([f"static supply current, {label}", "uA"]
+                    + [figure(liberty[corner]["supply_ua"][state]) for corner in corners])
+    for pin in ("A", "VBIAS", "VPBIAS"):
+        rows.append([f"capacitance of {pin}", "fF"] + [figure(liberty[corner]["capacitance"][pin]) for corner in corners])
+    text += table(["figure", "unit"] + corners, rows)
+
+    text += "\n## How the figures are taken\n\n"
+    text += ("Each edge of A starts from the operating point of the level before it, with the bias cell on a "
+             "supply of its own. The capacitance of A is the charge that A's source delivers over the bus swing, "
+             "and the capacitance of VBIAS and VPBIAS comes from an AC analysis at 1 MHz with A high.\n")
+    text += "\n## Run\n\n" + run_text(inputs["commit"], inputs["values"])
+    return page_header(sources) + text
+
+
+def keeper_page(name, sources, inputs, corners):
+    liberty, spec, limits = inputs["liberty"], inputs["spec"], inputs["limits"]
+    width, height, directions = inputs["lef"]
+    circuit = inputs["circuit"]
+    typical = liberty[TYPICAL]
+    check_pins(name, directions, typical["direction"], KEEPER_PINS)
+    check_area(name, width * height, liberty)
+    low = bus_low_share(inputs["share"])
+
+    # Two PMOS in series from VDD to Z, gates on VSS
+    upper, lower = device(circuit, "MP1"), device(circuit, "MP2")
+    if ("pmos" not in upper.model or "pmos" not in lower.model or upper.gate != "VSS" or lower.gate != "VSS"
+            or "VDD" not in (upper.drain, upper.source) or "Z" not in (lower.drain, lower.source)
+            or not {upper.drain, upper.source} & {lower.drain, lower.source} - {"VDD", "Z"}):
+        raise DatasheetError(f"{name}: MP1 and MP2 are not two PMOS in series from VDD to Z with their gates on VSS, "
+                             "so the design notes no longer hold")
+    current = typical["supply_ua"]["!Z"]
+
+    pins = (("Z", "bus bit, pulled towards VDD"),)
+    text = f"# {name}\n\n"
+    text += (
+        f"{name} holds an idle bit of the column bus at VDD. It has no logic and no enable, and its Verilog "
+        "model is a pullup on Z. One keeper goes on every bus bit.\n\n")
+
+    text += "## Design\n\n"
+    text += (
+        f"Two PMOS in series, MP1 and MP2, each {upper.w:g} um wide and {upper.l:g} um long, pull Z towards VDD "
+        "with their gates on VSS. Once every buffer on a bit is disabled, only leakage pulls the bit down, so "
+        "the keeper only has to win against leakage and is kept weak. While a buffer drives the bit low, the "
+        "keeper's current flows into that buffer's load, which runs near saturation, so each microampere moves "
+        f"the low level by some tens of millivolts. At {TYPICAL} the keeper passes {figure(current)} uA with Z "
+        "at the bus low level.\n\n")
+
+    text += "## Pins\n\n" + pins_table(pins, directions, typical)
+    text += ("\nVDD and VSS are the supply pins. "
+             f"The cell is {width:g} um wide and {height:g} um high, an area of {width * height:.6g} um2.")
+    if all(figures["dont_use"] for figures in liberty.values()):
+        text += " The Liberty marks it dont_use, so synthesis does not pick it."
+    text += "\n\n"
+
+    text += "## Bus levels\n\n"
+    text += ("The specification's keep_dc bench measures both levels of a bus bit with the keeper on the "
+             "extracted netlists, and each value is judged against the row's limit.\n\n")
+    text += spec_table(KEEPER_ROWS, limits, spec, corners)
+
+    text += "\n## Capacitance and supply current\n\n"
+    text += (f"Z is driven between {low} of VDD and VDD. Its capacitance is the charge over that swing, less "
+             "the keeper's own DC current at each level of Z. The Liberty gives the supply power with Z at either "
+             "level as the cell's leakage, and the current is that power over the corner's supply.\n\n")
+    rows = [["capacitance of Z", "fF"] + [figure(liberty[corner]["capacitance"]["Z"]) for corner in corners],
+            ["leakage, Z at VDD", "nW"] + [figure(liberty[corner]["leakage"]["Z"]) for corner in corners],
+            ["static supply power, Z low", "nW"] + [figure(liberty[corner]["leakage"]["!Z"]) for corner in corners],
+            ["keeper current, Z low", "uA"] + [figure(liberty[corner]["supply_ua"]["!Z"]) for corner in corners]]
+    text += table(["figure", "unit"] + corners, rows)
+
+    text += "\n## Run\n\n" + run_text(inputs["commit"], inputs["values"])
+    return page_header(sources) + text
+
+
 def replica_text(copies):
     if copies == 1:
         return ""
@@ -641,9 +882,10 @@ def pages(arguments):
     corners, vdd, rows = load_limits(arguments.limits)
     if TYPICAL not in corners:
         raise DatasheetError(f"{arguments.limits} has no corner {TYPICAL}")
-    limits = {name: limit_row(rows, name, corners, arguments.limits) for name, _ in BUFFER_ROWS + BIAS_ROWS}
+    limits = {name: limit_row(rows, name, corners, arguments.limits)
+              for name, _ in BUFFER_ROWS + BIAS_ROWS + RECEIVER_ROWS + KEEPER_ROWS}
     own = spec_rows(read_toml(arguments.config))
-    limits.update({name: limit_row(own, name, corners, arguments.config) for name, _ in LOOP_ROWS})
+    limits.update({name: limit_row(own, name, corners, arguments.config) for name, _ in LOOP_ROWS + OWN_RECEIVER_ROWS})
     values = read_values(arguments.values)
     libraries = {corner: Liberty(arguments.liberty / f"zarcol_{corner}.lib") for corner in corners}
     for corner, liberty in libraries.items():
@@ -661,10 +903,12 @@ def pages(arguments):
         schematic = arguments.cdl / name / f"{name}.cdl"
         liberty_names = [shown(library.path) for library in libraries.values()]
         sources = liberty_names + [shown(lef), shown(schematic), shown(arguments.values), shown(arguments.limits)]
-        if name == "zarcol_pfbuf_t3_1":
-            reader, rows_used, page = buffer_figures, BUFFER_ROWS, buffer_page
-        else:
-            reader, rows_used, page = bias_figures, BIAS_ROWS + LOOP_ROWS, bias_page
+        reader, rows_used, page = {
+            "zarcol_pfbias": (bias_figures, BIAS_ROWS + LOOP_ROWS, bias_page),
+            "zarcol_pfbuf_t3_1": (buffer_figures, BUFFER_ROWS, buffer_page),
+            "zarcol_pfrx_1": (receiver_figures, RECEIVER_ROWS + OWN_RECEIVER_ROWS, receiver_page),
+            "zarcol_pfkeep_1": (keeper_figures, KEEPER_ROWS, keeper_page),
+        }[name]
         inputs = {
             "liberty": {corner: reader(library, name) for corner, library in libraries.items()},
             "spec": spec_figures(values, limits, [row for row, _ in rows_used], corners, arguments.values),

@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from zarcol import canvas, cdl, rppd
-from zarcol.canvas import LayoutError, snap
+from zarcol.canvas import LayoutError, net_x, per_finger, plan_width, snap
 
 CELL = "zarcol_pfbias"
 SCHEMATIC = Path(__file__).resolve().with_suffix(".cdl")
@@ -81,76 +81,9 @@ class Stack:
         raise LayoutError(f"{CELL}: no join {index} in a string of {self.segments} segments")
 
 
-class CheckedCanvas(canvas.Canvas):
-    """The row canvas, keeping each net's poly, Metal1 and Metal2 to check the room the floorplan leaves."""
-
-    def __init__(self, cell, template=None):
-        super().__init__(cell, template=template)
-        self.drawn = {}
-
-    def keep(self, layer, net, box):
-        self.drawn.setdefault(layer, {}).setdefault(net, []).append(box)
-
-    def shape(self, net, layer, left, bottom, right, top, pin=False):
-        box = super().shape(net, layer, left, bottom, right, top, pin=pin)
-        self.keep(layer, net, box)
-        return box
-
-    def poly_contact(self, net, x, y, metal="wide"):
-        box = super().poly_contact(net, x, y, metal=metal)
-        self.keep("Metal1", net, box)
-        return box
-
-    def via1(self, net, x, y, bottom="tall", top="tall"):
-        metal1, metal2 = super().via1(net, x, y, bottom=bottom, top=top)
-        self.keep("Metal1", net, metal1)
-        self.keep("Metal2", net, metal2)
-        return metal1, metal2
-
-    def draw_finger(self, row, finger):
-        super().draw_finger(row, finger)
-        reach = self.rules.poly_extension
-        self.keep("GatPoly", finger.device.gate, (finger.left, snap(finger.bottom - reach), finger.right,
-                                                  snap(finger.top + reach)))
-
-    def draw_column(self, row, column, beside):
-        super().draw_column(row, column, beside)
-        self.keep("Metal1", column.net, column.strip)
-
-    def check_room(self):
-        """Raise where two nets' poly or metal come closer than the kit's space."""
-        rules = self.rules
-        for layer, space in (("GatPoly", rules.poly_space), ("Metal1", rules.metal1_space),
-                             ("Metal2", rules.metal2_space)):
-            regions = {}
-            for net, boxes in self.drawn.get(layer, {}).items():
-                region = db.Region()
-                for box in boxes:
-                    region.insert(db.DBox(*box).to_itype(0.001))
-                regions[net] = region.merged()
-            nets = sorted(regions)
-            for index, first in enumerate(nets):
-                for second in nets[index + 1:]:
-                    touch = regions[first] & regions[second]
-                    close = regions[first].separation_check(regions[second], round(space * 1000))
-                    if not touch.is_empty() or not close.is_empty():
-                        where = (touch.bbox() if not touch.is_empty() else close.bbox()).to_dtype(0.001).center()
-                        raise LayoutError(
-                            f"{CELL}: {layer} of {first} and {second} come closer than {space} um near "
-                            f"({where.x:.3f}, {where.y:.3f}); the sizes in the CDL need a new floorplan there")
-
-
 def require(condition, message):
     if not condition:
         raise LayoutError(f"{CELL}: {message}")
-
-
-def fingers(cell, names):
-    found = []
-    for name in names:
-        device = cell.device(name)
-        found += [name] * (device.ng * device.m)
-    return found
 
 
 # Resistor strings
@@ -222,72 +155,7 @@ def arrange(stack, rows, left, bottom, leftward=False):
     return stack
 
 
-# Gates and clearances
-
-def pad_half(layout):
-    return snap(layout.rules.contact / 2 + layout.rules.contact_poly_enclosure)
-
-
-def activ_top(string):
-    return max([finger.top for finger in string.fingers] + [column.top for column in string.columns])
-
-
-def activ_bottom(string):
-    return min([finger.bottom for finger in string.fingers] + [column.bottom for column in string.columns])
-
-
-def gate_bar(layout, string, gates, net, x, y, metal="wide"):
-    """Gates of a string joined by a poly bar beyond its Activ, with one contact at (x, y)."""
-    rules = layout.rules
-    pad = pad_half(layout)
-    if string.row == "n":
-        bottom = snap(activ_top(string) + rules.poly_activ_space)
-        top = snap(bottom + rules.poly_width)
-        for finger in gates:
-            layout.poly(net, finger.left, finger.top, finger.right, top)
-    else:
-        top = snap(activ_bottom(string) - rules.poly_activ_space)
-        bottom = snap(top - rules.poly_width)
-        for finger in gates:
-            layout.poly(net, finger.left, bottom, finger.right, finger.bottom)
-    left = min(min(finger.left for finger in gates), x - pad)
-    right = max(max(finger.right for finger in gates), x + pad)
-    layout.poly(net, left, bottom, right, top)
-    layout.poly(net, x - pad, min(y - pad, bottom), x + pad, max(y + pad, top))
-    return layout.poly_contact(net, x, y, metal=metal)
-
-
-def contact_above(layout, string):
-    rules = layout.rules
-    return snap(activ_top(string) + rules.poly_contact_activ_space + rules.contact / 2)
-
-
-def contact_below(layout, string):
-    rules = layout.rules
-    return snap(activ_bottom(string) - rules.poly_contact_activ_space - rules.contact / 2)
-
-
-def clear_above(layout, strips, x, half, reach):
-    """Least contact height at x whose Metal1 pad, half wide and reaching reach down, clears the strips below."""
-    space = layout.rules.metal1_space
-    tops = [strip[3] for strip in strips if strip[0] - space < x + half and strip[2] + space > x - half]
-    return snap(max(tops) + space + reach) if tops else 0.0
-
-
-def clear_x(layout, centre, half, obstacles, name):
-    """The x nearest centre for a Metal1 piece half wide that keeps metal1_space from the obstacles.
-
-    obstacles are (left, right) Metal1 edges; those left of centre bound it from below, the others
-    from above.
-    """
-    space = layout.rules.metal1_space
-    low = max([right + space + half for left, right in obstacles if right <= centre] or [float("-inf")])
-    high = min([left - space - half for left, right in obstacles if left >= centre] or [float("inf")])
-    if low > high + 1e-6:
-        raise LayoutError(f"{CELL}: no room for the {name} contact between its neighbours "
-                          f"({snap(low - high)} um short); the sizes around it need a new floorplan")
-    return snap(min(max(centre, low), high))
-
+# Clearances
 
 def outside(x, half, strips, space):
     """Whether a Metal1 piece at x, half wide, keeps space from every strip."""
@@ -299,7 +167,7 @@ def outside(x, half, strips, space):
 def alternate(cell, names, start):
     """Diffusion nets along a string that starts with the net start."""
     nets, net = [start], start
-    for name in fingers(cell, names):
+    for name in per_finger(cell, names):
         device = cell.device(name)
         net = device.source if net == device.drain else device.drain
         nets.append(net)
@@ -326,7 +194,7 @@ def plan(layout, strings):
     planned = {}
     for name, (row, start, devices, _) in strings.items():
         try:
-            planned[name] = layout.plan_string(row, start, fingers(layout.cell, devices))
+            planned[name] = layout.plan_string(row, start, per_finger(layout.cell, devices))
         except LayoutError as error:
             raise LayoutError(f"{CELL}: the {name} string cannot be drawn: {error}; "
                               "a changed ng or m in the CDL needs a new floorplan") from None
@@ -338,19 +206,10 @@ def column_x(planned, index):
     return planned[1][index].x
 
 
-def net_x(planned, net):
-    """x of the columns on a net, or of every column for net None."""
-    return [column.x for column in planned[1] if net is None or column.net == net]
-
-
-def width(planned):
-    return planned[1][-1].right
-
-
 def place(layout, strings, lefts):
     placed = {}
     for name, (row, start, devices, nets) in strings.items():
-        string = layout.padded_string(row, lefts[name], start, fingers(layout.cell, devices))
+        string = layout.padded_string(row, lefts[name], start, per_finger(layout.cell, devices))
         found = [column.net for column in string.columns]
         if found != nets:
             raise LayoutError(f"{CELL}: the {name} string has diffusions {found}, the floorplan needs {nets}; "
@@ -369,14 +228,14 @@ class Floorplan:
 
     def __init__(self, cell, template=None):
         self.cell = cell
-        self.layout = layout = CheckedCanvas(cell, template=template)
+        self.layout = layout = canvas.CheckedCanvas(cell, template=template)
         rules, template = layout.rules, layout.template
         self.rules, self.template = rules, template
 
         # pad sizes
         self.space = rules.metal1_space
         self.half_contact = rules.contact / 2
-        self.pad = pad_half(layout)
+        self.pad = layout.pad_half()
         self.wide_half = snap(self.half_contact + rules.metal1_contact_enclosure.max())
         self.via_half = snap(rules.via1 / 2 + rules.via1_metal1_enclosure.min())
         self.via_reach = snap(rules.via1 / 2 + rules.via1_metal1_enclosure.max())
@@ -468,10 +327,10 @@ class Floorplan:
         lefts["left"] = snap(lefts["mirror"] + column_x(plans["mirror"], -1) - column_x(plans["left"], 0))
         lefts["pair"] = snap(lefts["left"] + column_x(plans["left"], -1) - column_x(plans["pair"], 0))
         lefts["right"] = snap(lefts["pair"] + column_x(plans["pair"], -1) - column_x(plans["right"], 0))
-        lefts["tail"] = snap(lefts["pair"] + width(plans["pair"]) + rules.activ_space)
-        require(lefts["pair"] >= lefts["mirror"] + width(plans["mirror"]) + rules.activ_space - 1e-6,
+        lefts["tail"] = snap(lefts["pair"] + plan_width(plans["pair"]) + rules.activ_space)
+        require(lefts["pair"] >= lefts["mirror"] + plan_width(plans["mirror"]) + rules.activ_space - 1e-6,
                 "the pair runs into the NMOS mirror")
-        require(lefts["right"] >= lefts["left"] + width(plans["left"]) + rules.activ_space - 1e-6,
+        require(lefts["right"] >= lefts["left"] + plan_width(plans["left"]) + rules.activ_space - 1e-6,
                 "MPDB and MPMB run into MPMA and MPDA")
 
         # NMOS fingers taller than the row get the NWell lifted over them, with the PMOS pSD drawn back
@@ -494,12 +353,12 @@ class Floorplan:
 
         # MPR and MPC right of the OTA with room for the VPBIAS contact between; the replica's rload
         # diffusion under MPR's
-        right_end = snap(lefts["right"] + width(plans["right"]))
+        right_end = snap(lefts["right"] + plan_width(plans["right"]))
         self.bar_x = snap(right_end + rules.poly_contact_activ_space + self.half_contact)
         cap_first = column_x(replica_plans["cap"], 0) - self.half_contact
         cap_rload, load_rload = net_x(replica_plans["cap"], "rload"), net_x(replica_plans["load"], "rload")
         require(len(cap_rload) == 1 and len(load_rload) == 1, "MPR and MNR2 must share one rload diffusion")
-        tail_right = snap(lefts["tail"] + width(plans["tail"]))
+        tail_right = snap(lefts["tail"] + plan_width(plans["tail"]))
         lowest = [self.bar_x + self.wide_half + space - cap_first,
                   tail_right + rules.activ_space + load_rload[0] - cap_rload[0]]
         if self.ota_cut is not None:
@@ -522,14 +381,14 @@ class Floorplan:
         self.load_vdd = min((column for column in vdd_columns if column.x > mpr_fingers[-1].right),
                             key=lambda column: column.x)
         lefts["load"] = snap(lefts["cap"] + cap_rload[0] - load_rload[0])
-        load_right = snap(lefts["load"] + width(replica_plans["load"]))
+        load_right = snap(lefts["load"] + plan_width(replica_plans["load"]))
         start = snap(max(load_right + rules.activ_space, self.load_vdd.x + self.pad + rules.poly_activ_space))
         spots = [column.x for column in replica_plans["source"][1]] + \
                 [finger.centre for finger in replica_plans["source"][0]]
         while not any(self.free_for_vbias(start + x) for x in spots):
             start = snap(start + 4 * canvas.GRID)
         lefts["source"] = start
-        source_right = snap(start + width(replica_plans["source"]))
+        source_right = snap(start + plan_width(replica_plans["source"]))
 
         # MNR7 and MN2 with their VDD contact under an MPC VDD diffusion, or past MPC
         least = snap(source_right + rules.activ_space)
@@ -541,7 +400,7 @@ class Floorplan:
         lefts["switch"], self.switch_vdd = min(options, key=lambda option: (option[0], option[1] is None))
 
         # diode with a VBIAS diffusion clear of the MPC VDD diffusions for its via
-        start = snap(lefts["switch"] + width(replica_plans["switch"]) + rules.activ_space)
+        start = snap(lefts["switch"] + plan_width(replica_plans["switch"]) + rules.activ_space)
         spots = net_x(replica_plans["diode"], "VBIAS")
         while not any(outside(start + x, self.via_half, self.low_strips, space) for x in spots):
             start = snap(start + 4 * canvas.GRID)
@@ -609,9 +468,9 @@ class Floorplan:
                                ("db", pair.columns[-1], right.columns[0])):
             require(abs(low.x - high.x) < 1e-6, f"the {net} diffusions of the two rows are not lined up")
             risers[net] = layout.metal1(net, low.strip[0], low.strip[1], low.strip[2], high.strip[3])
-        gate_bar(layout, mirror, mirror.fingers, "nd", mirror.columns[-1].x, contact_above(layout, mirror))
-        pads = [gate_bar(layout, left, left.fingers, "da", left.columns[-1].x, contact_below(layout, left)),
-                gate_bar(layout, right, right.fingers, "db", right.columns[0].x, contact_below(layout, right))]
+        layout.gate_bar(mirror, mirror.fingers, "nd", mirror.columns[-1].x, layout.contact_above(mirror))
+        pads = [layout.gate_bar(left, left.fingers, "da", left.columns[-1].x, layout.contact_below(left)),
+                layout.gate_bar(right, right.fingers, "db", right.columns[0].x, layout.contact_below(right))]
 
         # MNA, MNB and MNT contacts raised to their track or pin, between the risers and the PMOS
         # gate contacts
@@ -622,10 +481,10 @@ class Floorplan:
                                        (tail, tail.fingers_of("MNT")[0], "VBIAS", self.pin_y)):
             obstacles = [(risers[name][0], risers[name][2]) for name in ("da", "db")]
             obstacles += [(pad[0], pad[2]) for pad in pads if pad[1] < y + self.via_reach + self.space]
-            x = clear_x(layout, finger.centre, self.via_half, obstacles, finger.device.name)
-            low = max(contact_above(layout, string),
-                      clear_above(layout, self.nmos_strips, x, self.via_half, tall_reach))
-            contact = gate_bar(layout, string, [finger], net, x, low, metal="tall")
+            x = layout.clear_x(finger.centre, self.via_half, obstacles, finger.device.name)
+            low = max(layout.contact_above(string),
+                      layout.clear_above(self.nmos_strips, x, self.via_half, tall_reach))
+            contact = layout.gate_bar(string, [finger], net, x, low, metal="tall")
             metal1, metal2 = layout.via1(net, x, y, bottom="tall", top="wide")
             bottom, top = min(contact[1], metal1[1]), max(contact[3], metal1[3])
             top = max(top, snap(bottom + rules.metal1_area / (metal1[2] - metal1[0]) + canvas.GRID))
@@ -729,10 +588,10 @@ class Floorplan:
                  if self.free_for_vbias(x)]
         require(spots, "no place over MNR5 for its VBIAS contact clear of the MPC VDD diffusions")
         x = min(spots)
-        y = max(contact_above(layout, source),
-                clear_above(layout, self.nmos_strips, x, self.wide_half, self.half_contact))
+        y = max(layout.contact_above(source),
+                layout.clear_above(self.nmos_strips, x, self.wide_half, self.half_contact))
         require(y <= self.highest + 1e-6, f"the MNR5 VBIAS contact at y = {y} runs into the MPC gates")
-        metal = gate_bar(layout, source, source.fingers, "VBIAS", x, y)
+        metal = layout.gate_bar(source, source.fingers, "VBIAS", x, y)
         metal1, metal2 = layout.via1("VBIAS", x, self.pin_y, bottom="tall", top="wide")
         layout.metal1("VBIAS", metal1[0], metal[1], metal1[2], metal1[3])
         self.vbias_pads = [self.raised["VBIAS"], metal2]
@@ -740,11 +599,11 @@ class Floorplan:
     def vdd_contact(self, string, x, column, name):
         """A VDD gate contact over a string, into an MPC VDD diffusion's strip or up to the rail."""
         layout = self.layout
-        y = max(contact_above(layout, string),
-                clear_above(layout, self.nmos_strips, x, self.wide_half, self.half_contact))
+        y = max(layout.contact_above(string),
+                layout.clear_above(self.nmos_strips, x, self.wide_half, self.half_contact))
         require(y <= self.highest + 1e-6, f"the {name} VDD gate contact at y = {y} runs into the MPC gates "
                                           f"(highest {self.highest}); their fingers are too wide for this floorplan")
-        metal = gate_bar(layout, string, string.fingers, "VDD", x, y)
+        metal = layout.gate_bar(string, string.fingers, "VDD", x, y)
         if column is None:
             layout.metal1("VDD", metal[0], metal[1], metal[2], layout.height)
         else:
@@ -755,9 +614,9 @@ class Floorplan:
         layout, space, diode, stack = self.layout, self.space, self.strings["diode"], self.bias_stack
 
         # diode gates joined to both VBIAS diffusions on a bar over the fingers, raised to the pin
-        y = contact_above(layout, diode)
+        y = layout.contact_above(diode)
         require(y <= self.highest + 1e-6, f"the diode's VBIAS contacts at y = {y} run into the MPC gates")
-        contacts = [gate_bar(layout, diode, [finger], "VBIAS", finger.centre, y) for finger in diode.fingers]
+        contacts = [layout.gate_bar(diode, [finger], "VBIAS", finger.centre, y) for finger in diode.fingers]
         columns = diode.columns_of("VBIAS")
         bar = layout.metal1("VBIAS", columns[0].strip[0], contacts[0][1], columns[-1].strip[2], contacts[0][3])
         for column in diode.columns_of("rep"):

@@ -42,33 +42,6 @@ def require(condition, message):
         raise LayoutError(f"{CELL}: {message}")
 
 
-def via2_landings(layout, net, pin, metal2):
-    """Centres where a Via2 from either bias strap can land on a bias pin, as (left, right) spans.
-
-    An MX flip swaps the two straps over the pin, so a landing needs Metal2 free of other nets from the
-    lower strap's Via2 to the upper one's. Own Via1 pads are kept clear too, so no Via2 sits on a Via1.
-    """
-    rules = layout.rules
-    via2 = layout.prims["Via2"]
-    enclosure = via2.min_bottom_enclosure[0]
-    side = via2.width / 2 + enclosure.min()
-    reach = via2.width / 2 + enclosure.max()
-    straps = [layout.template[name]["metal3_track_y"] for name in ("vbias", "vpbias")]
-    low, high = min(straps) - reach, max(straps) + reach
-    spans = [(pin[0] + side, pin[2] - side)]
-    for other, shape in metal2:
-        if other == net and shape == pin:
-            continue
-        space = rules.metal2_space if other != net else 0.0
-        if shape[1] >= high + space - 1e-6 or shape[3] <= low - space + 1e-6:
-            continue
-        blocked = (shape[0] - space - side, shape[2] + space + side)
-        spans = [piece for left, right in spans
-                 for piece in ((left, min(right, blocked[0])), (max(left, blocked[1]), right))
-                 if piece[1] - piece[0] >= -1e-6]
-    return [(snap(left), snap(right)) for left, right in spans]
-
-
 def build(cell, template=None):
     layout = canvas.Canvas(cell, template=template)
     rules = layout.rules
@@ -240,7 +213,7 @@ def build(cell, template=None):
     metal2.append(("VPBIAS", layout.vpbias_pin(vpbias_left, vpbias_right)))
     metal2.append(("VBIAS", layout.vbias_pin(vbias_left, vbias_right)))
     for net, pin in (("VPBIAS", metal2[-2][1]), ("VBIAS", metal2[-1][1])):
-        require(via2_landings(layout, net, pin, metal2), f"no Via2 can land on the {net} pin")
+        require(layout.via2_landings(net, pin, metal2), f"no Via2 can land on the {net} pin")
 
     # en on the MN7 gate, along the gap to the en riser
     en_gate = switch.fingers_of("MN7")[0]

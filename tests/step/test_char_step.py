@@ -1,5 +1,6 @@
 """Characteriser step against a 2.5 ps run"""
 
+import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -12,10 +13,12 @@ from zarcol.char.spice import load_corners
 from zarcol.libread import Liberty
 
 ROOT = Path(__file__).resolve().parents[2]
-NETLISTS = ROOT / "build" / "extracted"
 
-# The Liberty files that make char-step depends on, which make views later copies to views/lib
-LIBRARIES = ROOT / "build" / "lib"
+# The Liberty files that make char-step depends on, which make views later copies to views/lib, and
+# the netlists they were made from. CHAR_STEP_NETLISTS and CHAR_STEP_LIBRARIES point elsewhere, for
+# a characterisation on stand-in netlists before the layouts exist.
+NETLISTS = Path(os.environ.get("CHAR_STEP_NETLISTS", ROOT / "build" / "extracted")).resolve()
+LIBRARIES = Path(os.environ.get("CHAR_STEP_LIBRARIES", ROOT / "build" / "lib")).resolve()
 RUNS = ROOT / "build" / "tests" / "char_step"
 FINE_STEP = 2.5e-12
 
@@ -35,16 +38,16 @@ ARCS = {
 KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
-def fine_run(corner_name, arc):
+def fine_run(corner_name, arc, cell_name=BUFFER):
     """The four corner points of one arc's grid at a 2.5 ps maximum step."""
     corner = load_corners()[corner_name]
-    cell = CELLS[BUFFER]
+    cell = CELLS[cell_name]
     grid = replace(cell, slews_ns=(cell.slews_ns[0], cell.slews_ns[-1]),
                    loads_pf=(cell.loads_pf[0], cell.loads_pf[-1]), step=FINE_STEP)
-    for name in (BUFFER,) + cell.fixture:
+    for name in (cell_name,) + cell.fixture:
         if not (NETLISTS / f"{name}.spice").exists():
-            pytest.fail(f"no extracted netlist {name}.spice; run make lib first")
-    folder = RUNS / corner_name / arc
+            pytest.fail(f"no extracted netlist {NETLISTS / (name + '.spice')}; run make lib first")
+    folder = RUNS / corner_name / (arc if cell_name == BUFFER else f"{cell_name}_{arc}")
     levels = arcs.levels(grid, corner, folder / "levels", NETLISTS)
     _, builder, measure, _ = next(entry for entry in arcs.plan(grid) if entry[0] == arc)
     log = arcs.run(folder, builder(grid, corner, NETLISTS, levels), arc)
@@ -100,6 +103,38 @@ def test_corner_point_against_a_fine_step(fine, point):
     fine_value = tables[kind][i][j]
     allowed = max(RELATIVE * abs(fine_value), ABSOLUTE)
     print(f"  {corner} {arc} {kind} slew {slew} ns load {load} pF: Liberty {listed * 1e12:.1f} ps, "
+          f"2.5 ps step {fine_value * 1e12:.1f} ps, allowed {allowed * 1e12:.1f} ps")
+    assert abs(listed - fine_value) <= allowed
+
+
+# The receiver's A to Y grid, each edge from its own operating point
+RECEIVER = "zarcol_pfrx_1"
+RECEIVER_POINTS = [pytest.param((corner, i, j, kind), id=point_id((corner, "a_y", i, j, kind)))
+                   for corner in CORNERS for i in range(2) for j in range(2) for kind in KINDS]
+
+
+@pytest.fixture(scope="module")
+def fine_receiver():
+    print("running the four corner points of the receiver's A to Y grid at a 2.5 ps step, slow and fast corners")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(arcs, "options", lambda: FINE_OPTIONS)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            found = dict(zip(CORNERS, pool.map(lambda corner: fine_run(corner, "a_y", RECEIVER), CORNERS)))
+    return found
+
+
+@pytest.mark.parametrize("point", RECEIVER_POINTS)
+def test_receiver_corner_point_against_a_fine_step(fine_receiver, point):
+    corner, i, j, kind = point
+    grid, tables = fine_receiver[corner]
+    liberty = Liberty(LIBRARIES / f"zarcol_{corner}.lib")
+    pin = liberty.group(liberty.cell(RECEIVER), "pin", "Y")
+    timing = liberty.group(pin, "timing", related="A", timing_type="combinational")
+    slew, load = grid.slews_ns[i], grid.loads_pf[j]
+    listed = liberty.table(timing, kind, slew, load) * 1e-9
+    fine_value = tables[kind][i][j]
+    allowed = max(RELATIVE * abs(fine_value), ABSOLUTE)
+    print(f"  {corner} A to Y {kind} slew {slew} ns load {load} pF: Liberty {listed * 1e12:.1f} ps, "
           f"2.5 ps step {fine_value * 1e12:.1f} ps, allowed {allowed * 1e12:.1f} ps")
     assert abs(listed - fine_value) <= allowed
 

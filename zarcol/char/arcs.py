@@ -1,8 +1,8 @@
 """Characterisation arcs, one ngspice process each"""
 
 from zarcol.char import waves
-from zarcol.char.cells import (LEAD, control, dut, fixture_instance, netlists, options, pulse_points, pwl,
-                               ramp, point_step, settle_time)
+from zarcol.char.cells import (LEAD, bus_levels, bus_points, control, dut, fixture_instance, netlists, options,
+                               pulse_points, pwl, ramp, point_step, settle_time)
 from zarcol.char.spice import CharError, header, read_table, read_values, run
 
 STATES = ((1, 0), (0, 0), (1, 1), (0, 1))
@@ -21,6 +21,10 @@ def empty_tables(cell, keys):
 # Static levels and leakage
 
 def levels_deck(cell, corner, folder):
+    if cell.kind == "receiver":
+        return receiver_levels_deck(cell, corner, folder)
+    if cell.kind == "keeper":
+        return keeper_levels_deck(cell, corner, folder)
     vdd = corner["vdd"]
     lines = [header(f"{cell.name} static levels at {corner['name']}", corner), netlists(cell, folder)]
     body = "op\n"
@@ -57,6 +61,10 @@ def levels_deck(cell, corner, folder):
 def levels(cell, corner, folder, netlist_folder):
     """Static levels and leakage; the level of each bias net is kept under its pin's name."""
     log = run(folder, levels_deck(cell, corner, netlist_folder), "levels")
+    if cell.kind == "receiver":
+        return receiver_levels(cell, corner, log)
+    if cell.kind == "keeper":
+        return keeper_levels(cell, corner, log)
     if cell.kind == "bias":
         values = read_values(log, ["power"] + [pin.lower() for pin in cell.bias_pins])
         found = {"leakage": {"": values["power"]}, "points": 1}
@@ -322,24 +330,31 @@ def capacitance_deck(cell, corner, netlist_folder, levels_found):
 
     if cell.kind == "bias":
         lines += ["Vvdd vdd 0 {vdd}", "Vvss vss 0 0"]
+    extra, ac = bias_ac(cell, levels_found, {"A": 0.0, "ENB": 0.0} if cell.kind != "bias" else {})
+    return "\n".join(lines + extra) + "\n" + options() + control(body + ac)
 
-    # Small-signal capacitance of each bias pin at its operating point, one copy of the cell per pin.
-    # The buffer's other bias inputs are held at their levels, and the bias cell's other outputs
-    # are left to the cell.
-    body += f"ac lin 1 {AC_HERTZ:.3e} {AC_HERTZ:.3e}\n"
+
+def bias_ac(cell, levels_found, held):
+    """Small-signal capacitance of each bias pin at its operating point, one copy of the cell per pin.
+
+    The inputs are held at the given levels, another bias input at its level, and the bias cell's
+    other outputs are left to the cell.
+    """
+    lines = []
+    body = f"ac lin 1 {AC_HERTZ:.3e} {AC_HERTZ:.3e}\n"
     for index, pin in enumerate(cell.bias_pins):
         nodes = {port: f"{port.lower()}_ac{index}" for port in cell.ports if port not in ("VDD", "VSS")}
         nodes.update(VDD="vdd", VSS="vss")
         lines.append(f"Xac{index} {' '.join(nodes[port] for port in cell.ports)} {cell.name}")
         lines.append(f"Vbiasac{index} {nodes[pin]} 0 dc {levels_found[pin.lower()]:.6g} ac 1")
+        lines += [f"V{name.lower()}ac{index} {nodes[name]} 0 {value:.6g}" for name, value in held.items()]
         if cell.kind != "bias":
-            lines += [f"Vaac{index} {nodes['A']} 0 0", f"Venbac{index} {nodes['ENB']} 0 0"]
             for other in cell.bias_pins:
                 if other != pin:
                     lines.append(f"Vholdac{index}{other.lower()} {nodes[other]} 0 {levels_found[other.lower()]:.6g}")
         body += (f"let capacitance{index} = imag(-i(vbiasac{index})) / (2 * pi * {AC_HERTZ:.3e})\n"
                  f'echo "bias_capacitance_{pin.lower()} = $&capacitance{index}"\n')
-    return "\n".join(lines) + "\n" + options() + control(body)
+    return lines, body
 
 
 def measure_capacitance(cell, corner, folder, levels_found, log):
@@ -365,11 +380,275 @@ def measure_capacitance(cell, corner, folder, levels_found, log):
     return results
 
 
+# Receiver: static levels with A at either bus level. The receiver draws a static current, so its
+# leakage is its whole static supply power.
+
+RAIL_SHARE = 0.005
+RX_STATES = (1, 0)
+
+
+def receiver_levels_deck(cell, corner, folder):
+    vdd = corner["vdd"]
+    levels = dict(zip((0, 1), bus_levels(vdd)))
+    lines = [header(f"{cell.name} static levels at {corner['name']}", corner), netlists(cell, folder)]
+    body = "op\n"
+    for a in RX_STATES:
+        tag = f"_a{a}"
+        bias = " ".join(f"{pin.lower()}{tag}" for pin in cell.bias_pins)
+        lines += [
+            f"Xdut{tag} a{tag} y{tag} {bias} vdd{tag} 0 {cell.name}",
+            f"Vvdd{tag} vdd{tag} 0 {{vdd}}",
+            f"Va{tag} a{tag} 0 {levels[a]:.6g}",
+            f"Vfixture{tag} fixture{tag} 0 {{vdd}}",
+            fixture_instance(cell, cell.fixture[0], f"Xfixture{tag}", f"fixture{tag}", "0", tag),
+        ]
+        body += (f"let power{tag} = -({vdd} * i(vvdd{tag}) + {levels[a]:.6g} * i(va{tag}))\n"
+                 f'echo "power{tag} = $&power{tag}"\n'
+                 f"let supply{tag} = -i(vvdd{tag})\n"
+                 f'echo "supply{tag} = $&supply{tag}"\n'
+                 f"let level{tag} = v(y{tag})\n"
+                 f'echo "y{tag} = $&level{tag}"\n')
+        for pin in cell.bias_pins:
+            node = f"{pin.lower()}{tag}"
+            body += f'let bias_{node} = v({node})\necho "{node} = $&bias_{node}"\n'
+    return "\n".join(lines) + "\n" + options() + control(body)
+
+
+def receiver_levels(cell, corner, log):
+    """Supply power and Y in either state; the bias levels are kept from the state with A high."""
+    vdd = corner["vdd"]
+    names = []
+    for a in RX_STATES:
+        tag = f"_a{a}"
+        names += [f"power{tag}", f"supply{tag}", f"y{tag}"] + [f"{pin.lower()}{tag}" for pin in cell.bias_pins]
+    values = read_values(log, names)
+    for a in RX_STATES:
+        level, rail = values[f"y_a{a}"], a * vdd
+        if abs(level - rail) > RAIL_SHARE * vdd:
+            raise CharError(f"{cell.name} at {corner['name']}: Y is {level:.4g} V with A {'high' if a else 'low'}, "
+                            f"not within {RAIL_SHARE * 100:g} percent of the supply of {rail:g} V")
+        if values[f"supply_a{a}"] <= 0:
+            raise CharError(f"{cell.name} at {corner['name']}: supply current {values[f'supply_a{a}']:.3g} A "
+                            f"with A {'high' if a else 'low'}")
+    low, high = bus_levels(vdd)
+    found = {"leakage": {"A": values["power_a1"], "!A": values["power_a0"]},
+             "supply": {"A": values["supply_a1"], "!A": values["supply_a0"]},
+             "bus_low": low, "bus_high": high, "points": len(RX_STATES)}
+    found.update({pin.lower(): values[f"{pin.lower()}_a1"] for pin in cell.bias_pins})
+    return found
+
+
+# Receiver: A to Y, each edge between the bus levels in a transient of its own from an operating
+# point. The fall as the second edge of one transient came out up to 105 ps earlier at the slow
+# corner on the extracted netlist than from a steady state, which is where signoff's arcs check
+# starts an edge. The window
+# after an edge gives the comparator 4 ns and the output inverter eight time constants of a
+# 5 kohm pull on the load; the inverter's pull is about 5.1 kohm at the slow corner.
+
+RX_SETTLE = 4e-9
+RX_OHMS = 5e3
+RX_OWN = 5e-15
+RX_TAUS = 8
+RX_EDGES = (("rise", True), ("fall", False))
+
+# A 2.5 ps step gave a 43.7 ps fall slew on 1 fF at the fast corner, a 20 ps step 46.2 ps and a
+# 10 ps step 44.6 ps, so loads under 10 fF take at most 10 ps
+LIGHT_LOAD_PF = 0.01
+LIGHT_STEP = 10e-12
+
+
+def receiver_times(slew_ns, load_pf):
+    """Start of A's edge and end of the window."""
+    return LEAD, LEAD + ramp(slew_ns) + RX_SETTLE + RX_TAUS * RX_OHMS * (load_pf * 1e-12 + RX_OWN)
+
+
+def receiver_step(cell, load_pf):
+    return min(cell.step, LIGHT_STEP) if load_pf < LIGHT_LOAD_PF else cell.step
+
+
+def receiver_deck(cell, corner, netlist_folder, levels_found):
+    vdd = corner["vdd"]
+    low, _ = bus_levels(vdd)
+    lines = [header(f"{cell.name} A to Y at {corner['name']}", corner), netlists(cell, netlist_folder)]
+    lines += dut(cell)
+    lines += [f"Va a 0 pwl(0 {low:.6g} 1 {low:.6g})", "Cload y 0 1f"]
+    body = ""
+    for i, slew in enumerate(cell.slews_ns):
+        for j, load in enumerate(cell.loads_pf):
+            step = receiver_step(cell, load)
+            first, stop = receiver_times(slew, load)
+            for sense, rising in RX_EDGES:
+                body += f"alter @va[pwl] = {pwl(bus_points(vdd, not rising, (first,), slew))}\n"
+                body += f"alter cload = {load * 1e-12:.6e}\n"
+                body += f"tran {step:.3e} {stop:.6e} 0 {step:.3e}\n"
+                body += f"wrdata point_{i}_{j}_{sense}.txt v(a) v(y)\ndestroy all\n"
+    return "\n".join(lines) + "\n" + options() + control(body)
+
+
+def measure_receiver(cell, corner, folder, levels_found, log):
+    """Delays from A at mid-swing of the bus levels to Y at half the supply."""
+    vdd = corner["vdd"]
+    low, high = bus_levels(vdd)
+    tables = empty_tables(cell, EDGE_TABLES)
+    for i, slew in enumerate(cell.slews_ns):
+        for j, load in enumerate(cell.loads_pf):
+            first, stop = receiver_times(slew, load)
+            for sense, rising in RX_EDGES:
+                data = read_table(folder / f"point_{i}_{j}_{sense}.txt", ["v(a)", "v(y)"])
+                times, a, y = data["time"], data["v(a)"], data["v(y)"]
+                try:
+                    found = waves.rail_edge(times, y, vdd, rising, first, stop, RAIL_SHARE)
+                except CharError as error:
+                    raise CharError(f"point {i},{j}, Y after A's {sense}: {error}") from None
+                start = waves.crossing(times, a, 0.5 * (low + high), rising, first)
+                tables[f"cell_{sense}"][i][j] = found["time"] - start
+                tables[f"{sense}_transition"][i][j] = found["slew"]
+    return tables
+
+
+# Receiver: A's charge over the bus swing, with Y unloaded, and its bias pins by AC
+
+def receiver_capacitance_times():
+    edge = ramp(CAP_SLEW_NS)
+    first = LEAD
+    second = first + edge + RX_SETTLE
+    return first, second, second + edge + RX_SETTLE
+
+
+def receiver_capacitance_deck(cell, corner, netlist_folder, levels_found):
+    vdd = corner["vdd"]
+    low, high = bus_levels(vdd)
+    first, second, stop = receiver_capacitance_times()
+    lines = [header(f"{cell.name} pin capacitance at {corner['name']}", corner), netlists(cell, netlist_folder)]
+    lines += dut(cell)
+    lines.append(f"Va a 0 pwl(0 {low:.6g} 1 {low:.6g})")
+    body = f"alter @va[pwl] = {pwl(bus_points(vdd, False, (first, second), CAP_SLEW_NS))}\n"
+    body += f"tran {cell.step:.3e} {stop:.6e} 0 {cell.step:.3e}\n"
+    body += "wrdata charge_0.txt v(a) i(va)\ndestroy all\n"
+    extra, ac = bias_ac(cell, levels_found, {"A": high})
+    return "\n".join(lines + extra) + "\n" + options() + control(body + ac)
+
+
+def measure_receiver_capacitance(cell, corner, folder, levels_found, log):
+    low, high = bus_levels(corner["vdd"])
+    names = [f"bias_capacitance_{pin.lower()}" for pin in cell.bias_pins]
+    values = read_values(log, names)
+    results = {pin: {"small_signal": [values[name]]} for pin, name in zip(cell.bias_pins, names)}
+    data = read_table(folder / "charge_0.txt", ["v(a)", "i(va)"])
+    times, current = data["time"], data["i(va)"]
+    first, second, stop = receiver_capacitance_times()
+    offset = waves.average(times, current, 0.5 * LEAD, first)
+    results["A"] = {}
+    for sense, begin, end in (("rise", first, second), ("fall", second, stop)):
+        charge = waves.integral(times, current, begin, end) - offset * (end - begin)
+        results["A"][sense] = [abs(charge) / (high - low)]
+    return results
+
+
+# Keeper: supply power with Z held at either bus level
+
+KEEP_STATES = (1, 0)
+
+
+def keeper_levels_deck(cell, corner, folder):
+    levels = dict(zip((0, 1), bus_levels(corner["vdd"])))
+    lines = [header(f"{cell.name} static levels at {corner['name']}", corner), netlists(cell, folder)]
+    body = "op\n"
+    for z in KEEP_STATES:
+        tag = f"_z{z}"
+        lines += [f"Xdut{tag} z{tag} vdd{tag} 0 {cell.name}", f"Vvdd{tag} vdd{tag} 0 {{vdd}}",
+                  f"Vz{tag} z{tag} 0 {levels[z]:.6g}"]
+        body += (f"let power{tag} = -({corner['vdd']} * i(vvdd{tag}))\n"
+                 f'echo "power{tag} = $&power{tag}"\n'
+                 f"let pull{tag} = i(vz{tag})\n"
+                 f'echo "pull{tag} = $&pull{tag}"\n')
+    return "\n".join(lines) + "\n" + options() + control(body)
+
+
+def keeper_levels(cell, corner, log):
+    """Supply power with Z high and low, and the current that the keeper pushes into Z."""
+    values = read_values(log, [f"{name}_z{z}" for z in KEEP_STATES for name in ("power", "pull")])
+    if values["pull_z0"] <= 0:
+        raise CharError(f"{cell.name} at {corner['name']}: the keeper pushes {values['pull_z0']:.3g} A into Z "
+                        "at the bus low level, so it does not pull up")
+    low, high = bus_levels(corner["vdd"])
+    return {"leakage": {"Z": values["power_z1"], "!Z": values["power_z0"]},
+            "pull": {"Z": values["pull_z1"], "!Z": values["pull_z0"]},
+            "bus_low": low, "bus_high": high, "points": len(KEEP_STATES)}
+
+
+# Keeper: Z's charge over the bus swing. The keeper's own DC current at each level of Z is taken
+# from a DC sweep and left out, because at the low level it passes about as much charge in a
+# nanosecond as the capacitance takes on the whole swing. The node between the two devices follows
+# Z through a long channel, so each edge gets 16 ns: at the slow corner rise and fall then agreed
+# within 0.1 percent, and after 2 ns they were 10 percent apart.
+
+KEEP_SWEEP_STEPS = 40
+KEEP_SETTLE = 16e-9
+SWEEP_ROUNDING = 1e-3
+
+
+def keeper_capacitance_times():
+    edge = ramp(CAP_SLEW_NS)
+    first = LEAD
+    second = first + edge + KEEP_SETTLE
+    return first, second, second + edge + KEEP_SETTLE
+
+
+def keeper_capacitance_deck(cell, corner, netlist_folder, levels_found):
+    vdd = corner["vdd"]
+    low, high = bus_levels(vdd)
+    first, second, stop = keeper_capacitance_times()
+    lines = [header(f"{cell.name} pin capacitance at {corner['name']}", corner), netlists(cell, netlist_folder)]
+    lines += dut(cell)
+    lines.append(f"Vz z 0 dc {low:.6g} pwl(0 {low:.6g} 1 {low:.6g})")
+    body = f"dc vz {low:.6g} {high:.6g} {(high - low) / KEEP_SWEEP_STEPS:.6g}\n"
+    body += "wrdata sweep.txt i(vz)\ndestroy all\n"
+    body += f"alter @vz[pwl] = {pwl(bus_points(vdd, False, (first, second), CAP_SLEW_NS))}\n"
+    body += f"tran {cell.step:.3e} {stop:.6e} 0 {cell.step:.3e}\n"
+    body += "wrdata charge.txt v(z) i(vz)\ndestroy all\n"
+    return "\n".join(lines) + "\n" + options() + control(body)
+
+
+def static_current(volts, amps, level):
+    """DC current of the sweep at a level, by linear interpolation; the level must lie in the sweep."""
+    if level < volts[0] - SWEEP_ROUNDING or level > volts[-1] + SWEEP_ROUNDING:
+        raise CharError(f"{level:.4g} V lies outside the DC sweep from {volts[0]:.4g} to {volts[-1]:.4g} V")
+    level = min(max(level, volts[0]), volts[-1])
+    return waves.value_at(volts, amps, level)
+
+
+def measure_keeper_capacitance(cell, corner, folder, levels_found, log):
+    low, high = bus_levels(corner["vdd"])
+    sweep = read_table(folder / "sweep.txt", ["i(vz)"], scale="v-sweep")
+    volts, amps = sweep["v-sweep"], sweep["i(vz)"]
+    if any(later <= earlier for earlier, later in zip(volts, volts[1:])):
+        raise CharError(f"the DC sweep in {folder / 'sweep.txt'} does not rise step by step")
+    if volts[0] > low + SWEEP_ROUNDING or volts[-1] < high - SWEEP_ROUNDING:
+        raise CharError(f"the DC sweep runs from {volts[0]:.4g} to {volts[-1]:.4g} V, not over the bus levels "
+                        f"{low:.4g} to {high:.4g} V")
+    data = read_table(folder / "charge.txt", ["v(z)", "i(vz)"])
+    times = data["time"]
+    current = [total - static_current(volts, amps, level) for total, level in zip(data["i(vz)"], data["v(z)"])]
+    first, second, stop = keeper_capacitance_times()
+    results = {"Z": {}}
+    for sense, begin, end in (("rise", first, second), ("fall", second, stop)):
+        results["Z"][sense] = [abs(waves.integral(times, current, begin, end)) / (high - low)]
+    return results
+
+
 def plan(cell):
     """(name, deck builder, measurement, points) of each arc after the static levels."""
     slews, loads = len(cell.slews_ns), len(cell.loads_pf)
     if cell.kind == "bias":
         return [("capacitance", capacitance_deck, measure_capacitance, len(cell.bias_pins))]
+    if cell.kind == "receiver":
+        return [
+            ("a_y", receiver_deck, measure_receiver, 2 * slews * loads),
+            ("capacitance", receiver_capacitance_deck, measure_receiver_capacitance, 1 + len(cell.bias_pins)),
+        ]
+    if cell.kind == "keeper":
+        return [("capacitance", keeper_capacitance_deck, measure_keeper_capacitance, 2)]
     return [
         ("a_z", data_deck, measure_data, slews * loads),
         ("enable", enable_deck, measure_enable, 2 * slews * loads),

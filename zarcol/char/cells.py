@@ -7,6 +7,14 @@ from zarcol.char.spice import CharError
 # Kit end points for input slew; PFSCL outputs see eight drivers, a keeper and a receiver.
 SLEWS_NS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
 BUS_LOADS_PF = (0.001, 0.02, 0.05, 0.1, 0.2)
+
+# CMOS outputs take the loads of sg13g2_buf_1 and sg13g2_inv_1 at the points that the slews take
+# from the kit's seven (first, second, fourth, sixth and last).
+CMOS_LOADS_PF = (0.001, 0.0234, 0.0648, 0.18, 0.3)
+
+# Bus pins are driven between the replica loop's target, 4/13 of VDD below VDD, and VDD.
+BUS_LOW_SHARE = 9 / 13
+
 SLEW_SPAN = 0.6
 STEP = 20e-12
 STEPS_PER_TAU = 25
@@ -29,6 +37,8 @@ class Cell:
     slews_ns: tuple = SLEWS_NS
     loads_pf: tuple = BUS_LOADS_PF
     step: float = STEP
+    specify_load_pf: float = 0.05
+    inouts: tuple = ()
 
 
 CELLS = {
@@ -50,7 +60,32 @@ CELLS = {
         fixture=("zarcol_pfbias",),
         rtl="assign Z = ENB ? 1'bz : A;",
     ),
+    "zarcol_pfrx_1": Cell(
+        name="zarcol_pfrx_1",
+        ports=("A", "Y", "VBIAS", "VPBIAS", "VDD", "VSS"),
+        kind="receiver",
+        inputs=("A",),
+        output="Y",
+        function="A",
+        bias_pins=("VBIAS", "VPBIAS"),
+        fixture=("zarcol_pfbias",),
+        rtl="assign Y = A;",
+        loads_pf=CMOS_LOADS_PF,
+        specify_load_pf=CMOS_LOADS_PF[1],
+    ),
+    "zarcol_pfkeep_1": Cell(
+        name="zarcol_pfkeep_1",
+        ports=("Z", "VDD", "VSS"),
+        kind="keeper",
+        rtl="pullup (Z);",
+        inouts=("Z",),
+    ),
 }
+
+
+def bus_levels(vdd):
+    """Low and high level of a bus pin at a supply."""
+    return vdd * BUS_LOW_SHARE, vdd
 
 
 def ramp(slew_ns):
@@ -93,6 +128,18 @@ def pwl(points):
     for time, value in points:
         words += [f"{time:.6e}", f"{value:.6g}"]
     return "[ " + " ".join(words) + " 1 " + f"{points[-1][1]:.6g} ]"
+
+
+def bus_points(vdd, start_high, edges, slew_ns):
+    """(time, value) pairs for a wave between the bus levels that toggles at each edge start."""
+    low, high = bus_levels(vdd)
+    level = high if start_high else low
+    points = [(0.0, level)]
+    for when in edges:
+        points.append((when, level))
+        level = low if level == high else high
+        points.append((when + ramp(slew_ns), level))
+    return points
 
 
 def pulse_points(vdd, start_high, edges, slew_ns):

@@ -95,7 +95,7 @@ def last_lines(text, count=3):
     return " | ".join(lines[-count:])
 
 
-def read_table(path, names):
+def read_table(path, names, scale="time"):
     """Columns that wrdata wrote with wr_vecnames and wr_singlescale; the header must name them."""
     path = Path(path)
     if not path.exists():
@@ -104,7 +104,7 @@ def read_table(path, names):
     if len(lines) < 3:
         raise CharError(f"{path} has {max(len(lines) - 1, 0)} data rows")
     heading = lines[0].split()
-    expected = ["time"] + list(names)
+    expected = [scale] + list(names)
     if [word.lower() for word in heading] != [word.lower() for word in expected]:
         raise CharError(f"{path} has columns {' '.join(heading)}, not {' '.join(expected)}")
     rows = []

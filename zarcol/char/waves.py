@@ -80,6 +80,24 @@ def edge(times, values, begin, settle, stop):
     return {"time": middle, "slew": high - low, "start": start, "end": end, "rising": rising}
 
 
+def rail_edge(times, values, vdd, rising, begin, stop, share):
+    """Delay reference and slew of a CMOS output edge, at half the supply and between 20 and 80 percent
+    of it; the output must start and end within share of the supply of its rails."""
+    start = value_at(times, values, begin)
+    end = value_at(times, values, stop)
+    before, after = (0.0, vdd) if rising else (vdd, 0.0)
+    if abs(start - before) > share * vdd:
+        raise CharError(f"the output is at {start:.4g} V at {begin:.4g} s, not within {share * 100:g} percent "
+                        f"of the supply of {before:g} V")
+    if abs(end - after) > share * vdd:
+        raise CharError(f"the output ends at {end:.4g} V at {stop:.4g} s, not within {share * 100:g} percent "
+                        f"of the supply of {after:g} V")
+    middle = crossing(times, values, 0.5 * vdd, rising, begin, stop)
+    low = crossing(times, values, SLEW_LOW * vdd, rising, begin, stop)
+    high = crossing(times, values, SLEW_HIGH * vdd, rising, begin, stop)
+    return {"time": middle, "slew": abs(high - low), "start": start, "end": end, "rising": rising}
+
+
 def input_time(times, values, vdd, rising, begin):
     """Input crossing at half the supply."""
     return crossing(times, values, 0.5 * vdd, rising, begin)

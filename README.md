@@ -12,12 +12,21 @@ topology 3 of "Bus Implementation Using New Low Power PFSCL Tristate Buffers" (P
 |---|---|---|
 | zarcol_pfbias | tail bias from an rppd resistor and an NMOS current mirror, load bias from a replica loop | VBIAS, VPBIAS, VDD, VSS |
 | zarcol_pfbuf_t3_1 | PFSCL tristate buffer, switch in the current-source leg | A, ENB, Z, VBIAS, VPBIAS, VDD, VSS |
+| zarcol_pfrx_1 | bus receiver from bus levels to CMOS levels, Y = A | A, Y, VBIAS, VPBIAS, VDD, VSS |
+| zarcol_pfkeep_1 | bus keeper, a weak pull-up that holds an idle bus bit at VDD | Z, VDD, VSS |
 
 A and ENB are CMOS inputs and ENB is active low. Z swings between VDD and a low level 300 to 500 mV
 below it. VBIAS sets every buffer's tail current. VPBIAS drives the gates of every buffer's loads,
-and zarcol_pfbias moves it until a replica of one buffer's low side drops a third of VDD, so the swing
-holds when the MOS and rppd process corners fall apart. Both cells are drawn in the kit's 3.78 um row
-on the 0.48 um CoreSite and abut the kit's sg13g2_stdcell cells in either flip. VBIAS and VPBIAS have
+and zarcol_pfbias moves it until a replica of one buffer's low side drops 4/13 of VDD, so the swing
+holds when the MOS and rppd process corners fall apart.
+
+zarcol_pfrx_1 compares A with a reference taken from a scaled copy of a buffer load on the same two
+bias nets, so its trip point follows the bus levels (about 46% of the swing below VDD), and it gives
+a full CMOS Y for kit gates and flip-flops. It draws a static current of about 26 uA with A high and
+36 uA with A low at typical. zarcol_pfkeep_1 goes on every bus bit: with every driver disabled it
+holds the bit at VDD, and it passes only about 0.5 uA at the low level, so one enabled driver keeps
+its low level in the window. Every cell is drawn in the kit's 3.78 um row
+on the 0.48 um CoreSite and abuts the kit's sg13g2_stdcell cells in either flip. VBIAS and VPBIAS have
 Metal2 pins of their own at mid-height (1.89 um), so they line up in R0 and MX rows, and the row straps
 over them run on the Metal3 tracks at 1.68 and 2.10 um.
 
