@@ -53,4 +53,4 @@ The project's own benches judge the loop on the extracted netlists. benches/loop
 
 ## Run
 
-The Liberty and specification figures on this page come from commit a14935f. The Liberty views were made by `make lib`, which runs `python -m zarcol.char` on the netlists that `signoff extract` writes and then `python -m zarcol.liberty`. The specification table comes from `signoff run signoff/zarcol.toml`, read from build/signoff/zarcol/spec/values.csv, and each value is the worst of the row's values at that corner on the extracted netlists. This page was written by `.venv/bin/python -m zarcol.datasheet`.
+The Liberty and specification figures on this page come from commit a926ff8. The Liberty views were made by `make lib`, which runs `python -m zarcol.char` on the netlists that `signoff extract` writes and then `python -m zarcol.liberty`. The specification table comes from `signoff run signoff/zarcol.toml`, read from build/signoff/zarcol/spec/values.csv, and each value is the worst of the row's values at that corner on the extracted netlists. This page was written by `.venv/bin/python -m zarcol.datasheet`.
