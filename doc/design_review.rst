@@ -200,8 +200,11 @@ signoff/pending that is named.
        sg13g2_ebufn_2 through a 6 ns transient at a 2 ps step. Eleven runs took 1.2 to 2.0 s each,
        the slower ones while other simulations shared the machine. The characterisation budget must cover all ten cells at the
        measured time before the characteriser is written, and a re-simulation of fixed points in
-       CI against the committed Liberty is one way to keep CI inside 60 minutes.
-     - ``brief:budget:characterisation``
+       CI against the committed Liberty is one way to keep CI inside 60 minutes. With the receiver
+       and the keeper added, the CI stage ``char`` of commit f4f617c took 20.9 core-minutes on
+       8 cores for four cells (109, 54, 3 and 3 points a corner), and the rates of
+       reports/characterisation.md put ten cells at 81 to 112 core-minutes against 44.
+     - ``brief:budget:characterisation``; the CI stage table.
    * - R16
      - high
      - A transient step that grows with the input slew moves the delays of a kit inverter by a
