@@ -1,44 +1,23 @@
 # zarcol_pfbias layout source tests
 
-import importlib.util
-import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from layout_cases import cdl_variant, load_source
 from zarcol import canvas, cdl
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCE = ROOT / "cells" / "zarcol_pfbias" / "zarcol_pfbias.py"
 SCHEMATIC = ROOT / "cells" / "zarcol_pfbias" / "zarcol_pfbias.cdl"
 
 
-def load_source():
-    spec = importlib.util.spec_from_file_location("pfbias_layout", SOURCE)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-MODULE = load_source()
+MODULE = load_source("zarcol_pfbias")
 
 
 def variant(tmp_path, name, **values):
     """The cell's CDL with some parameters of one device replaced."""
-    text = SCHEMATIC.read_text()
-
-    def change(match):
-        line = match.group(0)
-        for key, value in values.items():
-            line = re.sub(rf"\b{key}=\S+", f"{key}={value}", line)
-        return line
-
-    text, count = re.subn(rf"^{name} .*$", change, text, flags=re.M)
-    assert count == 1, f"no device {name} in {SCHEMATIC}"
-    path = tmp_path / "zarcol_pfbias.cdl"
-    path.write_text(text)
-    return cdl.read_cell(path, "zarcol_pfbias")
+    return cdl.read_cell(cdl_variant(tmp_path, "zarcol_pfbias", name, **values), "zarcol_pfbias")
 
 
 # Room between nets

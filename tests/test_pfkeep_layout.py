@@ -1,47 +1,25 @@
 # zarcol_pfkeep_1 layout source tests
 
-import importlib.util
 import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from layout_cases import cdl_variant, load_source
 from zarcol import canvas, cdl
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCE = ROOT / "cells" / "zarcol_pfkeep_1" / "zarcol_pfkeep_1.py"
 SCHEMATIC = ROOT / "cells" / "zarcol_pfkeep_1" / "zarcol_pfkeep_1.cdl"
 CELL = "zarcol_pfkeep_1"
 
 
-def load_source():
-    spec = importlib.util.spec_from_file_location("pfkeep_layout", SOURCE)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-MODULE = load_source()
+MODULE = load_source(CELL)
 
 
 def variant(tmp_path, name, line=None, **values):
     """The cell's CDL with one device line replaced, or some of its parameters."""
-    text = SCHEMATIC.read_text()
-
-    def change(match):
-        if line is not None:
-            return line
-        found = match.group(0)
-        for key, value in values.items():
-            found = re.sub(rf"\b{key}=\S+", f"{key}={value}", found)
-        return found
-
-    text, count = re.subn(rf"^{name} .*$", change, text, flags=re.M)
-    assert count == 1, f"no device {name} in {SCHEMATIC}"
-    path = tmp_path / f"{CELL}.cdl"
-    path.write_text(text)
-    return path
+    return cdl_variant(tmp_path, CELL, name, line, **values)
 
 
 def both_lengths(tmp_path, length):
