@@ -22,7 +22,7 @@ JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: views
+all: views column8
 
 # Python environment
 $(VENV)/stamp: requirements.txt
@@ -96,6 +96,46 @@ bufarea: $(VENV)/stamp
 biasloop: $(VENV)/stamp
 	$(PY) studies/biasloop/biasloop.py --jobs 2
 
+# Column slice: own synthesis, ORFS on ihp-sg13g2 to a routed GDS, and the zarcol_* counts of both
+.PHONY: column8
+FLOW_HOME ?= /opt/orfs/flow
+COLUMN8 := build/column8
+COLUMN8_RESULTS := $(COLUMN8)/results/ihp-sg13g2/column8/base
+COLUMN8_CORES := $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+COLUMN8_FLOW_SOURCES := block/column8/config.mk block/column8/column8.sdc $(wildcard block/column8/*.tcl) \
+  $(wildcard views/lef/zarcol_*.lef views/lib/zarcol_*.lib)
+
+column8: $(COLUMN8)/final/6_final.odb $(VENV)/stamp
+	@echo "column8: zarcol_* counts in the synthesised netlist and the routed database"
+	$(PY) tools/column8_counts.py --netlist $(COLUMN8)/synth/column8.v --odb $<
+
+$(COLUMN8)/synth/column8.v: block/column8/synth.tcl $(wildcard block/column8/rtl/*.v) views/lib/zarcol_typ_1p20V_25C.lib
+	@echo "column8: synthesis with block/column8/synth.tcl, log in $(@D)/yosys.log"
+	@mkdir -p $(@D)
+	@command -v yosys >/dev/null || { echo "column8: FAIL: yosys is not on PATH"; exit 1; }
+	@COLUMN8_OUT=$@ yosys -q -l $(@D)/yosys.log -c block/column8/synth.tcl 2>/dev/null || \
+	  { grep -A2 ERROR $(@D)/yosys.log; echo "column8: FAIL: synthesis stopped"; exit 1; }
+	@sed -n '/Printing statistics/,/Chip area/p' $(@D)/yosys.log | grep -E "cells|sg13g2_|zarcol_|Chip area"
+
+# ORFS starts afresh each time, because it does not track its configuration files
+$(COLUMN8)/final/6_final.odb: $(COLUMN8)/synth/column8.v $(COLUMN8_FLOW_SOURCES) $(GDS)
+	@echo "column8: ORFS with $(COLUMN8_CORES) cores into $(COLUMN8), log in $(COLUMN8)/flow.log"
+	rm -rf $(COLUMN8)/results $(COLUMN8)/logs $(COLUMN8)/reports $(COLUMN8)/objects $(COLUMN8)/final
+	@mkdir -p $(COLUMN8)/final
+	@bash -o pipefail -c '$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/block/column8/config.mk WORK_HOME=$(CURDIR)/$(COLUMN8) FLOW_HOME=$(FLOW_HOME) \
+	  NUM_CORES=$(COLUMN8_CORES) 2>&1 | tee $(COLUMN8)/flow.log | { grep --line-buffered -E "^Running |^Took |DRT-0199|ERROR" || true; }' || \
+	  { tail -20 $(COLUMN8)/flow.log; echo "column8: FAIL: ORFS stopped"; exit 1; }
+	@echo "column8: checking pin access and the detailed-route report"
+	@grep -q "#stdCellPinNoAp *= 0$$" $(COLUMN8)/logs/ihp-sg13g2/column8/base/5_2_route.log || \
+	  { echo "column8: FAIL: pins without access point, see $(COLUMN8)/logs/ihp-sg13g2/column8/base/5_2_route.log"; exit 1; }
+	@test -f $(COLUMN8)/reports/ihp-sg13g2/column8/base/5_route_drc.rpt || { echo "column8: FAIL: no 5_route_drc.rpt"; exit 1; }
+	@test ! -s $(COLUMN8)/reports/ihp-sg13g2/column8/base/5_route_drc.rpt || \
+	  { echo "column8: FAIL: detailed-route violations in $(COLUMN8)/reports/ihp-sg13g2/column8/base/5_route_drc.rpt"; exit 1; }
+	@echo "column8: copying the routed database, GDS and netlist to $(COLUMN8)/final"
+	cp $(COLUMN8_RESULTS)/6_final.gds $(COLUMN8_RESULTS)/6_final.v $(COLUMN8)/final/
+	cp $(COLUMN8_RESULTS)/6_final.odb $@
+
 # Tests and sign-off
 test: pytest signoff pending
 
@@ -103,9 +143,10 @@ test: pytest signoff pending
 pytest: $(VENV)/stamp $(EXTRACTED)
 	tools/stage.sh pytest -- $(PY) -m pytest -q tests --ignore=tests/step
 
-signoff: $(GDS) $(LEF) $(LIBS)
+signoff: $(GDS) $(LEF) $(LIBS) $(COLUMN8)/final/6_final.odb
 	tools/stage.sh signoff -- signoff run signoff/zarcol.toml
 	tools/stage.sh window -- signoff run signoff/window.toml
+	tools/stage.sh column8-signoff -- signoff run signoff/column8.toml
 	$(PY) tools/window_edges.py
 
 pending:

@@ -43,29 +43,45 @@ signoff/pending that is named.
    * - R2
      - high
      - ORFS synthesis ends with ``check -assert``, which refuses eight buffer outputs on one bus bit.
-     - The slice's glue will be synthesised by the project's own Yosys script that keeps the
-       three-state nets. Not built yet.
-     - ``brief:block:column8``
+     - block/column8/synth.tcl, the project's own Yosys script, reads the kit's and the own cells'
+       Liberty as black boxes, flattens and maps the glue onto sg13g2_stdcell without ``check
+       -assert``, and fails if any of the RTL's zarcol_* and kit instances is lost or a bus bit lacks
+       its eight drivers, keeper and receiver. ORFS takes the netlist (163 cells) through
+       SYNTH_NETLIST_FILES. Each bus bit is a scalar net in the RTL, because Verilator 5.046 drops a
+       keeper's pullup that reaches one bit of a vector net through a port.
+     - ``make column8`` (CI stage ``column8``); signoff/column8.toml structure, equiv and gatesim.
    * - R3
      - high
      - Rows alternate R0 and MX, so a VBIAS pin off mid-height would not line up between rows.
-     - The canvas draws VBIAS as a horizontal Metal2 pin centred at 1.89 um, read from
-       spec/template.toml, so it lines up in R0 and MX rows. Note that 1.89 um lies halfway between
-       the Metal3 tracks at 1.68 and 2.10 um, so the row strap over the pins must be centred at
-       1.89 um off the track grid.
-     - tests/test_canvas.py checks the pin against spec/template.toml. The straps and
-       ``check_power_grid -net VBIAS`` wait under ``brief:block:column8``.
+     - The canvas draws VBIAS and VPBIAS as horizontal Metal2 pins centred at 1.89 um, read from
+       spec/template.toml, so they line up in R0 and MX rows. In the first routed slice both bias
+       nets are dont_touch signal nets that the router carries from zarcol_pfbias to every buffer
+       and receiver and to the block pins, as the trial route did, not Metal3 and Metal4 straps, so
+       ``check_power_grid`` does not apply to them. Each net reaches 37 cell pins and its block pin.
+     - tests/test_canvas.py checks the pins against spec/template.toml; tools/column8_counts.py in
+       ``make column8`` checks that each bias net reaches its block pin, zarcol_pfbias and every
+       buffer and receiver, no other cell, and is routed; signoff/column8.toml lvs and signoff/zarcol.toml
+       routed.
    * - R4
      - high
      - OpenROAD removes zarcol_pfrx_1 as a buffer, so the flip-flops would read bus levels.
-     - Every zarcol instance will be set dont_touch before floorplan. Not built yet.
-     - ``brief:block:column8``
+     - block/column8/pre_floorplan.tcl runs the VDD and VSS global connections and then sets every
+       zarcol_* instance dont_touch, with the ripple buffers and the bias and bus nets. In the
+       routed slice the counts equal the synthesised netlist's: 1 zarcol_pfbias, 32
+       zarcol_pfbuf_t3_1, 4 zarcol_pfrx_1 and 4 zarcol_pfkeep_1.
+     - tools/column8_counts.py, which ``make column8`` runs on the netlist and 6_final.odb;
+       signoff/zarcol.toml routed.
    * - R5
      - high
      - Ripple counter bits need generated clocks, which crash the clock tree builder when placed on
        a register output.
-     - A kit buffer after each stage carries the generated clock. Not built yet.
-     - ``brief:block:column8``
+     - A kit sg13g2_buf_1 (u_ripple) follows each of the first three counter stages, and
+       block/column8/column8.sdc puts the divide-by-2 generated clock on its output. The hit clocks
+       are bounded against CLK with set_max_delay -ignore_clock_latency and set_false_path -hold.
+       The clock tree builder ran without a crash. The divided clocks' periods (25, 50 and 100 ns)
+       are listed in signoff/column8.toml, and the crossing entries wait for the block's sign-off.
+     - ``make column8``; signoff/column8.toml clocks, exceptions and slack;
+       ``column8:crossings:unlisted/func`` in signoff/pending.
    * - R6
      - high
      - Fine delay grids and long bisections would need about 9,200 ngspice runs.
@@ -180,19 +196,22 @@ signoff/pending that is named.
        sits 0.013, 0.025 and 0.035 mV below VDD at slow, typical and fast, and one driver's low level
        is 347.3, 372.2 and 397.9 mV with 0.28, 0.54 and 0.88 uA in the keeper. Over the 33 crossed
        corners the idle drop is at most 0.084 mV and the low level at least 323.5 mV
-       (sf_1p08V_m40C_rwcs). The keeper's own gate leakage sets most of the idle drop. The slice's
-       keepers and the bus8 row with OE_B high are not built yet.
+       (sf_1p08V_m40C_rwcs). The keeper's own gate leakage sets most of the idle drop. The routed
+       slice carries one keeper on every bus bit; the bus8 row with OE_B high is not built yet.
      - signoff/zarcol.toml rows keep_idle and keep_low; signoff/window.toml rows keep_idle_crossed and
        keep_low_crossed; tests/test_rx_second.py (idle drop as the keeper's resistance times the
-       summed leakage, and the load leakage alone as a listed miss); ``brief:column8:keeper``.
+       summed leakage, and the load leakage alone as a listed miss); the testbench of column8 reads
+       every bus bit as 1 with OE_B high; ``brief:config:bus8``.
    * - S2
      - high
      - HIT clocks the counters at any time, so a hit during read-out can change a counter while
        DOUT samples it and a rippling value such as 6, 4 or 0 is read instead of 7 or 8.
-     - Not simulated, because no slice RTL exists yet. The slice must gain a count-enable input
-       that gates HIT to the counters through a glitch-free latch gate, and its guide must state
-       the ripple settling time to wait before read-out.
-     - ``brief:column8:count-enable``
+     - Each pixel gates HIT through a kit sg13g2_lgcp_1 with GATE on COUNT_EN. The testbench's
+       count_enable run gives hits with COUNT_EN low and checks that no count moves, and that a
+       hit under way when COUNT_EN falls still counts once. The planted fault
+       tests/faults/column8_gate_high.patch ties GATE high, and that run fails on the copy. The
+       ripple settling time for the block's datasheet is not measured yet.
+     - signoff/column8.toml bench (run test=count_enable) and faults; ``brief:column8:count-enable``.
    * - S3
      - medium
      - The CI budget used the fastest transient time and only release 1's cells.
@@ -234,9 +253,10 @@ signoff/pending that is named.
      - high
      - The routed check needs every row cell in the block, so the cells drawn after the slice would
        stop every release.
-     - The slice will hold one dont_touch spare of each later cell, listed under ``[[allow]]``.
-       Not built yet.
-     - ``brief:block:column8``
+     - The routed slice uses all four cells drawn so far, and the routed check passes on it. The
+       slice will hold one dont_touch spare of each later cell, listed under ``[[allow]]``, once
+       such a cell is drawn; none is yet.
+     - signoff/zarcol.toml routed; the ``brief:cell:`` rows of the later cells.
    * - R19
      - medium
      - A ripple row below C (swing/2) (1/t_rise + 1/t_fall) could not be met together with tpd.

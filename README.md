@@ -35,7 +35,7 @@ over them run on the Metal3 tracks at 1.68 and 2.10 um.
 You need a Debian machine with the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3.12, ngspice,
 Magic, KLayout and the sign-off command `signoff` on the PATH. Then two commands do everything:
 
-    make          # builds every cell, its LEF, Liberty and Verilog views
+    make          # builds every cell, its LEF, Liberty and Verilog views, and the routed column slice
     make test     # runs pytest and every signoff configuration, then prints signoff/pending
 
 Both create the Python virtual environment `.venv` from requirements.txt when it is missing.
@@ -53,9 +53,26 @@ runs it in the characterisation stage, so `make test` leaves that folder out of 
 the characteriser's conventions, run counts and time.
 
 `.ci/run` is the CI job. It installs the Debian packages it needs, builds the environment, the
-layouts and the LEF views, characterises the cells (`make lib`), runs the minimum-supply study (`make vddmin`), and calls `make test` under
+layouts and the LEF views, characterises the cells (`make lib`), runs the minimum-supply study (`make vddmin`), routes the column slice (`make column8`), and calls `make test` under
 a 60-minute limit that fails the run. Each stage's wall time and CPU time are written to
 build/stages.txt and printed at the end.
+
+## Column slice
+
+block/column8 holds the 8-pixel column slice. Each pixel gates HIT through a kit sg13g2_lgcp_1 on
+COUNT_EN, counts hits in a 4-bit ripple counter and drives the 4-bit bus through four
+zarcol_pfbuf_t3_1. The shared part holds zarcol_pfbias, a zarcol_pfkeep_1 and a zarcol_pfrx_1 on
+every bus bit, the address decoder and the DOUT flip-flops. The hit latch and the counter are
+behavioural until zarcol_hitlat_1 and zarcol_tffr_1 exist.
+
+`make column8` synthesises the RTL with the project's own Yosys script (block/column8/synth.tcl),
+which keeps the eight drivers on each bus bit, and runs OpenROAD-flow-scripts on the ihp-sg13g2
+platform into build/column8 with block/column8/config.mk. The routed database, GDS and netlist are
+copied to build/column8/final. The target then checks with tools/column8_counts.py that every zarcol_*
+cell of the netlist is in the routed database, and that VBIAS, VPBIAS and each bus bit reach exactly
+the pins they must. The bias nets are routed as dont_touch signal nets. The testbench
+(block/column8/tb/column8_tb.sv, Verilator) counts 0 to 15 hits in every pixel, reads every pixel out,
+clears the counts during counting and checks that a hit with COUNT_EN low changes no count.
 
 ## Sign-off
 
@@ -63,7 +80,8 @@ build/stages.txt and printed at the end.
 project builds: DRC and LVS in the kit's decks, abutment, extraction, LEF, originality, the
 specification's rows on extracted netlists, and the planted faults. The specification's limits are
 locked in signoff/*.limits.toml. signoff/zarcol.toml adds the cells, benches and faults at the three
-library corners, and signoff/window.toml holds the bus window at 33 corners that cross every MOS
+library corners and the routed column slice, signoff/column8.toml judges the slice as a block, and
+signoff/window.toml holds the bus window at 33 corners that cross every MOS
 corner of the kit with both supplies, both temperatures and both rppd corners. Its rows with 30
 samples sit at the two corners where the nominal run gives the least and the greatest swing, and
 `make test` runs tools/window_edges.py after it, which fails when the latest run names other corners.
@@ -92,6 +110,8 @@ built yet. No release is cut while signoff/pending holds a row.
 | signoff | sign-off configurations (zarcol.toml for the library corners, window.toml for the 33 crossed corners), locked limits and the pending list |
 | tests | pytest, with inputs in tests/cases and planted faults in tests/faults |
 | reports | short reports, each naming the run that made its figures |
+| block/column8 | RTL, Verilator testbench, design.json, own Yosys script, ORFS config.mk, SDC, PDN script and flow hooks of the column slice |
+| runs | signoff.csv, the column slice's recorded sign-off figures (`signoff run signoff/column8.toml --record`) |
 | doc | the design review table |
 | build | everything built; never committed |
 
