@@ -140,7 +140,7 @@ $(COLUMN8)/final/6_final.odb: $(COLUMN8)/synth/column8.v $(COLUMN8_FLOW_SOURCES)
 test: pytest signoff pending
 
 # The 2.5 ps step check runs in the characterisation stage of CI
-pytest: $(VENV)/stamp $(EXTRACTED)
+pytest: $(VENV)/stamp $(EXTRACTED) $(COLUMN8)/final/6_final.odb
 	tools/stage.sh pytest -- $(PY) -m pytest -q tests --ignore=tests/step
 
 signoff: $(GDS) $(LEF) $(LIBS) $(COLUMN8)/final/6_final.odb

@@ -58,10 +58,14 @@ signoff/pending that is named.
        nets are dont_touch signal nets that the router carries from zarcol_pfbias to every buffer
        and receiver and to the block pins, as the trial route did, not Metal3 and Metal4 straps, so
        ``check_power_grid`` does not apply to them. Each net reaches 37 cell pins and its block pin.
+       A scratch flow that carried VBIAS as a pdngen special net (a Metal3 strap along each row at
+       1.89 um and Metal4 straps) left it unrouted and in 38 pieces, and signoff's grid check judges
+       only nets on POWER or GROUND pins, so it gave VBIAS no item. Both bias pins share the height
+       1.89 um, so one row strap can carry only one of the two nets.
      - tests/test_canvas.py checks the pins against spec/template.toml; tools/column8_counts.py in
        ``make column8`` checks that each bias net reaches its block pin, zarcol_pfbias and every
-       buffer and receiver, no other cell, and is routed; signoff/column8.toml lvs and signoff/zarcol.toml
-       routed.
+       buffer and receiver, no other cell, and is routed; signoff/column8.toml routing and lvs, and
+       signoff/zarcol.toml routed; ``grid:column8:bias_nets`` in signoff/pending.
    * - R4
      - high
      - OpenROAD removes zarcol_pfrx_1 as a buffer, so the flip-flops would read bus levels.
@@ -79,9 +83,11 @@ signoff/pending that is named.
        block/column8/column8.sdc puts the divide-by-2 generated clock on its output. The hit clocks
        are bounded against CLK with set_max_delay -ignore_clock_latency and set_false_path -hold.
        The clock tree builder ran without a crash. The divided clocks' periods (25, 50 and 100 ns)
-       are listed in signoff/column8.toml, and the crossing entries wait for the block's sign-off.
-     - ``make column8``; signoff/column8.toml clocks, exceptions and slack;
-       ``column8:crossings:unlisted/func`` in signoff/pending.
+       are listed in signoff/column8.toml. The crossings are listed with their reasons: the counts
+       into DOUT as static, COUNT_EN into the clock gates and CLR_B into the hit domains as other.
+       The planted fault tests/faults/column8_no_div2_clock.patch deletes the divided clock of the
+       second counter stage from the SDC, and the constrained check refuses it.
+     - ``make column8``; signoff/column8.toml clocks, exceptions, slack, crossings and faults.
    * - R6
      - high
      - Fine delay grids and long bisections would need about 9,200 ngspice runs.
@@ -209,9 +215,12 @@ signoff/pending that is named.
      - Each pixel gates HIT through a kit sg13g2_lgcp_1 with GATE on COUNT_EN. The testbench's
        count_enable run gives hits with COUNT_EN low and checks that no count moves, and that a
        hit under way when COUNT_EN falls still counts once. The planted fault
-       tests/faults/column8_gate_high.patch ties GATE high, and that run fails on the copy. The
-       ripple settling time for the block's datasheet is not measured yet.
-     - signoff/column8.toml bench (run test=count_enable) and faults; ``brief:column8:count-enable``.
+       tests/faults/column8_gate_high.patch ties GATE high, and that run fails on the copy. Static
+       timing of the routed slice at the slow corner gives a ripple settling time of 2.164 ns
+       (pixel 4), 1.057 times the sum of the Liberty delays along the same path, and
+       reports/column8.md tells the user to wait it with COUNT_EN low before read-out.
+     - signoff/column8.toml bench (run test=count_enable) and faults; tools/column8_settle.py and
+       tests/test_column8_settle.py (within 15% of the Liberty sum); reports/column8.md.
    * - S3
      - medium
      - The CI budget used the fastest transient time and only release 1's cells.

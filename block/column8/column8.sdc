@@ -21,15 +21,21 @@ for {set pixel 0} {$pixel < 8} {incr pixel} {
 # because one on the register's own output crashes the clock tree builder. The buffer follows the
 # inverted count bit, so each divided clock is inverted against its source.
 for {set pixel 0} {$pixel < 8} {incr pixel} {
-  set master HIT$pixel
-  set source [get_pins "g_pixel\\\[$pixel\\\].u_pixel.u_gate/GCLK"]
+  set gate [get_pins "g_pixel\\\[$pixel\\\].u_pixel.u_gate/GCLK"]
+  set ripple {}
   for {set stage 0} {$stage < 3} {incr stage} {
-    set name HIT${pixel}_div[expr {2 << $stage}]
-    set pin [get_pins "g_pixel\\\[$pixel\\\].u_pixel.g_stage\\\[$stage\\\].g_ripple.u_ripple/X"]
-    create_generated_clock -name $name -source $source -master_clock $master -divide_by 2 -invert $pin
-    set master $name
-    set source $pin
+    lappend ripple [get_pins "g_pixel\\\[$pixel\\\].u_pixel.g_stage\\\[$stage\\\].g_ripple.u_ripple/X"]
   }
+
+  # Clock of the second stage, on the buffer after the first, divided from the gated hit
+  create_generated_clock -name HIT${pixel}_div2 -source $gate -master_clock HIT$pixel \
+    -divide_by 2 -invert [lindex $ripple 0]
+  # Clock of the third stage, on the buffer after the second, divided from the second's clock
+  create_generated_clock -name HIT${pixel}_div4 -source [lindex $ripple 0] -master_clock HIT${pixel}_div2 \
+    -divide_by 2 -invert [lindex $ripple 1]
+  # Clock of the fourth stage, on the buffer after the third, divided from the third's clock
+  create_generated_clock -name HIT${pixel}_div8 -source [lindex $ripple 1] -master_clock HIT${pixel}_div4 \
+    -divide_by 2 -invert [lindex $ripple 2]
 }
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
@@ -58,11 +64,14 @@ set_input_delay {*}$outside -min $input_min $data_inputs
 set_output_delay {*}$outside -max $output_max $outputs
 set_output_delay {*}$outside -min $output_min $outputs
 
-# The hit clocks and CLK are asynchronous. Count enable and clear cross from CLK into the hit
-# domains, and the counts cross back through the bus. Read-out starts only after the counters have
-# settled, so each crossing keeps a bound on its delay and has no hold check.
+# The hit clocks and CLK are asynchronous
 set hit_clocks [get_clocks HIT*]
+
+# Count enable and clear cross from CLK into the hit domains, bounded to one read-out period
 set_max_delay $clk_period -ignore_clock_latency -from [get_clocks CLK] -to $hit_clocks
+# The counts cross back to CLK through the bus, bounded to one read-out period
 set_max_delay $clk_period -ignore_clock_latency -from $hit_clocks -to [get_clocks CLK]
+# No hold check into the hit domains, because count enable and clear have no fixed phase to the hits
 set_false_path -hold -from [get_clocks CLK] -to $hit_clocks
+# No hold check on the counts, because read-out waits the ripple settling time and they hold still
 set_false_path -hold -from $hit_clocks -to [get_clocks CLK]

@@ -73,6 +73,10 @@ cell of the netlist is in the routed database, and that VBIAS, VPBIAS and each b
 the pins they must. The bias nets are routed as dont_touch signal nets. The testbench
 (block/column8/tb/column8_tb.sv, Verilator) counts 0 to 15 hits in every pixel, reads every pixel out,
 clears the counts during counting and checks that a hit with COUNT_EN low changes no count.
+reports/column8.md is the slice's datasheet: ports, how to read the counts after the ripple settling
+time, slack at each corner, area, power and how the bias nets are carried, with a picture of the
+routed slice (tools/column8_picture.py). tools/column8_settle.py gives the settling time from static
+timing of the routed slice and checks it against the sum of the Liberty delays along the same path.
 
 ## Sign-off
 
