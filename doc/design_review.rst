@@ -3,7 +3,8 @@ Design review
 
 This table follows every finding of the design review of the architecture (R1 to R15), every
 case of the second review of the plan (S1 to S3) and the findings of that review (R16 to R19), and
-the third round on the bus window at crossed corners (X1, W1 to W4). For
+the third round on the bus window at crossed corners (X1, W1 to W4), and one finding on the
+project's own documents (D1). For
 each it gives the severity, what the project did about it, and the test, sign-off item or run that
 covers it. Where the part concerned is not built yet, the finding waits under the ``brief:`` row of
 signoff/pending that is named.
@@ -336,3 +337,9 @@ signoff/pending that is named.
        ``miss:window:cold_corner_samples``.
      - tests/test_window_edges.py; ``make test`` runs tools/window_edges.py after
        ``signoff run signoff/window.toml``.
+   * - D1
+     - low
+     - Two documents claimed more than was measured: DOUT reading 1111 once OE_B rises, and the
+       recover row holding in column8.
+     - Reworded in the column8 report's Operation section and the keeper and bias datasheets.
+     - tests/test_datasheet.py, for the datasheets.

@@ -338,6 +338,7 @@ def test_bias_page_shows_the_loop_rows():
     for name, _ in datasheet.LOOP_ROWS:
         assert f"(`{name}`)" in section
     assert "at least 45" in section and "at most 5" in section
+    assert "with no receivers on the bias nets" in section and "every bit rises fails the 5 ns" in section
 
 
 def test_a_missing_loop_row_fails(capsys):
@@ -426,7 +427,8 @@ def test_keeper_page():
     for phrase in (f"| Z | inout | bus bit, pulled towards VDD | {capacitance} |",
                    "| bus level below VDD, every driver disabled (`keep_idle`) | mV | at most 50 | 0.04000, met |",
                    "(`keep_low`) | mV | 300 to 500 | 372.2, met | 347.3, met | 397.9, met |",
-                   "each 0.15 um wide and 4 um long", "The Liberty marks it dont_use"):
+                   "each 0.15 um wide and 4 um long", "The Liberty marks it dont_use",
+                   "a logic simulation shows an idle bit earlier than the silicon"):
         assert phrase in text, phrase
 
 

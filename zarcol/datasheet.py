@@ -631,8 +631,10 @@ def bias_page(name, sources, inputs, corners):
              "the replica load's gate and runs an AC analysis with one buffer and with 64 buffers on the bias "
              "nets. benches/loop_start.sp ramps the supply from 0 V and takes the time from the ramp's end until "
              "VPBIAS and one buffer's low level stay within 5 mV of their final values, with one 1 ns step as "
-             "the least figure. benches/loop_kick.sp hands a four-bit bus from one pixel to another among 32 "
-             "buffers and takes the time until VPBIAS and VBIAS stay within 2 mV.\n\n")
+             "the least figure. benches/loop_kick.sp hands a four-bit bus among 32 buffers from a pixel that "
+             "drives every bit high to one that drives every bit low, with no receivers on the bias nets, and "
+             "takes the time until VPBIAS and VBIAS stay within 2 mV. With the four receivers of column8 on the "
+             "bias nets, recovery takes longer, and a hand-over in which every bit rises fails the 5 ns.\n\n")
     text += spec_table(LOOP_ROWS, limits, spec, corners)
 
     text += "\n## Run\n\n" + run_text(inputs["commit"], inputs["values"])
@@ -781,7 +783,9 @@ def keeper_page(name, sources, inputs, corners):
     text = f"# {name}\n\n"
     text += (
         f"{name} holds an idle bit of the column bus at VDD. It has no logic and no enable, and its Verilog "
-        "model is a pullup on Z. One keeper goes on every bus bit.\n\n")
+        "model is a pullup on Z. The model restores a released bit at once, while the cell recharges it slowly "
+        "from the low level, so a logic simulation shows an idle bit earlier than the silicon. One keeper goes "
+        "on every bus bit.\n\n")
 
     text += "## Design\n\n"
     text += (

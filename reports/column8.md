@@ -50,8 +50,8 @@ Every pixel has four zarcol_pfbuf_t3_1 that drive its count onto the bus bits bu
 address decoder enables the four buffers of pixel SEL while OE_B is low and disables all 32 while
 OE_B is high. A driven bus bit sits at VDD for a 1 and 300 mV to 500 mV below VDD for a 0. The
 zarcol_pfrx_1 on each bit turns that level into a CMOS level, and a kit flip-flop registers it on
-DOUT. The zarcol_pfkeep_1 on each bit holds an idle bit at VDD, so DOUT reads 1111 while OE_B is
-high.
+DOUT. The zarcol_pfkeep_1 on each bit pulls an idle bit back to VDD. It is weak, so after OE_B rises
+DOUT can still read the last pixel's count at the first few CLK edges before it reads 1111.
 
 ## Reading the counts
 

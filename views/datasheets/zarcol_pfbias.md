@@ -41,7 +41,7 @@ The tail current is the supply current of one enabled zarcol_pfbuf_t3_1 on this 
 
 ## Replica loop
 
-The project's own benches judge the loop on the extracted netlists. benches/loop_pm.py opens it at the replica load's gate and runs an AC analysis with one buffer and with 64 buffers on the bias nets. benches/loop_start.sp ramps the supply from 0 V and takes the time from the ramp's end until VPBIAS and one buffer's low level stay within 5 mV of their final values, with one 1 ns step as the least figure. benches/loop_kick.sp hands a four-bit bus from one pixel to another among 32 buffers and takes the time until VPBIAS and VBIAS stay within 2 mV.
+The project's own benches judge the loop on the extracted netlists. benches/loop_pm.py opens it at the replica load's gate and runs an AC analysis with one buffer and with 64 buffers on the bias nets. benches/loop_start.sp ramps the supply from 0 V and takes the time from the ramp's end until VPBIAS and one buffer's low level stay within 5 mV of their final values, with one 1 ns step as the least figure. benches/loop_kick.sp hands a four-bit bus among 32 buffers from a pixel that drives every bit high to one that drives every bit low, with no receivers on the bias nets, and takes the time until VPBIAS and VBIAS stay within 2 mV. With the four receivers of column8 on the bias nets, recovery takes longer, and a hand-over in which every bit rises fails the 5 ns.
 
 | row | unit | limit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|---|---|
